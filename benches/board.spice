@@ -13,14 +13,14 @@ rshunt a k 36meg
 .ends schottky
 
 * PAD AND BOND
-.subckt bondpad board pin gnd
+.subckt bondpad board pin vss
 rbond board pin 50m
-cpad pin gnd 1p
+cpad pin vss 1p
 .ends bondpad
 
 * BOARD
 * Ground is node 0. Reads .params vdd vccd iload vset code_peak code_vout t_en.
-.subckt board vin vccd gnd lx vout vref ibias en range
+.subckt board vin vccd vss lx vout vref ibias en range
 + trim_peak3 trim_peak2 trim_peak1 trim_peak0 trim_vout3 trim_vout2 trim_vout1 trim_vout0
 
 * cell
@@ -71,21 +71,21 @@ rtv1 tv1_src tv1_b 1k
 rtv0 tv0_src tv0_b 1k
 
 * pins
-rbond_gnd 0 gnd 50m
-xpad_vin vin_s vin gnd bondpad
-xpad_vccd vccd_b vccd gnd bondpad
-xpad_lx lx_b lx gnd bondpad
-xpad_vout vout_b vout gnd bondpad
-xpad_vref vref_b vref gnd bondpad
-xpad_ibias ibias_b ibias gnd bondpad
-xpad_en en_b en gnd bondpad
-xpad_range range_b range gnd bondpad
-xpad_tp3 tp3_b trim_peak3 gnd bondpad
-xpad_tp2 tp2_b trim_peak2 gnd bondpad
-xpad_tp1 tp1_b trim_peak1 gnd bondpad
-xpad_tp0 tp0_b trim_peak0 gnd bondpad
-xpad_tv3 tv3_b trim_vout3 gnd bondpad
-xpad_tv2 tv2_b trim_vout2 gnd bondpad
-xpad_tv1 tv1_b trim_vout1 gnd bondpad
-xpad_tv0 tv0_b trim_vout0 gnd bondpad
+rbond_vss 0 vss 50m
+xpad_vin vin_s vin vss bondpad
+xpad_vccd vccd_b vccd vss bondpad
+xpad_lx lx_b lx vss bondpad
+xpad_vout vout_b vout vss bondpad
+xpad_vref vref_b vref vss bondpad
+xpad_ibias ibias_b ibias vss bondpad
+xpad_en en_b en vss bondpad
+xpad_range range_b range vss bondpad
+xpad_tp3 tp3_b trim_peak3 vss bondpad
+xpad_tp2 tp2_b trim_peak2 vss bondpad
+xpad_tp1 tp1_b trim_peak1 vss bondpad
+xpad_tp0 tp0_b trim_peak0 vss bondpad
+xpad_tv3 tv3_b trim_vout3 vss bondpad
+xpad_tv2 tv2_b trim_vout2 vss bondpad
+xpad_tv1 tv1_b trim_vout1 vss bondpad
+xpad_tv0 tv0_b trim_vout0 vss bondpad
 .ends board

@@ -38,8 +38,8 @@ DECK = """BUDVIB trim search
 .include {root}/build/netlist/budvib.spice
 .include {root}/benches/board.spice
 .param vset={vset} iload={iload} code_peak=8 code_vout=8 t_en=1u start_frac={start_frac}
-xboard vin vccd gnd lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd gnd lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
 .ic v(xboard.vout_cap)={{start_frac*vset}}
 .save {saves}
 .end

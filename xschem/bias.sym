@@ -21,7 +21,7 @@ L 4 80 -20 100 -20 {}
 L 4 80 0 100 0 {}
 L 4 80 20 100 20 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vin dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=gnd dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vss dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ibias dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=en dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=ib_cmp dir=out}
@@ -29,7 +29,7 @@ B 5 97.5 -22.5 102.5 -17.5 {name=ib_sns dir=out}
 B 5 97.5 -2.5 102.5 2.5 {name=ib_off dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=bias_ok dir=out}
 T {vin} -75 -46 0 0 0.2 0.2 {}
-T {gnd} -75 -26 0 0 0.2 0.2 {}
+T {vss} -75 -26 0 0 0.2 0.2 {}
 T {ibias} -75 -6 0 0 0.2 0.2 {}
 T {en} -75 14 0 0 0.2 0.2 {}
 T {ib_cmp} 75 -46 0 1 0.2 0.2 {}

@@ -30,7 +30,7 @@ L 4 -100 120 -80 120 {}
 L 4 -100 140 -80 140 {}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=vin dir=inout}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=vccd dir=inout}
-B 5 -102.5 -102.5 -97.5 -97.5 {name=gnd dir=inout}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=vss dir=inout}
 B 5 97.5 -142.5 102.5 -137.5 {name=lx dir=inout}
 B 5 97.5 -122.5 102.5 -117.5 {name=vout dir=in}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vref dir=in}
@@ -47,7 +47,7 @@ B 5 -102.5 117.5 -97.5 122.5 {name=trim_vout1 dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=trim_vout0 dir=in}
 T {vin} -75 -146 0 0 0.2 0.2 {}
 T {vccd} -75 -126 0 0 0.2 0.2 {}
-T {gnd} -75 -106 0 0 0.2 0.2 {}
+T {vss} -75 -106 0 0 0.2 0.2 {}
 T {lx} 75 -146 0 1 0.2 0.2 {}
 T {vout} 75 -126 0 1 0.2 0.2 {}
 T {vref} -75 -86 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ L 4 -100 60 -80 60 {}
 L 4 80 -80 100 -80 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vout dir=inout}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vin dir=inout}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=gnd dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vss dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=range dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=trim3 dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=trim2 dir=in}
@@ -32,7 +32,7 @@ B 5 -102.5 57.5 -97.5 62.5 {name=trim0 dir=in}
 B 5 97.5 -82.5 102.5 -77.5 {name=vfb dir=out}
 T {vout} -75 -86 0 0 0.2 0.2 {}
 T {vin} -75 -66 0 0 0.2 0.2 {}
-T {gnd} -75 -46 0 0 0.2 0.2 {}
+T {vss} -75 -46 0 0 0.2 0.2 {}
 T {range} -75 -26 0 0 0.2 0.2 {}
 T {trim3} -75 -6 0 0 0.2 0.2 {}
 T {trim2} -75 14 0 0 0.2 0.2 {}

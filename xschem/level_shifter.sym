@@ -19,12 +19,12 @@ L 4 -100 20 -80 20 {}
 L 4 80 -40 100 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vccd dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=vin dir=inout}
-B 5 -102.5 -2.5 -97.5 2.5 {name=gnd dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vss dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=a dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=y dir=out}
 T {vccd} -75 -46 0 0 0.2 0.2 {}
 T {vin} -75 -26 0 0 0.2 0.2 {}
-T {gnd} -75 -6 0 0 0.2 0.2 {}
+T {vss} -75 -6 0 0 0.2 0.2 {}
 T {a} -75 14 0 0 0.2 0.2 {}
 T {y} 75 -46 0 1 0.2 0.2 {}
 T {@symname} 0 45 0 0 0.25 0.25 {hcenter=true}

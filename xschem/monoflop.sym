@@ -19,13 +19,13 @@ L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 80 -40 100 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vin dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=gnd dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vss dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=run dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=ib dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vref dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=done dir=out}
 T {vin} -75 -46 0 0 0.2 0.2 {}
-T {gnd} -75 -26 0 0 0.2 0.2 {}
+T {vss} -75 -26 0 0 0.2 0.2 {}
 T {run} -75 -6 0 0 0.2 0.2 {}
 T {ib} -75 14 0 0 0.2 0.2 {}
 T {vref} -75 34 0 0 0.2 0.2 {}

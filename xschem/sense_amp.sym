@@ -24,8 +24,9 @@ L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
 L 4 -100 100 -80 100 {}
 L 4 80 -100 100 -100 {}
+L 4 80 -80 100 -80 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=vin dir=inout}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=gnd dir=inout}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=vss dir=inout}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=lx dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=sns dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=gate dir=in}
@@ -36,8 +37,9 @@ B 5 -102.5 57.5 -97.5 62.5 {name=trim2 dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=trim1 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=trim0 dir=in}
 B 5 97.5 -102.5 102.5 -97.5 {name=trip dir=out}
+B 5 97.5 -82.5 102.5 -77.5 {name=armed dir=out}
 T {vin} -75 -106 0 0 0.2 0.2 {}
-T {gnd} -75 -86 0 0 0.2 0.2 {}
+T {vss} -75 -86 0 0 0.2 0.2 {}
 T {lx} -75 -66 0 0 0.2 0.2 {}
 T {sns} -75 -46 0 0 0.2 0.2 {}
 T {gate} -75 -26 0 0 0.2 0.2 {}
@@ -48,5 +50,6 @@ T {trim2} -75 54 0 0 0.2 0.2 {}
 T {trim1} -75 74 0 0 0.2 0.2 {}
 T {trim0} -75 94 0 0 0.2 0.2 {}
 T {trip} 75 -106 0 1 0.2 0.2 {}
+T {armed} 75 -86 0 1 0.2 0.2 {}
 T {@symname} 0 125 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -140 0 0 0.25 0.25 {hcenter=true}
