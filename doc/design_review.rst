@@ -41,9 +41,12 @@ yet" means the run exists only as a plan.
      - NMOS cascodes between the pair and a clamped first-stage output, and bias diodes of
        their own for the sink and the clamp.
      - Comparator bench with VFB through 1 Mohm and a slow ramp, rows comparator_kick and
-       comparator_hysteresis, and the ripple row.
-     - Kick 0.15 mV at every corner, one transition a crossing. The bench uses a 1 Mohm source,
-       not the real divider and mux: not run yet on the real divider.
+       comparator_hysteresis. The comparator_divider bench puts the comparator on the divider
+       (9 V range, code 8) and ramps VOUT at 0.21 V/ms through the threshold, rows
+       comparator_divider_kick and comparator_divider_transitions_up and _down. The ripple row.
+     - Kick 0.15 mV at every corner on the 1 Mohm source. On the divider (schematic,
+       ``signoff sim`` of comparator_divider): kick 0.125 mV at tt, 0.115 mV at ss_cold and
+       0.114 mV at ff_hot, exactly one transition on each ramp at each corner.
    * - DR-4
      - A sense amplifier that follows the chip enable costs 150 uA of quiescent current, and one
        woken from zero misses the first pulse at ff_hot.
