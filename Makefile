@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLIST := build/netlist/budvib.spice
 
-.PHONY: all netlist converter test pytest signoff pending trim-tt peak-tt dr1 clean
+.PHONY: all netlist converter test pytest signoff pending trim-tt peak-tt dr1 crossings clean
 
 all: converter
 
@@ -29,6 +29,16 @@ dr1:
 	    signoff sim signoff/budvib.toml sense_delay --corner $$corner --samples 20; \
 	    signoff sim signoff/budvib.toml comparator --corner $$corner --samples 20; \
 	done
+
+# each block's shortest bench at the crossing corners of runs/crossings.toml, outside CI
+CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_low_vin,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := level_shifter bias divider comparator monoflop sense_delay start
+
+crossings: netlist
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    echo "== crossings $$bench"; \
+	    signoff sim runs/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 2 || status=1; \
+	done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
