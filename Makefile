@@ -30,6 +30,13 @@ dr1:
 	    signoff sim signoff/budvib.toml comparator --corner $$corner --samples 20; \
 	done
 
+# design review DR-5: trim at tt, 9 V and 10 uA with VREF at 1.17 V, the untrimmed transient started
+# 3.5% and 8% below the setpoint; vout_untrim_err_pct of the two runs must agree within 0.1%
+.PHONY: dr5
+dr5: netlist
+	signoff sim runs/long.toml trim --corner tt --at vset=9 --at iload=10u --at vref=1.17 \
+	    --at start_pct=-3.5,-8 --samples 0 -j 2
+
 # each block's shortest bench at the crossing corners of runs/crossings.toml, outside CI
 CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_low_vin,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := level_shifter bias divider comparator monoflop sense_delay start

@@ -19,7 +19,8 @@ cpad pin vss 1p
 .ends bondpad
 
 * BOARD
-* Ground is node 0. Reads .params vdd vccd iload vset code_peak code_vout t_en.
+* Ground is node 0. Reads .params vdd vccd iload vset code_peak code_vout t_en, and vref, set here.
+.param vref=1.2
 .subckt board vin vccd vss lx vout vref ibias en range
 + trim_peak3 trim_peak2 trim_peak1 trim_peak0 trim_vout3 trim_vout2 trim_vout1 trim_vout0
 
@@ -41,7 +42,7 @@ cout vout_cap 0 470n
 iload vout_b 0 {iload}
 
 * reference and bias
-vref_src ref_src 0 1.2
+vref_src ref_src 0 {vref}
 rref ref_src vref_b 10k
 cref vref_b 0 100p
 iibias 0 ibias_b 1u

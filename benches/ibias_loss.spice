@@ -2,13 +2,14 @@ BUDVIB ibias lost during an on-time
 
 .include $ROOT/build/netlist/budvib.spice
 .include $ROOT/benches/board.spice
-.param vset=9 iload=100u code_peak=8 code_vout=8 t_en=5u
+.param vset=9 iload=100u code_peak=8 code_vout=8 t_en=5u vout_start={0.5*vset}
 
 xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
 xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
 
 * VOUT low, so pulses repeat at the off-time
-.ic v(xboard.vout_cap)={0.5*vset}
+.ic v(xboard.vout_cap)={vout_start}
+.include $ROOT/benches/divider_start.spice
 
 * CUT
 * The first gate rise after 12 us arms a memory node, and from then on a sink takes the whole
@@ -34,5 +35,7 @@ let il_max_ma = il_max*1e3
 echo "t_gate_high_us = $&t_gate_high_us"
 echo "lx_max_v = $&lx_max_v"
 echo "il_max_ma = $&il_max_ma"
+let divider_start_max_v = v(divider_max)[0]
+echo "divider_start_max_v = $&divider_start_max_v"
 .endc
 .end

@@ -2,13 +2,14 @@ BUDVIB off-time: whole IP with VOUT held low
 
 .include $ROOT/build/netlist/budvib.spice
 .include $ROOT/benches/board.spice
-.param vset=9 iload=100u code_peak=8 code_vout=8 t_en=10u
+.param vset=9 iload=100u code_peak=8 code_vout=8 t_en=10u vout_start={0.5*vset}
 
 xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
 xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
 
 * half the setpoint, so demand stays high and pulses repeat at the off-time
-.ic v(xboard.vout_cap)={0.5*vset}
+.ic v(xboard.vout_cap)={vout_start}
+.include $ROOT/benches/divider_start.spice
 
 .tran 10n 40u 0 20n
 .save v(xboard.cell) v(xdut.gate)
@@ -22,5 +23,7 @@ if toff3 < toff2
   let toff_us = 1e6*toff3
 end
 echo "toff_us = $&toff_us"
+let divider_start_max_v = v(divider_max)[0]
+echo "divider_start_max_v = $&divider_start_max_v"
 .endc
 .end

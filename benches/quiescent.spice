@@ -2,13 +2,14 @@ BUDVIB quiescent current: enabled and idle, VOUT above the setpoint
 
 .include $ROOT/build/netlist/budvib.spice
 .include $ROOT/benches/board.spice
-.param vset=9 iload=0 code_peak=8 code_vout=8 t_en=10u
+.param vset=9 iload=0 code_peak=8 code_vout=8 t_en=10u vout_start={1.03*vset}
 
 xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
 xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
 
 * 3% above the setpoint, so the comparator never asks for a pulse
-.ic v(xboard.vout_cap)={1.03*vset}
+.ic v(xboard.vout_cap)={vout_start}
+.include $ROOT/benches/divider_start.spice
 
 .tran 50n 300u 0 200n
 .save v(xboard.cell) i(v.xboard.vvin_pin) i(l.xboard.lmain) v(xdut.gate) v(xboard.vout_cap)
@@ -23,5 +24,7 @@ let schottky_leak_ua = -iind*1e6
 echo "iq_ua = $&iq_ua"
 echo "schottky_leak_ua = $&schottky_leak_ua"
 echo "gate_max_v = $&gate_max"
+let divider_start_max_v = v(divider_max)[0]
+echo "divider_start_max_v = $&divider_start_max_v"
 .endc
 .end

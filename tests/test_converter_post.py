@@ -5,8 +5,9 @@ import converter_post
 from waveform import MeasurementError
 
 
-def record(with_pulses=True):
-    """A converter that settles at 9.09 V: 1 mW from the cell, 100 uA out, 20 mV of ripple."""
+def record(with_pulses=True, with_trip=True):
+    """A converter that settles at 9.09 V: 1 mW from the cell, 100 uA out, 20 mV of ripple, 5 mV of
+    ground bounce."""
     time = np.arange(0.0, 2.2e-3, 0.1e-6)
     period = 100e-6
     gate = np.where((np.mod(time - 20e-6, period) < 1e-6) & (time >= 20e-6), 3.6, 0.0) if with_pulses \
@@ -15,6 +16,11 @@ def record(with_pulses=True):
     ripple = 0.02 * np.where(phase < 0.5, 2 * phase, 2 - 2 * phase) - 0.01
     vout = np.where(time < 0.5e-3, 3.5 + (9.09 - 3.5) * time / 0.5e-3, 9.09 + ripple)
     vout = np.where((time > 0.6e-3) & (time < 0.61e-3), 9.5, vout)
+    after_fall = (np.mod(time - 20e-6, period) >= 1e-6) & (np.mod(time - 20e-6, period) < 1.5e-6)
+    vss = np.where(gate > 0, 3e-3, np.where(after_fall & (time >= 20e-6), -2e-3, 0.0))
+    vss = np.where((time > 4e-6) & (time < 5e-6), 0.1, vss)
+    fall_edge = (np.mod(time - 20e-6, period) >= 0.85e-6) & (np.mod(time - 20e-6, period) < 1.05e-6)
+    trip = np.where(fall_edge & (time >= 20e-6), 3.6, 0.0) if with_trip else np.zeros_like(time)
     signals = {
         "time": time,
         "vout_cap": vout,
@@ -30,6 +36,11 @@ def record(with_pulses=True):
         "en": np.where(time > 10e-6, 1.8, 0.0),
         "vset": np.full_like(time, 9.0),
         "iload": np.full_like(time, 100e-6),
+        "vss": vss,
+        "trip": trip,
+        "limit": np.zeros_like(time),
+        "en_v": np.where(time > 10e-6, 3.6, 0.0),
+        "bias_ok": np.where(time > 10e-6, 3.6, 0.0),
     }
     return signals
 
@@ -43,6 +54,13 @@ def test_known_converter():
     assert result["ripple_mv"] == pytest.approx(20.0, rel=1e-2)
     assert result["lx_max_v"] == pytest.approx(9.6)
     assert result["pulse_hz"] == pytest.approx(10e3, rel=1e-3)
+    assert result["gnd_bounce_mv"] == pytest.approx(5.0, rel=1e-6)
+    assert result["gate_falls"] == 22
+
+
+def test_gate_fall_with_no_reset_fails():
+    with pytest.raises(MeasurementError, match="no reset input"):
+        converter_post.figures(record(with_trip=False))
 
 
 def test_no_gate_pulses_fails():

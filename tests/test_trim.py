@@ -60,6 +60,8 @@ def test_spice_numbers_and_garbled_conditions():
     assert trim.spice_number("100u") == pytest.approx(100e-6)
     assert trim.spice_number("4.7meg") == pytest.approx(4.7e6)
     assert trim.spice_number("1e-5") == pytest.approx(1e-5)
+    assert trim.spice_number("100u") == 100e-6
+    assert trim.spice_number("1.2") == 1.2
     good = {"SIGNOFF_VDD": "2.7", "SIGNOFF_TEMP": "-40", "SIGNOFF_VCCD": "1.62", "SIGNOFF_ILOAD": "10u"}
     assert trim.corner_conditions(good)["iload"] == pytest.approx(10e-6)
     with pytest.raises(MeasurementError):
@@ -68,6 +70,93 @@ def test_spice_numbers_and_garbled_conditions():
         trim.corner_conditions({"SIGNOFF_TEMP": "27"})
 
 
-def test_regulation_period_matches_the_pulse_rate():
+def test_pulse_charge_matches_the_pulse_rate():
     # 9 V, 100 uA, VIN 3.6 V: about 10 kHz
-    assert 1 / trim.regulation_period(3.6, 9.0, 100e-6) == pytest.approx(9.87e3, rel=0.01)
+    assert 100e-6 / trim.pulse_charge(3.6, 9.0, 50e-3) == pytest.approx(9.87e3, rel=0.01)
+
+
+# START AND STOP
+
+def test_untrimmed_start_in_both_ranges():
+    assert trim.start_vout(9.0, trim.UNTRIMMED_START_PCT) == pytest.approx(8.685)
+    assert trim.start_vout(6.0, trim.UNTRIMMED_START_PCT) == pytest.approx(5.79)
+
+
+def test_trimmed_start_in_both_ranges():
+    # untrimmed +1.2%, code 6 takes 1.34% off, 0.7% below that
+    start = trim.trimmed_start_pct(1.2, 6, trim.VOUT_STEP_PCT)
+    assert start == pytest.approx(-0.84)
+    assert trim.start_vout(9.0, start) == pytest.approx(8.9244)
+    assert trim.start_vout(6.0, start) == pytest.approx(5.9496)
+    # untrimmed -2.5%, code 12 adds 2.68%
+    assert trim.trimmed_start_pct(-2.5, 12, trim.VOUT_STEP_PCT) == pytest.approx(-0.52)
+
+
+def test_trimmed_peak_start_keeps_the_output():
+    assert trim.trimmed_start_pct(-0.4, 3, 0.0) == pytest.approx(-1.1)
+    assert trim.trimmed_start_pct(0.3, 13, 0.0) == pytest.approx(-0.4)
+
+
+def test_stop_time_at_100u_and_10u():
+    # 42 burst pulses of 3.743 us at most, then 4.25 periods of 141.6 us at 57.5 mA, after 11 us
+    tt = {"vdd": 3.6, "vset": 9.0, "iload": 100e-6}
+    assert trim.stop_time(tt, -3.5, 3.0) == pytest.approx(770.2e-6, rel=1e-3)
+    # 40 burst pulses, periods ten times longer
+    assert trim.stop_time({**tt, "iload": 10e-6}, -3.5, 3.0) == pytest.approx(6180.8e-6, rel=1e-3)
+
+
+def test_stop_time_fails_when_the_load_outruns_a_burst():
+    with pytest.raises(MeasurementError):
+        trim.stop_time({"vdd": 3.6, "vset": 9.0, "iload": 10e-3}, -3.5, 3.0)
+
+
+def test_typical_measurement_reused_only_at_the_typical_conditions():
+    assert trim.typical_for(dict(trim.TYPICAL)) is None
+    assert trim.typical_for({**trim.TYPICAL, "vref": 1.17}) is None
+    assert trim.typical_for({**trim.TYPICAL, "iload": 10e-6}) == trim.TYPICAL
+    tt = {"SIGNOFF_VDD": "3.6", "SIGNOFF_TEMP": "27", "SIGNOFF_VCCD": "1.8", "SIGNOFF_VSET": "9.0",
+          "SIGNOFF_ILOAD": "100u"}
+    assert trim.typical_for(trim.corner_conditions(tt)) is None
+    ss_cold = {**trim.TYPICAL, "vdd": 2.7, "temp": -40.0, "vccd": 1.62, "vref": 1.17}
+    assert trim.typical_for(ss_cold) == {**trim.TYPICAL, "vref": 1.17}
+
+
+# REGULATION
+
+def regulation_record(rises, vout_start, stop=700e-6, double_peak=40e-3):
+    """VOUT climbing from vout_start through a burst to 9 V, then regulating; 50 mA pulses, and
+    double_peak in a pulse that follows another within the burst gap."""
+    time, gate = gate_record(rises, stop)
+    vout = np.where(time < 100e-6, vout_start + (9.0 - vout_start) * time / 100e-6, 9.0)
+    vout = vout + 0.01 * np.sin(2 * np.pi * time / 100e-6)
+    current = np.zeros_like(time)
+    for k, rise in enumerate(rises):
+        peak = double_peak if k and rise - rises[k - 1] < trim.BURST_GAP else 50e-3
+        current[(time >= rise) & (time < rise + 0.5e-6)] = peak
+    return {"time": time, "gate": gate, "vout": vout, "cell": np.full_like(time, 3.6), "i_ind": current}
+
+
+def test_regulation_takes_the_pulses_from_idle():
+    rises = [6e-6 + k * 3e-6 for k in range(10)] + [300e-6, 400e-6, 403e-6, 500e-6, 600e-6]
+    result = trim.regulation(regulation_record(rises, 8.7))
+    assert [rise for rise, _ in result["isolated"]] == pytest.approx([300e-6, 400e-6, 500e-6, 600e-6], abs=0.2e-6)
+    assert result["vout"] == pytest.approx(9.0, abs=1e-4)
+    assert trim.peak_errors(regulation_record(rises, 8.7), result, 48e-3) == pytest.approx((100 / 24, 100 / 24))
+
+
+def test_regulation_fails_when_started_above():
+    rises = [6e-6, 300e-6, 400e-6, 500e-6, 600e-6]
+    with pytest.raises(MeasurementError, match="not below regulation"):
+        trim.regulation(regulation_record(rises, 9.2))
+
+
+def test_regulation_fails_without_a_startup_burst():
+    rises = [40e-6, 300e-6, 400e-6, 500e-6, 600e-6]
+    with pytest.raises(MeasurementError, match="start-up burst"):
+        trim.regulation(regulation_record(rises, 8.7))
+
+
+def test_regulation_fails_with_no_gate_edge_after_the_burst():
+    rises = [6e-6 + k * 3e-6 for k in range(10)]
+    with pytest.raises(MeasurementError):
+        trim.regulation(regulation_record(rises, 8.7))

@@ -1,8 +1,10 @@
+import os
+
 import numpy as np
 import pytest
 
 from waveform import (MeasurementError, average, crossings, efficiency, extremes, first_time_above,
-                      integral, load_wrdata, off_times, on_times, pulse_peaks, pulses, whole_periods)
+                      integral, load_wrdata, off_times, on_times, pulse_peaks, pulses, reset_falls, whole_periods)
 
 
 def write_wrdata(path, time, *columns):
@@ -124,3 +126,49 @@ def test_efficiency_and_bad_input():
     assert efficiency(0.8, 1.0) == pytest.approx(80.0)
     with pytest.raises(MeasurementError):
         efficiency(1.0, 0.0)
+
+
+# RESET CHECK
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+RESET_VECTORS = ["gate", "trip", "limit", "en_v", "bias_ok"]
+
+
+def test_reset_falls_counts_each_reset_input():
+    # four pulses at VIN 3.6 V, ended by trip, limit, bias_ok and en_v in turn
+    signals = load_wrdata(os.path.join(CASES, "reset_falls.txt"), RESET_VECTORS)
+    assert reset_falls(signals, 3.6) == 4
+
+
+def test_reset_falls_fails_on_a_fall_with_no_reset():
+    signals = load_wrdata(os.path.join(CASES, "reset_falls.txt"), RESET_VECTORS)
+    signals["limit"] = np.zeros_like(signals["limit"])
+    with pytest.raises(MeasurementError, match="1.4005e-06"):
+        reset_falls(signals, 3.6)
+
+
+def test_reset_falls_window_is_30_ns():
+    # trip falls at about 1.003 us and the gate 40 ns later
+    time = np.array([0.0, 1.0e-6, 1.0005e-6, 1.0025e-6, 1.003e-6, 1.043e-6, 1.0435e-6, 1.1e-6])
+    high = np.array([0.0, 0.0, 3.6, 3.6, 0.0, 0.0, 0.0, 0.0])
+    low = np.full_like(time, 3.6)
+    signals = {"time": time, "trip": high, "limit": 0 * time, "en_v": low, "bias_ok": low,
+               "gate": np.array([3.6, 3.6, 3.6, 3.6, 3.6, 3.6, 0.0, 0.0])}
+    with pytest.raises(MeasurementError):
+        reset_falls(signals, 3.6)
+    assert reset_falls(signals, 3.6, window=50e-9) == 1
+
+
+def test_reset_falls_garbled_record_fails():
+    with pytest.raises(MeasurementError):
+        reset_falls(load_wrdata(os.path.join(CASES, "reset_falls_cut.txt"), RESET_VECTORS), 3.6)
+    signals = load_wrdata(os.path.join(CASES, "reset_falls.txt"), RESET_VECTORS)
+    with pytest.raises(MeasurementError):
+        reset_falls({name: values for name, values in signals.items() if name != "bias_ok"}, 3.6)
+    signals["trip"][3] = np.nan
+    with pytest.raises(MeasurementError):
+        reset_falls(signals, 3.6)
+    signals = load_wrdata(os.path.join(CASES, "reset_falls.txt"), RESET_VECTORS)
+    signals["gate"] = signals["gate"][:-1]
+    with pytest.raises(MeasurementError):
+        reset_falls(signals, 3.6)

@@ -9,10 +9,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from waveform import (MeasurementError, average, crossings, efficiency, extremes,  # noqa: E402
-                      first_time_above, integral, load_wrdata, pulses, whole_periods)
+                      first_time_above, integral, load_wrdata, pulses, reset_falls, whole_periods)
 
 VECTORS = ["vout_cap", "vout", "lx", "gate", "cell", "i_cell", "ibias", "vccd", "i_vccd", "i_ind",
-           "en", "vset", "iload"]
+           "en", "vset", "iload", "vss", "trip", "limit", "en_v", "bias_ok"]
 COUT = 470e-9          # board output capacitor
 IBIAS = 1e-6           # board bias current source
 STARTUP_WINDOW = 1.5e-3
@@ -24,6 +24,7 @@ def figures(signals):
     vset = float(signals["vset"][0])
     iload = float(signals["iload"][0])
     vdd = float(signals["cell"][0])
+    falls = reset_falls(signals, vdd)
 
     enable = crossings(time, signals["en"], 0.5 * float(signals["vccd"][0]), "rise")
     if not len(enable):
@@ -38,6 +39,7 @@ def figures(signals):
     low, high = extremes(time, vout, start, stop)
     t_start = first_time_above(time, vout, 0.9 * vset, t_enable)
     _, peak_after_start = extremes(time, vout, t_start, time[-1])
+    gnd_low, gnd_high = extremes(time, signals["vss"], t_enable, time[-1])
 
     energy_in = (integral(time, -signals["cell"] * signals["i_cell"], start, stop)
                  + IBIAS * integral(time, signals["ibias"], start, stop)
@@ -54,6 +56,8 @@ def figures(signals):
         "ripple_mv": 1e3 * (high - low),
         "lx_max_v": float(signals["lx"].max()),
         "pulse_hz": REGULATION_PERIODS / (stop - start),
+        "gnd_bounce_mv": 1e3 * (gnd_high - gnd_low),
+        "gate_falls": falls,
     }
 
 

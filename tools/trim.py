@@ -4,6 +4,7 @@ and 27 C that picks the code, then trimmed at the corner, all in one ngspice run
 keeps its mismatch draw."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -12,8 +13,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from ngspice_session import Session  # noqa: E402
-from waveform import (MeasurementError, average, crossings, load_wrdata, pulse_peaks,  # noqa: E402
-                      pulses)
+from waveform import (RESET_INPUTS, MeasurementError, average, load_wrdata, pulse_peaks,  # noqa: E402
+                      pulses, reset_falls)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -22,38 +23,84 @@ VOUT_STEP_PCT = 0.67          # divider, one trim_vout code, both ranges
 PEAK_STEP_PCT = 100.0 / 32    # one trim_peak code moves the trip current by 1/32 of code 8
 PEAK_SETTING = 50e-3          # trim_peak code 8
 NOMINAL_CODE = 8
-TYPICAL = {"vdd": 3.6, "temp": 27.0, "vccd": 1.8, "vset": 9.0, "iload": 100e-6}
+VREF = 1.2
+TYPICAL = {"vdd": 3.6, "temp": 27.0, "vccd": 1.8, "vset": 9.0, "iload": 100e-6, "vref": VREF}
+
+# START POINTS
+# An untrimmed transient starts below the lowest output that the 3% spread before trim allows, and
+# a trimmed one just below the output that the untrimmed result and the code predict.
+UNTRIMMED_SPREAD_PCT = 3.0
+UNTRIMMED_START_PCT = -3.5
+START_MARGIN_PCT = 0.7
+
+# STOP TIME
+BOARD_L = 47e-6
+BOARD_COUT = 470e-9
+DIODE_DROP = 0.4
+PEAK_SPREAD = 0.15            # peak current before trim
+OFF_TIME_MAX = 2.5e-6
+T_EN = 1e-6
+FIRST_PULSE_MAX = 10e-6       # enable to the first gate rise
+SPARE_PERIODS = 0.25
 
 # REGULATION RECORD
-BOARD_L = 47e-6
-DIODE_DROP = 0.4
 BURST_GAP = 15e-6             # pulses closer than this belong to one burst
 MIN_PERIODS = 3
-VECTORS = ["vout", "gate", "cell", "i_ind"]
-SAVES = "v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain)"
+PEAK_MARGIN = 50e-9
+VECTORS = ["vout", "gate", "cell", "i_ind", "divider_max"] + [name for name, _ in RESET_INPUTS]
+SAVES = ("v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) v(divider_max) "
+         + " ".join(f"v(xdut.{name})" for name, _ in RESET_INPUTS))
 
 DECK = """BUDVIB trim search
 .include {header}
 .include {cells}
 .include {root}/build/netlist/budvib.spice
 .include {root}/benches/board.spice
-.param vset={vset} iload={iload} code_peak=8 code_vout=8 t_en=1u start_frac={start_frac}
+.param vset={vset} iload={iload} code_peak=8 code_vout=8 t_en={t_en} vout_start={vout_start}
 xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
 xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
-.ic v(xboard.vout_cap)={{start_frac*vset}}
+.include {root}/benches/divider_start.spice
+.ic v(xboard.vout_cap)={{vout_start}}
 .save {saves}
 .end
 """
 
 
-def regulation_window(time, gate, vdd):
-    """First and last burst start of the regulation periods that follow the start-up burst."""
-    rises = crossings(time, gate, 0.5 * vdd, "rise")
-    starts = [float(rise) for k, rise in enumerate(rises) if k == 0 or rise - rises[k - 1] > BURST_GAP]
+def bursts(pairs):
+    """Pulses that start a burst, each more than BURST_GAP after the previous rise."""
+    return [pair for k, pair in enumerate(pairs) if k == 0 or pair[0] - pairs[k - 1][0] > BURST_GAP]
+
+
+def regulation_pulses(time, gate, vdd):
+    """First pulse of each regulation period after the start-up burst.
+
+    Fails when the start-up burst does not follow enable, since the transient then started above
+    regulation, or when fewer than MIN_PERIODS whole regulation periods follow it.
+    """
+    starts = bursts(pulses(time, gate, 0.5 * vdd))
+    if not starts or starts[0][0] > T_EN + FIRST_PULSE_MAX:
+        raise MeasurementError("no start-up burst after enable")
     regulation = starts[1:]
     if len(regulation) < MIN_PERIODS + 1:
         raise MeasurementError(f"{max(len(regulation) - 1, 0)} whole regulation periods, need {MIN_PERIODS}")
-    return regulation[0], regulation[-1]
+    return regulation
+
+
+def regulation_window(time, gate, vdd):
+    """First and last burst start of the regulation periods that follow the start-up burst."""
+    regulation = regulation_pulses(time, gate, vdd)
+    return regulation[0][0], regulation[-1][0]
+
+
+def regulation(record):
+    """Mean VOUT over the regulation window and the pulses that start its periods from idle."""
+    time, vout = record["time"], record["vout"]
+    isolated = regulation_pulses(time, record["gate"], float(record["cell"][0]))
+    start, stop = isolated[0][0], isolated[-1][0]
+    vout_low = float(vout[(time >= start) & (time <= stop)].min())
+    if vout[0] >= vout_low:
+        raise MeasurementError(f"started at {vout[0]:.4g} V, not below regulation ({vout_low:.4g} V)")
+    return {"vout": average(time, vout, start, stop), "isolated": isolated}
 
 
 def pick_code(error_pct, step_pct):
@@ -70,9 +117,37 @@ def worst_error(values, target):
     return max(errors, key=abs)
 
 
-def regulation_period(vdd, vset, iload, ipk=PEAK_SETTING):
-    charge = BOARD_L * ipk ** 2 / (2 * (vset + DIODE_DROP - vdd))
-    return charge / iload
+def pulse_charge(vdd, vout, ipk):
+    """Charge one DCM pulse delivers to the output."""
+    return BOARD_L * ipk ** 2 / (2 * (vout + DIODE_DROP - vdd))
+
+
+def start_vout(vset, start_pct):
+    return vset * (1 + start_pct / 100)
+
+
+def trimmed_start_pct(untrimmed_pct, code, step_pct):
+    """Start of a trimmed transient, in percent from the setpoint, for a code that moves the output
+    by step_pct a code (0 for trim_peak)."""
+    return untrimmed_pct + (code - NOMINAL_CODE) * step_pct - START_MARGIN_PCT
+
+
+def stop_time(conditions, start_pct, high_pct):
+    """Enable, a start-up burst from start_pct to as high as high_pct, the wait for the first
+    regulation pulse, MIN_PERIODS regulation periods and a spare, with the peak current at either
+    end of its spread before trim."""
+    vdd, vset, iload = conditions["vdd"], conditions["vset"], conditions["iload"]
+    v_start, v_high = start_vout(vset, start_pct), start_vout(vset, high_pct)
+    ipk_low, ipk_high = PEAK_SETTING * (1 - PEAK_SPREAD), PEAK_SETTING * (1 + PEAK_SPREAD)
+
+    spacing = BOARD_L * ipk_high / vdd + BOARD_L * ipk_high / (v_start + DIODE_DROP - vdd) + OFF_TIME_MAX
+    net_charge = pulse_charge(vdd, v_high, ipk_low) - iload * spacing
+    if net_charge <= 0:
+        raise MeasurementError(f"{iload} A of load outruns the pulses of a burst")
+    burst = math.ceil(BOARD_COUT * (v_high - v_start) / net_charge) * spacing
+
+    period = pulse_charge(vdd, v_start, ipk_high) / iload
+    return T_EN + FIRST_PULSE_MAX + burst + (MIN_PERIODS + 1 + SPARE_PERIODS) * period
 
 
 class Search:
@@ -81,55 +156,61 @@ class Search:
         deck = os.path.join(folder, "trim.cir")
         with open(deck, "w") as handle:
             handle.write(DECK.format(header=header, cells=cells, root=ROOT, vset=conditions["vset"],
-                                     iload=conditions["iload"], start_frac=conditions["start_frac"],
+                                     iload=conditions["iload"], t_en=T_EN,
+                                     vout_start=start_vout(conditions["vset"], UNTRIMMED_START_PCT),
                                      saves=SAVES))
         self.session = Session(deck, os.path.join(folder, "ngspice.log"))
         self.runs = 0
+        self.pulses = 0
+        self.divider_start_max = 0.0
 
-    def run(self, conditions, codes, tstop):
-        """One transient at the given conditions and codes; returns the record."""
+    def run(self, conditions, codes, start_pct, high_pct):
+        """One transient with VOUT started start_pct from the setpoint, with the reset check; returns
+        the record."""
         self.runs += 1
-        changes = [f"alterparam {name}={value}" for name, value in
-                   [("vdd", conditions["vdd"]), ("vccd", conditions["vccd"]), ("vset", conditions["vset"]),
-                    ("iload", conditions["iload"]), ("code_vout", codes["vout"]), ("code_peak", codes["peak"])]]
+        settings = [("vdd", conditions["vdd"]), ("vccd", conditions["vccd"]), ("vset", conditions["vset"]),
+                    ("iload", conditions["iload"]), ("vref", conditions["vref"]), ("code_vout", codes["vout"]),
+                    ("code_peak", codes["peak"]), ("vout_start", start_vout(conditions["vset"], start_pct))]
         path = os.path.join(self.folder, f"run{self.runs}.txt")
-        self.session.command("\n".join(changes + ["reset", f"option temp={conditions['temp']}",
-                                                  f"tran 20n {tstop:.6g} 0 500n",
-                                                  f"wrdata {path} {SAVES}", "destroy all"]))
-        return load_wrdata(path, VECTORS)
+        tstop = stop_time(conditions, start_pct, high_pct)
+        self.session.command("\n".join([f"alterparam {name}={value:.6g}" for name, value in settings]
+                                       + ["reset", f"option temp={conditions['temp']}",
+                                          f"tran 20n {tstop:.6g} 0 500n", f"wrdata {path} {SAVES}",
+                                          "destroy all"]))
+        record = load_wrdata(path, VECTORS)
+        vdd = float(record["cell"][0])
+        reset_falls(record, vdd)
+        self.pulses += len(pulses(record["time"], record["gate"], 0.5 * vdd))
+        self.divider_start_max = max(self.divider_start_max, abs(float(record["divider_max"][0])))
+        return record
+
+    def figures(self):
+        return {"transient_count": self.runs, "pulse_count": self.pulses,
+                "divider_start_max_v": self.divider_start_max}
 
     def close(self):
         self.session.close()
 
 
-def vout_error(record, vset):
-    time = record["time"]
-    start, stop = regulation_window(time, record["gate"], float(record["cell"][0]))
-    return 100.0 * (average(time, record["vout"], start, stop) - vset) / vset
+def vout_error_pct(regulated, vset):
+    return 100.0 * (regulated["vout"] - vset) / vset
 
 
-def peak_error(record, target):
-    time = record["time"]
-    start, stop = regulation_window(time, record["gate"], float(record["cell"][0]))
-    pairs = [pair for pair in pulses(time, record["gate"], 0.5 * float(record["cell"][0])) if start <= pair[0] <= stop]
-    peaks = pulse_peaks(time, record["i_ind"], pairs, 50e-9)
+def peak_errors(record, regulated, target):
+    """Mean and worst error in percent of the isolated regulation pulses' peak current."""
+    peaks = pulse_peaks(record["time"], record["i_ind"], regulated["isolated"], PEAK_MARGIN)
     return float(np.mean([100.0 * (peak - target) / target for peak in peaks])), worst_error(peaks, target)
 
 
-def tstop_for(conditions, spare_periods=1.5):
-    period = regulation_period(conditions["vdd"], conditions["vset"], conditions["iload"])
-    return 0.3e-3 + (MIN_PERIODS + spare_periods) * period
-
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+SUFFIXES = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "k": "e3", "meg": "e6"}
 
 
 def spice_number(text):
-    """A number as SPICE writes it (100u, 4.7meg, 1e-5)."""
+    """A number as SPICE writes it (100u, 4.7meg, 1e-5), read as its decimal literal would be."""
     text = text.strip().lower()
     for suffix in sorted(SUFFIXES, key=len, reverse=True):
         if text.endswith(suffix):
-            return float(text[: -len(suffix)]) * SUFFIXES[suffix]
+            return float(text[: -len(suffix)] + SUFFIXES[suffix])
     return float(text)
 
 
@@ -138,29 +219,53 @@ def corner_conditions(environ):
         return {"vdd": spice_number(environ["SIGNOFF_VDD"]), "temp": spice_number(environ["SIGNOFF_TEMP"]),
                 "vccd": spice_number(environ["SIGNOFF_VCCD"]),
                 "vset": spice_number(environ.get("SIGNOFF_VSET", "9")),
-                "iload": spice_number(environ.get("SIGNOFF_ILOAD", "100u"))}
+                "iload": spice_number(environ.get("SIGNOFF_ILOAD", "100u")),
+                "vref": spice_number(environ.get("SIGNOFF_VREF", str(VREF)))}
     except (KeyError, ValueError) as error:
         raise MeasurementError(f"corner conditions missing or garbled: {error}") from error
 
 
-def trim_vout(search, corner):
+def typical_for(corner):
+    """Conditions of the typical measurement, with the corner's VREF; None when the corner is typical."""
+    typical = {**TYPICAL, "vref": corner["vref"]}
+    return None if typical == corner else typical
+
+
+def measurements(search, corner, start_pct):
+    """Untrimmed record at the corner and typical record, each with its regulation; at the typical
+    corner one transient serves as both."""
     nominal = {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE}
-    untrimmed = vout_error(search.run(corner, nominal, tstop_for(corner)), corner["vset"])
-    typical = vout_error(search.run(TYPICAL, nominal, tstop_for(TYPICAL)), TYPICAL["vset"])
+    record = search.run(corner, nominal, start_pct, UNTRIMMED_SPREAD_PCT)
+    untrimmed = (record, regulation(record))
+    typical = typical_for(corner)
+    if typical is None:
+        return untrimmed, untrimmed
+    record = search.run(typical, nominal, UNTRIMMED_START_PCT, UNTRIMMED_SPREAD_PCT)
+    return untrimmed, (record, regulation(record))
+
+
+def trim_vout(search, corner, start_pct=UNTRIMMED_START_PCT):
+    (_, untrimmed_regulation), (_, typical_regulation) = measurements(search, corner, start_pct)
+    untrimmed = vout_error_pct(untrimmed_regulation, corner["vset"])
+    typical = vout_error_pct(typical_regulation, TYPICAL["vset"])
     code = pick_code(typical, VOUT_STEP_PCT)
-    trimmed = vout_error(search.run(corner, {"vout": code, "peak": NOMINAL_CODE}, tstop_for(corner)),
-                         corner["vset"])
+
+    start = trimmed_start_pct(untrimmed, code, VOUT_STEP_PCT)
+    record = search.run(corner, {"vout": code, "peak": NOMINAL_CODE}, start, start + 2 * START_MARGIN_PCT)
+    trimmed = vout_error_pct(regulation(record), corner["vset"])
     return {"vout_untrim_err_pct": untrimmed, "vout_typical_err_pct": typical, "trim_vout_code": code,
             "vout_trim_err_pct": trimmed}
 
 
-def trim_peak(search, corner):
-    nominal = {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE}
-    tstop = tstop_for(corner, spare_periods=2.5)
-    _, untrimmed = peak_error(search.run(corner, nominal, tstop), PEAK_SETTING)
-    typical, _ = peak_error(search.run(TYPICAL, nominal, tstop_for(TYPICAL)), PEAK_SETTING)
+def trim_peak(search, corner, start_pct=UNTRIMMED_START_PCT):
+    untrimmed_run, typical_run = measurements(search, corner, start_pct)
+    _, untrimmed = peak_errors(*untrimmed_run, PEAK_SETTING)
+    typical, _ = peak_errors(*typical_run, PEAK_SETTING)
     code = pick_code(typical, PEAK_STEP_PCT)
-    _, trimmed = peak_error(search.run(corner, {"vout": NOMINAL_CODE, "peak": code}, tstop), PEAK_SETTING)
+
+    start = trimmed_start_pct(vout_error_pct(untrimmed_run[1], corner["vset"]), code, 0.0)
+    record = search.run(corner, {"vout": NOMINAL_CODE, "peak": code}, start, start + 2 * START_MARGIN_PCT)
+    _, trimmed = peak_errors(record, regulation(record), PEAK_SETTING)
     return {"ipk_untrim_err_pct": untrimmed, "ipk_typical_err_pct": typical, "trim_peak_code": code,
             "ipk_trim_err_pct": trimmed}
 
@@ -172,13 +277,16 @@ def main(argv=None):
     search = None
     try:
         corner = corner_conditions(os.environ)
+
+        # another start of the untrimmed transient, for the run from two starting charges
+        start_pct = spice_number(os.environ.get("SIGNOFF_START_PCT", str(UNTRIMMED_START_PCT)))
         folder = os.environ["SIGNOFF_DIR"]
-        corner["start_frac"] = 0.92 if args.target == "vout" else 0.99
         if args.target == "peak":
             corner.update(vset=9.0, iload=100e-6)
         search = Search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
-        result = trim_vout(search, corner) if args.target == "vout" else trim_peak(search, corner)
-    except (MeasurementError, KeyError, OSError) as error:
+        search_figures = trim_vout if args.target == "vout" else trim_peak
+        result = {**search_figures(search, corner, start_pct), **search.figures()}
+    except (MeasurementError, KeyError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:

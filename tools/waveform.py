@@ -124,6 +124,47 @@ def first_time_above(time, values, level, after):
     return float(times[0])
 
 
+# control latch reset inputs, each with the level that asserts it
+RESET_INPUTS = (("trip", True), ("limit", True), ("en_v", False), ("bias_ok", False))
+RESET_WINDOW = 30e-9
+
+
+def _asserted(time, values, start, stop, threshold, high):
+    first, last = np.searchsorted(time, start, "left"), np.searchsorted(time, stop, "right")
+    seen = np.concatenate((values[first:last], np.interp([start, stop], time, values)))
+    return bool(np.any(seen > threshold) if high else np.any(seen < threshold))
+
+
+def reset_falls(signals, vin, window=RESET_WINDOW):
+    """Number of gate falls; fails on a fall with no reset input asserted within window before it.
+
+    signals holds time, gate and the inputs of RESET_INPUTS, VIN-domain logic judged at VIN/2.
+    """
+    names = ["time", "gate"] + [name for name, _ in RESET_INPUTS]
+    missing = [name for name in names if name not in signals]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the record")
+    time, gate, *resets = [np.asarray(signals[name], dtype=float) for name in names]
+    if any(column.shape != time.shape for column in [gate] + resets):
+        raise MeasurementError("gate and reset inputs differ in length from the time axis")
+    if not all(np.all(np.isfinite(column)) for column in [time, gate] + resets):
+        raise MeasurementError("gate or reset input holds a non-finite value")
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasurementError("no increasing time axis")
+    if not (math.isfinite(vin) and vin > 0):
+        raise MeasurementError(f"VIN {vin} V gives no logic threshold")
+
+    threshold = 0.5 * vin
+    falls = crossings(time, gate, threshold, "fall")
+    for fall in falls:
+        start = max(fall - window, time[0])
+        if not any(_asserted(time, values, start, fall, threshold, high)
+                   for (_, high), values in zip(RESET_INPUTS, resets)):
+            raise MeasurementError(f"gate fall at {fall:.9g} s with no reset input asserted "
+                                   f"in the {window * 1e9:g} ns before it")
+    return len(falls)
+
+
 def efficiency(energy_out, energy_in):
     """Efficiency in percent."""
     if energy_in <= 0 or not math.isfinite(energy_in) or not math.isfinite(energy_out):
