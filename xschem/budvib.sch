@@ -120,7 +120,6 @@ C {lab_pin.sym} 700 -260 0 0 {name=l114 lab=ready}
 C {lab_pin.sym} 700 -240 0 0 {name=l115 lab=limit}
 C {lab_pin.sym} 900 -360 0 1 {name=l116 lab=on}
 C {lab_pin.sym} 900 -340 0 1 {name=l117 lab=run_off}
-C {lab_pin.sym} 900 -320 0 1 {name=l118 lab=armed}
 C {monoflop.sym} 800 0 0 0 {name=xoff}
 C {lab_pin.sym} 700 -40 0 0 {name=l120 lab=vin}
 C {lab_pin.sym} 700 -20 0 0 {name=l121 lab=vss}
