@@ -44,7 +44,7 @@ yet" means the run exists only as a plan.
        comparator_hysteresis. The comparator_divider bench puts the comparator on the divider
        (9 V range, code 8) and ramps VOUT at 0.21 V/ms through the threshold, rows
        comparator_divider_kick and comparator_divider_transitions_up and _down. The ripple row.
-     - Kick 0.15 mV at every corner on the 1 Mohm source. On the divider (schematic,
+     - Kick 0.13 to 0.16 mV at the three corners on the 1 Mohm source. On the divider (schematic,
        ``signoff sim`` of comparator_divider): kick 0.111 mV at tt, 0.112 mV at ss_cold and
        0.114 mV at ff_hot, exactly one transition on each ramp at each corner.
    * - DR-4
