@@ -15,7 +15,7 @@ vprm_vset prm_vset 0 {vset}
 vprm_iload prm_iload 0 {iload}
 
 * 1.5 ms from enable and about six regulation periods
-.tran 20n 2.11m 0 500n
+.tran 20n 2.11m 0 5u
 .save v(xboard.vout_cap) v(xboard.vout_b) v(lx) v(xdut.gate) v(xboard.cell) i(v.xboard.vcell)
 + v(xboard.ibias_b) v(xboard.vccd_b) i(v.xboard.vvccd) i(l.xboard.lmain) v(en) v(prm_vset) v(prm_iload)
 + v(vss) v(xdut.trip) v(xdut.limit) v(xdut.en_v) v(xdut.bias_ok)

@@ -78,8 +78,8 @@ def test_pulse_charge_matches_the_pulse_rate():
 # START AND STOP
 
 def test_untrimmed_start_in_both_ranges():
-    assert trim.start_vout(9.0, trim.UNTRIMMED_START_PCT) == pytest.approx(8.685)
-    assert trim.start_vout(6.0, trim.UNTRIMMED_START_PCT) == pytest.approx(5.79)
+    assert trim.start_vout(9.0, trim.UNTRIMMED_START_PCT) == pytest.approx(8.865)
+    assert trim.start_vout(6.0, trim.UNTRIMMED_START_PCT) == pytest.approx(5.91)
 
 
 def test_trimmed_start_in_both_ranges():
@@ -98,11 +98,11 @@ def test_trimmed_peak_start_keeps_the_output():
 
 
 def test_stop_time_at_100u_and_10u():
-    # 42 burst pulses of 3.743 us at most, then 4.25 periods of 141.6 us at 57.5 mA, after 11 us
+    # 37 burst pulses of 3.689 us at most, then 4.25 periods of 129.6 us at 55 mA, after 11 us
     tt = {"vdd": 3.6, "vset": 9.0, "iload": 100e-6}
-    assert trim.stop_time(tt, -3.5, 3.0) == pytest.approx(770.2e-6, rel=1e-3)
-    # 40 burst pulses, periods ten times longer
-    assert trim.stop_time({**tt, "iload": 10e-6}, -3.5, 3.0) == pytest.approx(6180.8e-6, rel=1e-3)
+    assert trim.stop_time(tt, -3.5, 3.0) == pytest.approx(698.5e-6, rel=1e-3)
+    # 35 burst pulses, periods ten times longer
+    assert trim.stop_time({**tt, "iload": 10e-6}, -3.5, 3.0) == pytest.approx(5652e-6, rel=1e-3)
 
 
 def test_stop_time_fails_when_the_load_outruns_a_burst():

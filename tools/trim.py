@@ -27,21 +27,24 @@ VREF = 1.2
 TYPICAL = {"vdd": 3.6, "temp": 27.0, "vccd": 1.8, "vset": 9.0, "iload": 100e-6, "vref": VREF}
 
 # START POINTS
-# An untrimmed transient starts below the lowest output that the 3% spread before trim allows, and
-# a trimmed one just below the output that the untrimmed result and the code predict.
-UNTRIMMED_SPREAD_PCT = 3.0
-UNTRIMMED_START_PCT = -3.5
+# An untrimmed transient starts below the lowest output that the spread before trim allows, and a
+# trimmed one just below the output that the untrimmed result and the code predict. The spread is
+# taken as 1.5%, three times the 3 sigma of the comparator offset and the corner shift together; a
+# sample that lies lower starts above regulation and its search fails.
+UNTRIMMED_SPREAD_PCT = 1.5
+UNTRIMMED_START_PCT = -1.5
 START_MARGIN_PCT = 0.7
 
 # STOP TIME
 BOARD_L = 47e-6
 BOARD_COUT = 470e-9
 DIODE_DROP = 0.4
-PEAK_SPREAD = 0.15            # peak current before trim
+PEAK_SPREAD = 0.10            # peak current before trim
 OFF_TIME_MAX = 2.5e-6
 T_EN = 1e-6
 FIRST_PULSE_MAX = 10e-6       # enable to the first gate rise
 SPARE_PERIODS = 0.25
+MAX_STEP = 5e-6                # the idle wait between regulation pulses needs no finer step
 
 # REGULATION RECORD
 BURST_GAP = 15e-6             # pulses closer than this belong to one burst
@@ -175,7 +178,7 @@ class Search:
         tstop = stop_time(conditions, start_pct, high_pct)
         self.session.command("\n".join([f"alterparam {name}={value:.6g}" for name, value in settings]
                                        + ["reset", f"option temp={conditions['temp']}",
-                                          f"tran 20n {tstop:.6g} 0 500n", f"wrdata {path} {SAVES}",
+                                          f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}", f"wrdata {path} {SAVES}",
                                           "destroy all"]))
         record = load_wrdata(path, VECTORS)
         vdd = float(record["cell"][0])
