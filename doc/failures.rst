@@ -62,12 +62,44 @@ every simulation of the project.
 Short pulses and runts with gear at the default tolerance
 ---------------------------------------------------------
 
-With gear at the default truncation-error factor (trtol 7), whole-IP runs still showed 5 ns
-runts, pulses cut at 35 mA to 40 mA, and in one mismatch sample a control latch left stuck so
-that switching stopped. The runts came with 10 ns time steps that spanned the gate edge, in
-which the latch flipped with no reset input in view. At trtol 1 the same run gives clean 634 ns
-pulses to 47.7 mA. The block itself was never at fault: the sense-delay bench gives the same
-trip either way. trtol 1 is now set for every simulation, at about 1.5 times the run time.
+With gear at the default truncation-error factor (trtol 7), whole-IP runs of the first cut showed
+5 ns runts, pulses cut at 35 mA to 40 mA, and in one mismatch sample a control latch left stuck so
+that switching stopped. trtol 1 was set for every simulation and seemed to cure it, but a fresh
+run at tt with trtol 1 still ended 34 of 179 pulses at 41 mA to 45 mA. trtol 1 only made the
+fault rarer. The cause was the control latch, as the note on the retried time step below
+explains, and trtol is back at its default.
+
+Control latch flipped by a retried time step
+--------------------------------------------
+
+With set and reset made level-held (set held until the sense amplifier armed, reset held by the
+off-time timer through the off-time), a run of 22 pulses from near regulation at tt still ended
+a pulse at 42.6 mA with no reset input, and gave a 3 ns runt in regulation. In each case a time
+step of 25 ns to 90 ns in the on-time overshot the trip and was rejected, and the retry, a few
+ns long, started from the rejected solution, in which the latch had already flipped. The latch
+holds either state with no input asserted, so the retry kept the flipped one. A 0.5 pF state
+node that took 10 ns to change did not help, since a 40 ns step flipped it just the same. The
+control now holds no state of its own. on is ready, run_off and (demand or held), a reset empties
+the off-time ramp, and done of each timer is a function of its ramp voltage alone. The same run
+at trtol 7 ends every one of its 22 pulses by trip at 49.35 mA to 49.40 mA, within 0.14% of a
+reltol 1e-4 rerun (``make reference``).
+
+Pulse ended by the comparator
+-----------------------------
+
+The first control without a latch made on from demand, ready and run_off. It ended the last pulse
+of the start-up burst at 37.8 mA, because the comparator answered the previous pulse 2.8 us after
+it, in the middle of this one. held, a copy of on that rises in about 30 ns and falls in about
+150 ns on its own 0.3 pF, now keeps a pulse that has started. After a reset, ready is already low,
+so held cannot restart a pulse.
+
+Monoflop drew 11.5 uA once full
+-------------------------------
+
+The first monoflop without a done latch pulled its comparator output low once the ramp was full.
+That turned the ramp-side input device on in reverse, as in the note on the monoflop that drew
+12.6 uA, and 11.5 uA flowed from the pulled-up reference side through the pair. The output is now
+held high once full, done is full or crossed, and the current once done is 0.65 nA at tt.
 
 Operating point lost in the divider resistors
 ---------------------------------------------
@@ -134,17 +166,16 @@ because its charge node followed VCCD down through subthreshold conduction. A le
 added to finish the flip. The nine-transistor shifter that replaced it ends with y low once VCCD
 is near 0 V at every corner.
 
-Divider at a false operating point in whole-IP runs (open)
-----------------------------------------------------------
+Divider at a false operating point in whole-IP runs
+---------------------------------------------------
 
-Two of the five peak searches at ss_cold in the CI run of this first cut saw no pulse at all,
+Two of the five peak searches at ss_cold in the CI run of the first cut saw no pulse at all,
 and VOUT moved by about 2 mA with the switch off. The operating point at the start of the
 transient had the upper divider nodes at about 9e8 V of alternating sign: the kit's
 res_xhigh_po model turns its resistance negative far beyond its voltage range, and the search
-settled on that solution. The same signature stopped one early trim run at tt. The proposed fix is
-to start every whole-IP transient from a defined power-up state (uic, with VIN and Cout given
-initial voltages) instead of an operating point, and to check the divider nodes in each bench.
-It is not in this cut, and the runs that met it are listed in signoff/pending.
+settled on that solution. Every whole-IP deck and search now places a .nodeset on the sixteen
+divider nodes at their code 8 share of the starting VOUT (benches/divider_start.spice), and
+prints the highest divider node at the first time point, held by the rows divider_start_*.
 
 Trip current mismatch of 9.5% (open)
 ------------------------------------
