@@ -23,12 +23,21 @@ trim-tt: netlist
 peak-tt: netlist
 	signoff sim signoff/budvib.toml peak --corner tt --samples 0
 
-# design review DR-1: trip current and comparator threshold over 20 mismatch samples
+# design review DR-1: trip current at code 8 and comparator threshold over 20 mismatch samples,
+# one corner at a time on two cores; the sigma of itrip_static_ma is the trip current's
 dr1:
-	for corner in tt ss_cold; do \
-	    signoff sim signoff/budvib.toml sense_delay --corner $$corner --samples 20; \
-	    signoff sim signoff/budvib.toml comparator --corner $$corner --samples 20; \
-	done
+	@status=0; for corner in tt ss_cold; do \
+	    signoff sim signoff/budvib.toml sense_delay --corner $$corner --samples 20 -j 2 \
+	        --out build/dr1/sense_delay_$$corner || status=1; \
+	    signoff sim signoff/budvib.toml comparator --corner $$corner --samples 20 -j 2 \
+	        --out build/dr1/comparator_$$corner || status=1; \
+	done; exit $$status
+
+# static trip current and sense delay against trim_peak code at tt, outside CI
+.PHONY: trip-codes
+trip-codes:
+	signoff sim signoff/budvib.toml sense_delay --corner tt --samples 0 -j 2 \
+	    --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/trip_codes
 
 # design review DR-5: trim at tt, 9 V and 10 uA with VREF at 1.17 V, the untrimmed transient started
 # 3.5% and 8% below the setpoint; vout_untrim_err_pct of the two runs must agree within 0.1%
