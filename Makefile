@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLIST := build/netlist/budvib.spice
 
-.PHONY: all netlist converter test pytest signoff pending trim-tt peak-tt dr1 crossings clean
+.PHONY: all netlist converter test pytest signoff pending trim-tt peak-tt dr1 crossings reference clean
 
 all: converter
 
@@ -55,6 +55,10 @@ crossings: netlist
 	    echo "== crossings $$bench"; \
 	    signoff sim runs/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 2 || status=1; \
 	done; exit $$status
+
+# whole IP near regulation, the project's options against reltol 1e-4, at the three corners, outside CI
+reference: netlist
+	signoff sim runs/reference.toml reference --corner tt,ss_cold,ff_hot -j 3
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -49,7 +49,7 @@ vhoff h_off 0 0.5
 .meas tran i_ibias_ua param='iin*1e6'
 .meas tran cmp_err_pct param='(icmp/iin-1)*100'
 .meas tran off_err_pct param='(ioff/iin-1)*100'
-.meas tran sns_err_pct param='(isns/(1.5*iin)-1)*100'
+.meas tran sns_err_pct param='(isns/(1.5625*iin)-1)*100'
 .meas tran v_cmp_pin_v find v(ib_cmp) at=19.5u
 .meas tran v_sns_pin_v find v(ib_sns) at=19.5u
 
