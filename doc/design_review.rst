@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan added one case
-(R2-1). Each row gives the failing case, how serious it is, the fix that went into the design or
+(R2-1). A review of the first cut, read as netlists and run in short transients, added R3-1 to
+R3-6. The fix of R3-1 changes the architecture: the control is no longer a set-reset latch, and
+the monoflop no longer has a done latch. Each row gives the failing case, how serious it is, the fix that went into the design or
 the reason there is none, the test or run that covers it, and what that run showed. "Not run
 yet" means the run exists only as a plan.
 
@@ -125,6 +127,53 @@ yet" means the run exists only as a plan.
      - Row shifter_low_vccd (level shifter at VIN 4.2 V, VCCD 1.62 V, ss_cold) and row
        start_low_vccd (whole IP from enable at the same point, first pulse within 10 us).
      - shifter_low_vccd 4.20 V, start_low_vccd 4.97 us, both met in CI.
+   * - R3-1
+     - The control latch was driven by self-ending set and trip pulses of 1.4 ns and 3 ns, and a
+       time step that spanned one left the latch in either state. Pulses ended at 41 mA to 45 mA
+       with no reset input, and split pulses and runts appeared at ff_hot.
+     - High
+     - Set and reset made level-held first. That was not enough: a time step that overshot the
+       trip was rejected, and its retry started from the rejected solution with the latch
+       already flipped (doc/failures.rst). The control now holds no state. on is ready, run_off
+       and (demand or held), a reset empties the off-time ramp, and done of each timer is a
+       function of its ramp voltage. The step control is gear at the default tolerance.
+     - The reset check in tools/waveform.py (a gate fall with no trip, limit, en_v or bias_ok in
+       the 30 ns before it fails the converter, trim and peak measurements), with pytest cases.
+       ``make reference``: 1.2 ms from 2% below 9 V at 100 uA, at each corner, against a
+       reltol 1e-4 rerun of the same deck in the same session.
+     - ``make reference`` (schematic, before the sense-path repair): 22, 27 and 23 pulses at
+       tt, ss_cold and ff_hot, the same count in the rerun, every peak within 0.14%, 0.20% and
+       0.16%. Every gate fall had its reset input.
+   * - R3-2
+     - About 7 s of one core a pulse, 36 minutes for ``make`` at tt, and trim runs of 20 minutes,
+       so the trim rows could not run in CI.
+     - High
+     - Default truncation-error factor once the control was sound (about 2.5 times fewer time
+       points a pulse), a 5 us maximum step while idle, searches started 1.5% below the
+       setpoint, and the typical measurement reused at tt, 9 V, 100 uA. The trapezoidal rule
+       (22% fewer iterations) and device bypass (24% less time) were tried and failed the
+       reference comparison.
+     - CPU a pulse from ``make reference``, ``make`` at tt timed, and the CI total in
+       core-minutes against 150 (README, CI time).
+     - 7.6 s to 9.2 s of one core a pulse in ``make reference`` with three corners run at once,
+       against the 2.5 s target, which is missed and listed in signoff/pending, as is the CI
+       total.
+   * - R3-3
+     - Every IP ground port was named gnd, which ngspice makes node 0 even as a subcircuit port,
+       so the ground bond and pad capacitance were never simulated.
+     - Medium
+     - The IP ground is vss in every block, symbol, schematic and bench.
+     - The converter bench with the 50 mohm ground bond in place prints gnd_bounce_mv.
+     - See the converter figures in the README.
+   * - R3-4
+     - A whole-IP transient started from an operating point could find the divider near
+       -9e8 V, so no pulse came and VOUT moved on false divider current.
+     - High
+     - A .nodeset on the sixteen divider nodes at their code 8 share of the starting VOUT in
+       every whole-IP deck and search (benches/divider_start.spice).
+     - Each whole-IP bench prints divider_start_max_v, held at 12 V by the rows divider_start_*
+       at every corner.
+     - 3.2 V to 7.3 V in the runs made while designing. See the README for the CI figures.
    * - R3-5
      - The kit draws a MOS threshold mismatch once an instance over the root of W L mult, and m
        does not enter it, so each leg array written with m alone drew one unit's mismatch. A DC
