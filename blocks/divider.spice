@@ -47,4 +47,14 @@ xmrange mid range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 
 xmrp range_b range vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrn range_b range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* clamps
+* Off transistors from the tap and the upper string nodes to vss, and from the tap to vin, hold
+* VFB within a junction drop of the rails at the comparator input. Their drain junctions also keep
+* ngspice's Newton steps on these nodes small, which kept a whole-IP transient at ff_hot from
+* jumping to -1260 V on VFB in the middle of a pulse.
+xmcl_lo vfb vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcl_hi vfb vin vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcl3 t3 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcl2 t2 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcl1 t1 vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

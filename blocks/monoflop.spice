@@ -7,8 +7,8 @@
 * the comparator and the ib branch are switched off, so the timer draws no current once done.
 
 * CONTROL
-xmprb runb run vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnrb runb run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmprb runb run vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrb runb run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * act: run high and the ramp not yet full
 xmpa1 na1 runb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,9 +30,10 @@ xmps ib actb pg vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xmns ib act pg vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RAMP
-* xmrst empties the ramp within a few ns, so done falls well before the reset that caused it ends
+* xmrst empties the ramp within about 1 ns, because a trip that resets the off-time lasts only
+* until the gate falls, 3 ns at ff_hot
 xmpc ramp pg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrst ramp runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrst ramp runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=5.16 ps=10.32
 xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xmkeep ramp full_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

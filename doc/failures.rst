@@ -101,6 +101,29 @@ That turned the ramp-side input device on in reverse, as in the note on the mono
 12.6 uA, and 11.5 uA flowed from the pulled-up reference side through the pair. The output is now
 held high once full, done is full or crossed, and the current once done is 0.65 nA at tt.
 
+Off-time lost after a 3 ns trip
+-------------------------------
+
+At ff_hot the peak search showed pairs of pulses 0.8 us apart, the second starting with 25 mA
+still in the inductor. trip lasts only until the gate falls, 3 ns at ff_hot, and the off-time
+ramp, emptied by a 2 um device, was still above the empty threshold when trip ended, so the
+off-time restarted from 1 V and ended after 200 ns. A first fix held the ramp empty for as long
+as the slow copy of on stayed high after each pulse, but that made the pulse and its end a loop
+that a retried time step could flip, and the first pulses after enable ended at 32 mA with no
+reset input. The ramp is now emptied by an 8 um device within about 1 ns, and the pairs are gone.
+
+Divider at -1260 V in the middle of a transient
+-----------------------------------------------
+
+In the same search, the typical measurement regulated for five periods and then, at the trip
+of one pulse, VFB jumped to -1260 V, where the kit's voltage-coefficient term of the short trim
+segments turns negative. The comparator saw VFB far below VREF, and the output ran away by 36 mV
+a pulse. Nothing but the tap's 50 fF held VFB, so one Newton step could carry it that far. Off
+transistors from the tap and the upper string nodes to vss, and from the tap to vin, now clamp
+these nodes at the comparator input, and their drain junctions limit each Newton step. The trim
+error they add is under 0.01% at every corner. Junction diodes of the kit were tried first and
+moved the output by 1.8% at tt and 48% at ss_cold, so they were dropped.
+
 Operating point lost in the divider resistors
 ---------------------------------------------
 
