@@ -46,6 +46,19 @@ dr5: netlist
 	signoff sim runs/long.toml trim --corner tt --at vset=9 --at iload=10u --at vref=1.17 \
 	    --at start_pct=-3.5,-8 --samples 0 -j 2
 
+# design review DR-5, DR-7 and DR-8: whole-IP runs from runs/review.toml, outside CI, two
+# simulations at a time. The untrimmed starts lie below the -2.5% that VREF 1.17 V gives.
+.PHONY: review
+review: netlist
+	@status=0; \
+	signoff sim runs/review.toml trim --corner tt --at vset=9 --at iload=10u --at vref=1.17 \
+	    --at start_pct=-4,-8 --samples 0 -j 2 --out build/review/dr5 || status=1; \
+	signoff sim runs/review.toml dr7_vccd_step --corner tt --out build/review/dr7 || status=1; \
+	signoff sim runs/review.toml dr8_trim_high --corner ss_cold --samples 5 -j 2 \
+	    --out build/review/dr8_trim_high || status=1; \
+	signoff sim runs/review.toml dr8_open_vout --corner tt --out build/review/dr8_open_vout || status=1; \
+	exit $$status
+
 # each block's shortest bench at the crossing corners of runs/crossings.toml, outside CI
 CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_low_vin,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := level_shifter bias divider comparator monoflop sense_delay start
