@@ -71,7 +71,12 @@ yet" means the run exists only as a plan.
      - tools/trim.py with pytest cases (a record with no gate edge and one with too few periods
        must fail), and the trim bench at tt, 9 V, 10 uA with VREF at 1.17 V from two starting
        charges.
-     - pytest cases pass. The two-charge run: not run yet.
+     - pytest cases pass. Two-charge run (``make review``, schematic, before the divider
+       clamps), started at -4% and -8%, both below the -2.44% that VREF 1.17 V gives. Both
+       searches fail at their typical run with "no start-up burst after enable", because that
+       run starts at -1.5%, above regulation, and its first pulse comes 0.44 ms after enable.
+       Their untrimmed records, read with the search's own regulation average, give -2.4346%
+       (5 periods) and -2.4348% (6 periods), which agree within 0.1%.
    * - DR-6
      - The board Schottky leaks at 85 C, which the model misses and which the quiescent bench
        would read as a negative current.
@@ -89,7 +94,15 @@ yet" means the run exists only as a plan.
      - level_shifter bench at every corner (VCCD stepped off and on, VIN ramped with VCCD at 0),
        row shifter_clamp.
      - Clamp within 304 ns of VCCD stepping off (ss_cold, CI), y at most 22 mV during the VIN
-       ramp. The VCCD step in the converter bench: not run yet.
+       ramp. VCCD step in the converter (``make review``, dr7_vccd_step, tt, 9 V, 100 uA,
+       schematic), VCCD off for 60 us from the middle of a regulation pulse with en held high.
+       With the divider clamps, the gate falls 0.100 us after VCCD crosses half and stays below
+       4 uV, VOUT droops and LX peaks at 9.43 V, but no pulse follows in the 122 us after VCCD
+       returns. VFB reads 1.267 V at VOUT 8.96 V (1.197 V expected) once the divider has spent
+       the gap in the 6 V range, so the run fails (open). Before the clamps and the long-unit
+       sense amplifier, the same deck stopped in 0.093 us, drooped 12.8 mV, restarted 4.56 us
+       after VCCD returned and peaked LX at 9.46 V. A run between the two was spoiled by the
+       divider jump (VFB -893 V) that the clamps address.
    * - DR-8
      - Only the feedback path bounds LX, so an open vout connection, or trim_vout 15 on a high
        sample, drives LX past 10.5 V.
@@ -98,7 +111,13 @@ yet" means the run exists only as a plan.
        release (later work), as the datasheet will say.
      - converter at ss_cold with trim_vout 15 on the highest-output sample, and the converter
        with a 1 Gohm vout bond, recorded as a listed miss.
-     - Divider span -5.07% to +4.92%. Both converter runs: not run yet.
+     - Divider span -5.07% to +4.92%. trim_vout 15 at ss_cold and 100 uA (``make review``,
+       dr8_trim_high, seeds 1 to 5, schematic, with the divider clamps): VOUT 9.456 V to
+       9.487 V, and the highest sample (seed 2, +5.42%) peaks LX at 10.03 V, 0.47 V under
+       10.5 V. The vout pin through 1 Gohm at tt and 100 uA from 9 V (dr8_open_vout,
+       schematic, with the clamps): VFB stays under 17 mV, the switch pulses at its off-time,
+       VOUT climbs 6.5 V/ms, and LX peaks at 9.75 V, 10.08 V and 10.40 V at 50 us, 100 us and
+       150 us and passes 10.5 V 167 us after enable. Listed miss, not protected in this release.
    * - DR-9
      - With ibias lost during an on-time, trip and the on-time limit both lose their currents,
        and the inductor current heads for 1 A.
