@@ -39,13 +39,6 @@ trip-codes:
 	signoff sim signoff/budvib.toml sense_delay --corner tt --samples 0 -j 2 \
 	    --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/trip_codes
 
-# design review DR-5: trim at tt, 9 V and 10 uA with VREF at 1.17 V, the untrimmed transient started
-# 3.5% and 8% below the setpoint; vout_untrim_err_pct of the two runs must agree within 0.1%
-.PHONY: dr5
-dr5: netlist
-	signoff sim runs/long.toml trim --corner tt --at vset=9 --at iload=10u --at vref=1.17 \
-	    --at start_pct=-3.5,-8 --samples 0 -j 2
-
 # design review DR-5, DR-7 and DR-8: whole-IP runs from runs/review.toml, outside CI, two
 # simulations at a time. The untrimmed starts lie below the -2.5% that VREF 1.17 V gives.
 .PHONY: review

@@ -96,13 +96,12 @@ yet" means the run exists only as a plan.
      - Clamp within 304 ns of VCCD stepping off (ss_cold, CI), y at most 22 mV during the VIN
        ramp. VCCD step in the converter (``make review``, dr7_vccd_step, tt, 9 V, 100 uA,
        schematic), VCCD off for 60 us from the middle of a regulation pulse with en held high.
-       With the divider clamps, the gate falls 0.100 us after VCCD crosses half and stays below
-       4 uV, VOUT droops and LX peaks at 9.43 V, but no pulse follows in the 122 us after VCCD
-       returns. VFB reads 1.267 V at VOUT 8.96 V (1.197 V expected) once the divider has spent
-       the gap in the 6 V range, so the run fails (open). Before the clamps and the long-unit
-       sense amplifier, the same deck stopped in 0.093 us, drooped 12.8 mV, restarted 4.56 us
-       after VCCD returned and peaked LX at 9.46 V. A run between the two was spoiled by the
-       divider jump (VFB -893 V) that the clamps address.
+       With res_high_po trim ladders, the gate falls 0.100 us after VCCD crosses half and stays
+       below 4 uV, VOUT droops to 8.982 V, switching restarts 4.57 us after VCCD returns, and LX
+       peaks at 9.45 V. With the res_xhigh_po ladders and the divider clamps, no pulse followed
+       in the 122 us after VCCD returned, because VFB read 1.267 V at VOUT 8.96 V (a false
+       solution of the kit's resistor model), and an earlier run was spoiled by a jump of VFB to
+       -893 V (doc/failures.rst).
    * - DR-8
      - Only the feedback path bounds LX, so an open vout connection, or trim_vout 15 on a high
        sample, drives LX past 10.5 V.

@@ -119,10 +119,16 @@ In the same search, the typical measurement regulated for five periods and then,
 of one pulse, VFB jumped to -1260 V, where the kit's voltage-coefficient term of the short trim
 segments turns negative. The comparator saw VFB far below VREF, and the output ran away by 36 mV
 a pulse. Nothing but the tap's 50 fF held VFB, so one Newton step could carry it that far. Off
-transistors from the tap and the upper string nodes to vss, and from the tap to vin, now clamp
-these nodes at the comparator input, and their drain junctions limit each Newton step. The trim
-error they add is under 0.01% at every corner. Junction diodes of the kit were tried first and
-moved the output by 1.8% at tt and 48% at ss_cold, so they were dropped.
+transistors from the tap and the upper string nodes to vss, and from the tap to vin, were added
+first (kit junction diodes moved the output by 1.8% at tt and 48% at ss_cold, and were dropped).
+They were not enough: a CI trim run at 6 V still found a divider node at 2.2 kV, and a VCCD step
+at tt left VFB 5% high after the range switch came back. Both trim ladders are now res_high_po,
+whose kit model is linear, with the same resistance a segment, and every node of the string
+has an off transistor to vss and one to vin (to vout for the upper nodes), whose drain junctions
+limit each Newton step. The trim error at code 8 moves by at most 0.26% at the corners, where the
+two resistor types shift apart, the VCCD step restarts 4.6 us after VCCD returns, and the trim run
+at 6 V that had failed regulates. The trim and peak searches also fail now when any divider node
+leaves 1.5 times the setpoint at any time of a transient.
 
 Operating point lost in the divider resistors
 ---------------------------------------------

@@ -160,3 +160,12 @@ def test_regulation_fails_with_no_gate_edge_after_the_burst():
     rises = [6e-6 + k * 3e-6 for k in range(10)]
     with pytest.raises(MeasurementError):
         trim.regulation(regulation_record(rises, 8.7))
+
+
+def test_divider_check_passes_a_sound_record_and_fails_a_jump():
+    sound = {"divider_max": np.array([7.0, 7.1, 6.9])}
+    trim.check_divider(sound, 9.0)
+    with pytest.raises(MeasurementError):
+        trim.check_divider({"divider_max": np.array([7.0, 1618.0, 7.0])}, 9.0)
+    with pytest.raises(MeasurementError):
+        trim.check_divider({"divider_max": np.array([7.0, -1260.0])}, 9.0)

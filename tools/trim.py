@@ -44,6 +44,7 @@ OFF_TIME_MAX = 2.5e-6
 T_EN = 1e-6
 FIRST_PULSE_MAX = 10e-6       # enable to the first gate rise
 SPARE_PERIODS = 0.25
+DIVIDER_LIMIT = 1.5             # highest divider node over vset
 MAX_STEP = 5e-6                # the idle wait between regulation pulses needs no finer step
 
 # REGULATION RECORD
@@ -153,6 +154,14 @@ def stop_time(conditions, start_pct, high_pct):
     return T_EN + FIRST_PULSE_MAX + burst + (MIN_PERIODS + 1 + SPARE_PERIODS) * period
 
 
+def check_divider(record, vset):
+    """Fails when a divider node leaves the range that VOUT allows at any time of the record, the
+    mark of a false solution of the kit's resistor model."""
+    highest = float(np.max(np.abs(record["divider_max"])))
+    if highest > DIVIDER_LIMIT * vset:
+        raise MeasurementError(f"a divider node reached {highest:.4g} V during the transient")
+
+
 class Search:
     def __init__(self, folder, header, cells, conditions):
         self.folder = folder
@@ -185,6 +194,7 @@ class Search:
         reset_falls(record, vdd)
         self.pulses += len(pulses(record["time"], record["gate"], 0.5 * vdd))
         self.divider_start_max = max(self.divider_start_max, abs(float(record["divider_max"][0])))
+        check_divider(record, conditions["vset"])
         return record
 
     def figures(self):
@@ -243,7 +253,7 @@ def measurements(search, corner, start_pct):
     typical = typical_for(corner)
     if typical is None:
         return untrimmed, untrimmed
-    record = search.run(typical, nominal, UNTRIMMED_START_PCT, UNTRIMMED_SPREAD_PCT)
+    record = search.run(typical, nominal, start_pct, UNTRIMMED_SPREAD_PCT)
     return untrimmed, (record, regulation(record))
 
 
