@@ -22,8 +22,8 @@ yet" means the run exists only as a plan.
      - A 1:50 mirror in weak inversion turns the kit's threshold mismatch into about 8% of trip
        current for each sigma.
      - Medium
-     - Matched mirrors run in strong inversion. The trip legs are copies of the 1.3125 um unit
-       diode (overdrive about 0.35 V), the bias mirrors are W 3 L 15.
+     - Matched mirrors run in strong inversion. The trip legs are copies of the W 2.5 L 7.5
+       unit diode (overdrive about 0.55 V), the bias mirrors are W 3 L 15.
      - 20-seed mismatch run of the comparator threshold and of the trip current at code 8, at tt
        and ss_cold (``make dr1``).
      - ``make dr1``, 20 seeds, every array drawn as on silicon and the bias block's mirror
@@ -37,8 +37,9 @@ yet" means the run exists only as a plan.
      - High
      - One binary ladder for each range, weighted for equal steps. Span -5% to +5%.
      - Divider bench, row divider_step_ratio (0.95 to 1.05), and the vout_trimmed row at 6 V.
-     - Step ratio 1.000 (tt), 0.9996 (ss_cold), 1.0013 (ff_hot). vout_trimmed: cut after one
-       minute a run in CI, pending.
+     - Step ratio 1.000 at tt (CI), 1.0023 at ss_cold and 0.9984 at ff_hot (sim), with the
+       res_high_po ladders. vout_trimmed at 6 V over the five samples at each corner, 10 uA and
+       100 uA (CI): -0.46% to +0.88%, met.
    * - DR-3
      - The latch kicks VFB by 10 to 15 mV through the pair's drain overlap, and demand chatters.
      - High
@@ -55,28 +56,30 @@ yet" means the run exists only as a plan.
      - A sense amplifier that follows the chip enable costs 150 uA of quiescent current, and one
        woken from zero misses the first pulse at ff_hot.
      - High
-     - Mirror gates held by a standing 1.56 uA, leg currents switched by gate, trip held low
+     - Mirror gates held by a standing 1.5625 uA, leg currents switched by gate, trip held low
        while gate is low, 60 ns blanking.
      - quiescent at tt, converter at tt and ff_hot, and the sense_delay bench, which prints the
        trip of the first pulse after 100 us of idle and of a pulse after a full off-time.
-     - sense_delay at tt: 50.41 mA and 50.41 mA, 26.9 ns and 26.8 ns. iq 7.52 uA at tt. The
-       converter regulates at tt and ff_hot (CI). Runt pulses appear at ff_hot in two peak
-       samples, listed in signoff/pending.
+     - sense_delay (sim, sense path of this version): current at trip of the first pulse after
+       idle 50.0 mA at tt, 50.3 mA at ss_cold and 49.6 mA at ff_hot, delay 20.0 ns, 13.2 ns and
+       23.9 ns. The converter regulates at every
+       corner (CI) with every gate fall ended by a reset input, and a second pulse always
+       comes. iq 7.46 uA at tt (CI).
    * - DR-5
      - A trim transient that starts at the setpoint reads its starting charge, biased by the sign
        of the error.
      - Medium
-     - Cout starts 8% below the setpoint, VOUT is averaged over at least three whole regulation
-       periods, and the search fails when it sees fewer.
+     - Cout starts below the lowest output that the spread before trim allows (1.5% below the
+       setpoint), VOUT is averaged over at least three whole regulation periods after the
+       start-up burst, and the search fails when it sees fewer or when no burst comes first.
      - tools/trim.py with pytest cases (a record with no gate edge and one with too few periods
        must fail), and the trim bench at tt, 9 V, 10 uA with VREF at 1.17 V from two starting
        charges.
-     - pytest cases pass. Two-charge run (``make review``, schematic, before the divider
-       clamps), started at -4% and -8%, both below the -2.44% that VREF 1.17 V gives. Both
-       searches fail at their typical run with "no start-up burst after enable", because that
-       run starts at -1.5%, above regulation, and its first pulse comes 0.44 ms after enable.
-       Their untrimmed records, read with the search's own regulation average, give -2.4346%
-       (5 periods) and -2.4348% (6 periods), which agree within 0.1%.
+     - pytest cases pass. Two-charge run (``make review``, schematic), started at -4% and -8%,
+       both below the -2.44% that VREF 1.17 V gives: untrimmed -2.4334% and -2.4337%, which agree
+       within 0.1%, and both pick code 12 and trim to +0.25%. A first run failed at its typical
+       transient, which started at -1.5% whatever VREF was; the typical transient now starts
+       with the untrimmed one.
    * - DR-6
      - The board Schottky leaks at 85 C, which the model misses and which the quiescent bench
        would read as a negative current.
@@ -84,7 +87,7 @@ yet" means the run exists only as a plan.
      - iq is the vin pin current plus IBIAS, with the diode current printed apart. The model
        takes the diode's drop and leakage (the model is not built yet).
      - quiescent at ff_hot with the diode current printed, and the model bench at ff_hot.
-     - quiescent at ff_hot: iq 7.50 uA, diode current 21.1 uA printed apart. The model bench:
+     - quiescent at ff_hot (CI): iq 7.41 uA, diode current 21.1 uA printed apart. The model bench:
        not run yet (the model is not built).
    * - DR-7
      - A cross-coupled shifter holds its state when VCCD is lost, and settles at random at VIN
@@ -124,8 +127,10 @@ yet" means the run exists only as a plan.
      - The on-time limit runs on a res_xhigh_po current from VIN, and bias_ok resets the latch.
      - monoflop bench, row on_time_limit (1.3 us to 6 us at every corner), row
        bias_ok_threshold, and the converter with ibias stepped to 0 during an on-time.
-     - On-time limit 3.06 us (tt), 5.88 us (ss_cold), 1.91 us (ff_hot). bias_ok falls at
-       0.36 to 0.44 uA. The converter run: not run yet.
+     - On-time limit 2.91 us (tt), 5.54 us (ss_cold), 1.84 us (ff_hot) (CI). bias_ok falls at
+       0.36 to 0.44 uA. The ibias_loss bench (whole IP, ibias stepped to 0 during an on-time):
+       the gate falls 0.49 us (tt) and 0.62 us (ss_cold) after the loss, and LX stays at 5.04 V
+       at most (CI).
    * - DR-10
      - The locked rows need about 230 of the 240 core-minutes that CI has, and an extracted
        array of 250 fingers adds most of the excess.
@@ -134,8 +139,9 @@ yet" means the run exists only as a plan.
        ngspice run.
      - One converter run and one trim run timed at each corner, multiplied by the run counts
        of the locked rows, beside the wall time of CI.
-     - Converter runs of 28, 38 and 49 minutes, trim runs of 20 to 23 minutes at each corner,
-       CI 57 minutes with the trim runs cut after one minute. See "CI time" in the README.
+     - CI of this version: 43 minutes on 8 cores and 333 core-minutes (converter 52, trim
+       228, peak 47, the rest 6), against the 150 core-minute budget, which is missed and listed
+       in signoff/pending. See "CI time" in the README.
    * - R2-1
      - The corners move VIN and VCCD together, so no run sees VIN 4.2 V with VCCD 1.62 V, where
        a VCCD sense whose threshold scales with VIN holds the converter off.
@@ -161,7 +167,10 @@ yet" means the run exists only as a plan.
        reltol 1e-4 rerun of the same deck in the same session.
      - ``make reference`` (schematic, before the sense-path repair): 22, 27 and 23 pulses at
        tt, ss_cold and ff_hot, the same count in the rerun, every peak within 0.14%, 0.20% and
-       0.16%. Every gate fall had its reset input.
+       0.16%. On this version: the same counts (22, 27, 21), every pulse after the first within
+       0.17%, 0.41% and 0.37%, but the first pulse after enable 35.9%, 22.9% and 0.50% apart,
+       because it comes while the sense amplifier's leg bias still settles (open, listed). Every
+       gate fall had its reset input.
    * - R3-2
      - About 7 s of one core a pulse, 36 minutes for ``make`` at tt, and trim runs of 20 minutes,
        so the trim rows could not run in CI.
@@ -173,16 +182,17 @@ yet" means the run exists only as a plan.
        reference comparison.
      - CPU a pulse from ``make reference``, ``make`` at tt timed, and the CI total in
        core-minutes against 150 (README, CI time).
-     - 7.6 s to 9.2 s of one core a pulse in ``make reference`` with three corners run at once,
-       against the 2.5 s target, which is missed and listed in signoff/pending, as is the CI
-       total.
+     - 7.4 s to 8.3 s of one core a pulse in ``make reference`` with three corners run at once,
+       against the 2.5 s target, which is missed and listed in signoff/pending, as are ``make``
+       at tt (15.8 minutes in CI) and the CI total (333 core-minutes).
    * - R3-3
      - Every IP ground port was named gnd, which ngspice makes node 0 even as a subcircuit port,
        so the ground bond and pad capacitance were never simulated.
      - Medium
      - The IP ground is vss in every block, symbol, schematic and bench.
      - The converter bench with the 50 mohm ground bond in place prints gnd_bounce_mv.
-     - See the converter figures in the README.
+     - Ground bounce at the IP 9.7 mV peak to peak at tt, 6.3 mV at ss_cold and 7.6 mV at
+       ff_hot (converter, CI).
    * - R3-4
      - A whole-IP transient started from an operating point could find the divider near
        -9e8 V, so no pulse came and VOUT moved on false divider current.
@@ -191,7 +201,9 @@ yet" means the run exists only as a plan.
        every whole-IP deck and search (benches/divider_start.spice).
      - Each whole-IP bench prints divider_start_max_v, held at 12 V by the rows divider_start_*
        at every corner.
-     - 3.2 V to 7.3 V in the runs made while designing. See the README for the CI figures.
+     - 1.9 V to 7.3 V in every whole-IP run of CI, converter, trim and peak searches, quiescent
+       and off-time, at every corner and sample. A jump in the middle of a transient, met later,
+       is in doc/failures.rst.
    * - R3-5
      - The kit draws a MOS threshold mismatch once an instance over the root of W L mult, and m
        does not enter it, so each leg array written with m alone drew one unit's mismatch. A DC

@@ -225,3 +225,16 @@ device gives up a third of its channel charge to vbp as it enters saturation. Th
 with each leg group, now take that charge back, and vbp is within 6 mV 100 ns after gate rises at
 every corner. ``make dr1`` gives 1.95% sigma at tt and 2.19% at ss_cold with the bias block's
 mirror drawn as well, and the delay is 20.0 ns at tt and 13.2 ns at ss_cold.
+
+Switching pulse above its cost target (open)
+--------------------------------------------
+
+A whole-IP pulse costs 5 s to 9 s of one core against the 2.5 s target, and ``make`` at tt takes
+about 16 minutes against 12. Four attempts were made and measured against the reltol 1e-4
+reference. The default truncation-error factor (trtol 7 in place of 1), safe once the control
+held no latch, gave about 2.5 times fewer time points a pulse (about 650 in place of 1,700) and
+is kept. A 5 us maximum step while idle saved another 10% and is kept. The trapezoidal rule saved
+22% of the iterations but gave two pulses more at tt and peaks up to 4% off at ff_hot, and device
+bypass saved 24% of the time but ended one pulse 2% low, so both were dropped. What remains is
+about 6 Newton iterations a time point, each about 1.4 ms for some 380 transistors, with a third
+of the time points rejected by the truncation-error test.

@@ -21,35 +21,45 @@ VIN.
         ibias ──▶ bias ──▶ mirrors, bias_ok
 ```
 
-This is the first cut: every block is drawn as transistors and simulated as a schematic. Nothing
-is laid out yet, and the real-number model and the datasheet are not written yet.
+The control holds no state of its own. The gate is on while the off-time timer is ready, no reset
+is asserted (trip, the on-time limit, or a low enable), and either the comparator asks for a pulse
+or the pulse has already started. A reset empties the off-time ramp within a nanosecond, so ready
+falls at once and stays low for the whole off-time, and each timer's done is a function of its
+ramp voltage. The state of the loop therefore lives on capacitors that charge at a known rate,
+and no simulator time step can leave a latch in a state that its inputs don't hold. doc/failures.rst
+tells how the first cut's set-reset latch was flipped by retried time steps.
+
+Every block is drawn as transistors and simulated as a schematic. Nothing is laid out yet, and
+the real-number model and the datasheet are not written yet.
 
 ## Results
 
 Figures are from schematic simulations (no extracted layout, no model). "CI" is the
-`signoff run` of `bash .ci/run` on a fresh clone of this first cut, which took 57 minutes on an
-8-core machine. "sim" is `signoff sim signoff/budvib.toml BENCH --corner C` on the same sources.
-Converter figures are at 9 V and 100 uA with nominal codes and no mismatch.
+`signoff run` of `bash .ci/run` on a fresh clone of this version (43 minutes on an 8-core
+machine). "sim" is `signoff sim signoff/budvib.toml BENCH --corner C` on the same sources.
+Converter figures are at 9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give
+the range over their five samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| main_tt, main_corners (VOUT error) | within 6% | +0.047% | +0.054% | -0.006% | CI, converter |
-| eff_tt, eff_corners | 65% (tt), 55% | 88.1% | 86.8% | 79.4% | CI, converter |
-| startup_time | at most 1.5 ms | 0.33 ms | 0.56 ms | 0.22 ms | CI, converter |
-| startup_overshoot | under 5% | 0.12% | 0.10% | 0.27% | CI, converter |
-| switch_drain (LX peak) | at most 10.5 V | 9.45 V | 9.54 V | 9.37 V | CI, converter |
-| ripple (stretch) | under 50 mV | 21.7 mV | 17.5 mV | 19.8 mV | CI, converter |
-| iq | at most 40 uA (tt) | 7.52 uA | 7.65 uA | 7.50 uA | CI (tt), sim (ss_cold, ff_hot) |
-| off_time | at least 1.6 us | 2.27 us | 2.46 us | 2.04 us | CI, off_time |
-| sense_delay | at most 40 ns (ss_cold) | 26.9 ns | 21.6 ns | 30.6 ns | CI (ss_cold), sim (tt, ff_hot) |
-| ipk_trimmed (peak after trim, 5 samples) | within 20% | -9.5% to +5.8%, 1 run over time | -11.4% to +3.3%, 2 runs failed | -97.6% to +21.1% | CI, peak (missed, pending) |
-| vout_untrimmed, vout_trimmed (9 V, 100 uA, no mismatch) | within 6%, 2% | +0.044%, +0.044% | +0.054%, +0.054% | +0.008%, +0.008% | sim with runs/long.toml, outside CI; cut after 1 minute in CI (pending) |
+| main_tt, main_corners (VOUT error) | within 6% | +0.055% | +0.315% | -0.221% | CI, converter |
+| eff_tt, eff_corners | 65% (tt), 55% | 88.0% | 87.7% | 80.0% | CI, converter |
+| startup_time | at most 1.5 ms | 0.29 ms | 0.48 ms | 0.20 ms | CI, converter |
+| startup_overshoot | under 5% | 0.16% | 0.11% | 0.22% | CI, converter |
+| switch_drain (LX peak) | at most 10.5 V | 9.46 V | 9.57 V | 9.35 V | CI, converter |
+| ripple (stretch) | under 50 mV | 21.8 mV | 18.5 mV | 25.7 mV | CI, converter |
+| iq | at most 40 uA (tt) | 7.46 uA | | | CI, quiescent |
+| off_time | at least 1.6 us | 2.18 us | 2.35 us | 1.98 us | CI, off_time |
+| sense_delay | at most 40 ns (ss_cold) | 20.0 ns | 13.2 ns | 23.9 ns | CI (ss_cold), sim (tt, ff_hot) |
+| ipk_trimmed (peak after trim, 5 samples) | within 20% | -0.75% to +0.58% | -3.14% to -1.63% | -1.17% to +2.58% | CI, peak |
+| vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.64% to +0.66% | -0.36% to +0.92% | -0.92% to +0.30% | CI, trim |
+| vout_trimmed (same runs) | within 2% | -0.29% to +0.56% | -0.17% to +0.88% | -0.48% to +0.59% | CI, trim |
 | model_agreement, eff_10u_model | | not built | | | |
 
-At tt and 10 uA the same search gives +0.053% before and after trim. All four searches picked
-code 8. The quiescent run also prints the board Schottky's reverse current apart from iq: 0.37 uA at tt
-and 21.1 uA at ff_hot. The converter pulses at 10.7 kHz at tt, 13.4 kHz at ss_cold and
-15.0 kHz at ff_hot, the last raised by that leakage.
+The converter pulses at 10.4 kHz at tt, 12.1 kHz at ss_cold and 11.2 kHz at ff_hot, and the
+ground of the IP bounces by 9.7 mV, 6.3 mV and 7.6 mV peak to peak behind its 50 mohm bond. Before
+trim the peak current lies within -1.7% to +5.3% of 50 mA over the fifteen peak samples. Every
+gate fall of every converter, trim and peak transient in CI had its reset input.
 
 Rows of the project's own, all met in CI:
 
@@ -57,28 +67,52 @@ Rows of the project's own, all met in CI:
 |---|---|---|---|
 | divider_step_ratio (6 V step over 9 V step) | 0.95 to 1.05 | 1.000 | tt |
 | shifter_low_vccd (y high at VIN 4.2 V, VCCD 1.62 V) | at least 3.78 V | 4.20 V | ss_cold |
-| shifter_clamp (y low after VCCD steps off) | at most 1000 ns | 304 ns | ss_cold |
+| shifter_clamp (y low after VCCD steps off) | at most 1000 ns | 290 ns | ss_cold |
 | bias_ok_threshold (ibias where bias_ok falls) | 0.2 uA to 0.7 uA | 0.36 uA to 0.44 uA | every corner |
-| comparator_kick (on VFB) | at most 0.5 mV | 0.17 mV | tt |
+| comparator_kick (on VFB) | at most 0.5 mV | 0.16 mV | tt |
 | comparator_hysteresis (at VFB) | at most 2 mV | 1.14 mV | tt |
-| on_time_limit | 1.3 us to 6 us | 1.92 us to 5.88 us | every corner |
-| monoflop_done_current | at most 20 nA | 0.62 nA | tt |
-| start_low_vccd (first pulse after en, VIN 4.2 V, VCCD 1.62 V) | at most 10 us | 4.97 us | ss_cold |
-| ibias_loss_gate (gate high after ibias is lost in an on-time) | at most 6 us | 0.48 us | tt, ss_cold |
+| comparator_divider_kick (on the divider's tap) | at most 0.5 mV | 0.11 mV | tt |
+| comparator_divider_transitions_up, _down | exactly 1 | 1, 1 | tt |
+| on_time_limit | 1.3 us to 6 us | 1.84 us to 5.54 us | every corner |
+| monoflop_done_current | at most 20 nA | 0.68 nA | tt |
+| start_low_vccd (first pulse after en, VIN 4.2 V, VCCD 1.62 V) | at most 10 us | 4.80 us | ss_cold |
+| ibias_loss_gate (gate high after ibias is lost in an on-time) | at most 6 us | 0.62 us | tt, ss_cold |
 | ibias_loss_lx | at most 10.5 V | 5.04 V | tt, ss_cold |
+| divider_start_* (highest divider node at the start) | at most 12 V | 7.27 V | every whole-IP bench, corner and sample |
 
+The planted circuit fault (tests/faults/divider_bit0_range.patch, bit 0 of the 9 V trim ladder
+switched by the wrong range signal) is caught in CI by divider_step_ratio. The monoflop draws
+74 nA once done at ss_cold (sim), above the 20 nA that its row asks at tt, because the ramp takes
+longer there to reach the threshold where the timer switches off.
+
+## Sense path
+
+The trip current at code 8 has 1.95% one-sigma mismatch at tt and 2.19% at ss_cold over 20
+seeds (`make dr1`, schematic), against a 3% budget; the comparator threshold has 1.44 mV and
+1.35 mV. Every matched array carries mult beside m, so the kit draws its mismatch as silicon
+would. The static trip current at code 8 is 48.6 mA at tt, 49.6 mA at ss_cold and 47.6 mA at
+ff_hot, and the current at trip of a first pulse after 100 us of idle is 50.0 mA, 50.3 mA and
+49.6 mA (sense_delay bench, sim). Against trim_peak code at tt (`make trip-codes`) the static trip
+runs from 35.76 mA at code 0 to 59.83 mA at code 15 in even steps of 1.60 mA. The sense delay is
+20.0 ns at tt, 13.2 ns at ss_cold and 23.9 ns at ff_hot, and the blanking (armed) ends 62 ns,
+50 ns and 66 ns after the gate rises.
 ## Use
 
-    make          # netlists the top level and runs the converter at tt, printing its figures
-    make test     # pytest, then signoff run on each configuration in signoff/, then signoff/pending
-    make trim-tt  # a trim_vout search at tt run to the end, outside CI (runs/long.toml)
-    make dr1      # trip current and comparator threshold over 20 mismatch samples, outside CI
+    make             # netlists the top level and runs the converter at tt, printing its figures
+    make test        # pytest, then signoff run on each configuration in signoff/, then signoff/pending
+    make reference   # whole IP near regulation against a reltol 1e-4 rerun, at each corner
+    make crossings   # each block's shortest bench at the four crossing corners
+    make dr1         # trip current and comparator threshold over 20 mismatch samples
+    make trip-codes  # static trip current against trim_peak code at tt
+    make review      # the design review's runs: two starting charges, a VCCD step, two high-LX cases
+    make trim-tt     # one trim_vout search at tt (runs/long.toml)
 
-The project needs these tools on PATH: `signoff` (the project's sign-off), ngspice, xschem,
-python3 with numpy and pytest, and the sky130A kit under PDK_ROOT. `signoff` prints a verdict
-as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, which `make test` prints. .ci/run installs what is missing
-and calls `make test`.
+Every target but `make test` runs outside CI, and its record is below or in
+doc/design_review.rst. The project needs these tools on PATH: `signoff` (the project's
+sign-off), ngspice, xschem, python3 with numpy and pytest, and the sky130A kit under PDK_ROOT.
+`signoff` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, which `make test` prints. .ci/run
+installs what is missing and calls `make test`.
 
 ## Pins
 
@@ -86,67 +120,137 @@ and calls `make test`.
 |---|---|---|---|
 | vin | supply | 2.7 V to 4.2 V | Controller, gate driver and level-shifter outputs |
 | vccd | supply | 1.62 V to 1.98 V | Chip logic supply, feeds only the level-shifter inputs |
-| gnd | ground | 0 | Switch source, controller and substrate |
+| vss | ground | 0 | Switch source, controller and substrate |
 | lx | inout | up to 10.5 V | Switch drain, to the inductor and the Schottky anode |
 | vout | input | 6 V or 9 V | Top of the on-chip divider |
 | vref | input | 1.2 V | Reference from outside the IP |
 | ibias | input | 1 uA into the pin | Bias current from outside the IP |
 | en | input | VCCD logic | High runs the converter |
 | range | input | VCCD logic | High selects 9 V, low 6 V |
-| trim_peak3..0 | input | VCCD logic | Peak current, code 8 is 50 mA, about 3.1% a code |
+| trim_peak3..0 | input | VCCD logic | Peak current, code 8 is 50 mA, 1.6 mA a code |
 | trim_vout3..0 | input | VCCD logic | Output voltage, code 8 is nominal, about 0.67% a code |
 
 ## Blocks
 
 Each leaf block is a hand-written SPICE subcircuit in blocks/, with a symbol in xschem/. The top
-level is the xschem schematic xschem/budvib.sch, drawn by tools/xschem_draw.py and netlisted by
-tools/netlist_top.sh into build/netlist/budvib.spice (not committed).
+level is the xschem schematic xschem/budvib.sch, kept and edited as an xschem file and netlisted
+by tools/netlist_top.sh into build/netlist/budvib.spice (not committed). The IP ground is vss in
+every block, symbol, schematic and bench, because ngspice makes a node named gnd its global
+ground even as a subcircuit port.
 
 | Block | Ports | Content |
 |---|---|---|
-| power_switch | lx sns gate gnd | 100 fingers of 20 um (two instances of 1000 um, the model's width limit) and a 2 um sense finger |
-| sense_amp | vin gnd lx sns gate en ib trim3..0 trip | Isolation pair, common-gate pair, two trimmed legs of 1.5625 uA units, diode current detector, low-threshold and hysteretic inverters, 60 ns blanking |
-| comparator | vin gnd inp inn ib en out | NMOS pair with cascodes, clamped first stage, steered hysteresis, output stage |
-| monoflop | vin gnd run ib vref done | MIM ramp on a mirror of ib, comparator against vref, done latch, no current once done |
-| gate_driver | vin gnd in gate | Four inverters with a taper of 4 |
-| divider | vout vin gnd range trim3..0 vfb | 9 Mohm res_xhigh_po string, one binary trim ladder for each range, range by a ground-end switch |
-| control | vin gnd en demand trip ready limit on run_off run_max | Reset-dominant set-reset latch in static CMOS |
-| bias | vin gnd ibias en ib_cmp ib_sns ib_off bias_ok | NMOS diode, strong-inversion mirrors, bias_ok current comparison |
-| level_shifter | vccd vin gnd a y | Cross-coupled shifter whose output is held low while VCCD is absent |
+| power_switch | lx sns gate vss | 100 fingers of 20 um (two instances of 1000 um, the model's width limit) and a 2 um sense finger |
+| sense_amp | vin vss lx sns gate en ib trim3..0 trip armed | Isolation pair, common-gate pair of W 72 L 3, two trimmed legs of 1.5625 uA units (W 2.5 L 7.5, m with mult), charge dummies on the leg bias, diode current detector, low-threshold and hysteretic inverters, 60 ns blanking (armed) |
+| comparator | vin vss inp inn ib en out | NMOS pair with cascodes, clamped first stage, steered hysteresis, output stage |
+| monoflop | vin vss run ib vref done | MIM ramp on a mirror of ib, emptied within 1 ns while run is low; done is the ramp above vref (comparator) and above an empty threshold; the ramp is held at VIN once full, with no current |
+| gate_driver | vin vss in gate | Four inverters with a taper of 4 |
+| divider | vout vin vss range trim3..0 vfb | 9 Mohm res_xhigh_po string, one binary res_high_po trim ladder for each range, range by a ground-end switch, off-transistor clamps on the tap and the upper nodes |
+| control | vin vss en demand trip ready limit on run_off | Static CMOS without a latch: run_off is no trip, limit or low en; on is ready, run_off and (demand or held), held a slow copy of on |
+| bias | vin vss ibias en ib_cmp ib_sns ib_off bias_ok | NMOS diode, strong-inversion mirrors, bias_ok current comparison |
+| level_shifter | vccd vin vss a y | Cross-coupled shifter whose output is held low while VCCD is absent |
 
 The design departs from the architecture's block table in these places:
-- The divider has a vin port, which supplies its range inverter.
-- control takes the off-time timer's done as `ready` (high when the off-time has elapsed) where
-  the architecture names an active-high `blank`.
+- The control is not a set-reset latch. The latch was flipped by retried simulator time steps
+  even with level-held set and reset, so the state now lives on the timer ramps and on held.
+  The on-time limit timer runs from the switch gate, and the off-time timer from run_off.
+- The divider has a vin port, which supplies its range inverter and its tap clamp. Its trim
+  ladders are res_high_po, whose kit model is linear, because short res_xhigh_po segments led
+  ngspice to false solutions.
 - The power switch is two instances of 1000 um because the kit's nfet_g5v0d10v5 model has no bin
   above 1010 um. Ron is 1.05 ohm, set by the drift region rather than the gate drive.
-- ib_sns is 1.56 uA, one unit of the sense amplifier's trip legs.
+- ib_sns is 1.5625 uA, one unit of the sense amplifier's trip legs. The reference diode is one
+  long unit rather than several, because several units would need several times the standing
+  current.
 
 doc/design_review.rst holds the review table, and doc/failures.rst the design failures met so
 far with their causes and fixes.
+## Crossings
+
+`make crossings` ran each block's shortest bench once at four crossings of the specification's
+ranges (runs/crossings.toml), on the schematic. VCCD takes 1.62 V with the slow process and
+1.98 V with the fast one. The start bench also runs a row of its own there, with the first pulse
+at each corner's own supplies. Figures are in the order of the corners in the header.
+
+| Bench | Row (limit) | ss, 2.7 V, -40 C, res/cap typical | ff, 2.7 V, 85 C, low | ss, 2.7 V, -40 C, low | ff, 4.2 V, 85 C, high |
+|---|---|---|---|---|---|
+| level_shifter | shifter_clamp (at most 1000 ns) | 290 ns | 83 ns | 290 ns | 34 ns |
+| level_shifter | shifter_low_vccd (at least 3.78 V) | 4.20 V | 4.20 V | 4.20 V | 4.20 V |
+| bias | bias_ok_threshold (0.2 uA to 0.7 uA) | 0.517 uA | 0.382 uA | 0.617 uA | 0.232 uA |
+| divider | divider_step_ratio (0.95 to 1.05) | 1.0004 | 1.0040 | 1.0016 | 0.9992 |
+| comparator | comparator_kick (at most 0.5 mV) | 0.126 mV | 0.129 mV | 0.126 mV | 0.149 mV |
+| comparator | comparator_hysteresis (at most 2 mV) | 0.70 mV | 1.66 mV | 0.70 mV | 1.65 mV |
+| monoflop | on_time_limit (1.3 us to 6 us) | 4.43 us | 3.27 us | 3.48 us | 2.90 us |
+| monoflop | monoflop_done_current (at most 20 nA) | 0.49 nA | 1.61 nA | 0.47 nA | 10.9 nA |
+| start | start_low_vccd (at most 10 us) | 4.77 us | 3.97 us | 4.34 us | 4.43 us |
+| start | start_crossing, own supplies (at most 10 us) | 4.61 us | 4.00 us | 4.38 us | 4.44 us |
+| sense_delay | sense_delay (at most 40 ns) | 19.7 ns | 13.8 ns | not run | not run |
+
+Every row that ran is met. The closest margin is bias_ok_threshold at 0.232 uA with the fast
+process and high passives. The level shifter, bias, divider, comparator and monoflop rows ran on
+the blocks as they were before the last two monoflop changes (the ramp held full at VIN, then
+emptied by a larger device), and the start rows on the control of that time. The sense_delay
+bench ran at two crossings only, in the sense path's own runs. The whole set was not run again on
+the final circuit.
+
+## Soundness and cost of the whole-IP runs
+
+Every whole-IP figure rests on ngspice's step control, so `make reference` runs 1.2 ms of the
+whole IP from 2% below 9 V at 100 uA at each corner, with the project's options (gear at the
+default truncation-error factor) and again at reltol 1e-4 in the same session, and compares them
+pulse by pulse. The converter, trim and peak measurements also fail on any gate fall that had no
+reset input (trip, limit, en_v or bias_ok) in the 30 ns before it.
+
+`make reference` on this version (schematic, three corners at once on this machine):
+
+| Corner | Pulses (reference) | Largest peak difference | Largest after the first pulse | CPU a pulse | Time points a pulse |
+|---|---|---|---|---|---|
+| tt | 22 (22) | 35.9% | 0.17% | 8.3 s | 675 |
+| ss_cold | 27 (27) | 22.9% | 0.41% | 8.0 s | 672 |
+| ff_hot | 21 (21) | 0.50% | 0.37% | 7.4 s | 559 |
+
+The comparison fails at the first pulse after enable, which ends at 46.8 mA in the project's run
+and at 34.4 mA in the reference at tt (40.2 mA and 32.7 mA at ss_cold). That pulse comes about
+4.5 us after enable, while the sense amplifier's leg bias is still settling (it takes about 8 us
+since the legs were lengthened for matching), so its trip depends on a slow, shallow crossing
+that the two step controls resolve differently. Every later pulse agrees within 0.41%, and every
+gate fall had its reset input. The row stays open in signoff/pending. On the previous sense
+amplifier the same comparison passed at every corner (22, 27 and 23 pulses, every peak within
+0.14%, 0.20% and 0.16%). The whole-IP figures above rest on regulation pulses, which agree; the
+start-up figures include the first pulse.
+
+The cost a pulse misses its 2.5 s target, and `make` at tt its 12 minutes. About 500 to 650 time
+points a pulse remain: some 60 at turn-on, 40 in the on-time, 100 around turn-off and 150 in the
+LX ringing after demagnetization. Each costs about 6 Newton iterations of about 1.4 ms for some
+380 transistors. The trapezoidal rule (22% fewer iterations) and device bypass (24% less time)
+were tried, and both failed the comparison with the reference (the trapezoidal rule gave two
+pulses more at tt and peaks up to 4% off at ff_hot, bypass a pulse 2% low at tt). Looser voltage
+and current tolerances (vntol 1e-4, abstol 1e-9) saved 14% of the iterations in a ten-pulse run
+and spread the peaks over 0.6%, and were not taken further.
 
 ## CI time
 
-The CI run of this first cut (`bash .ci/run` on a fresh clone, on an 8-core machine) took
-57 minutes in all. The simulations run eight at a time, one ngspice thread each, and these
-run times were measured in that run:
+The CI run of this version (`bash .ci/run` on a fresh clone, on an 8-core machine) took
+43 minutes, eight simulations at a time with one ngspice thread each. The times a run below are
+from the file times of each run folder in that run, and the core-minutes add them up.
 
-| Run | Count in the locked rows | Time a run | Core time |
+| Run | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| converter (about 220 to 300 pulses) | 3 | 28 min (ff_hot), 38 min (tt), 49 min (ss_cold) | 115 min |
-| trim, to the end (outside CI, no mismatch) | 60 | 21 min (tt), 23 min (ss_cold), 20 min (ff_hot), 22 min (tt at 10 uA) | about 1,300 min |
-| trim, as cut in CI | 60 | 1 min | 60 min |
-| peak | 15 | 10 min to 45 min | about 200 min |
-| the other benches | about 30 | under 2 min | about 30 min |
+| converter (133 to 219 pulses from enable) | 3 | 12.5 min (ff_hot), 15.8 min (tt), 24.2 min (ss_cold) | 52 |
+| trim (two or three transients, 20 to 58 pulses) | 60 | 1.6 min to 6.2 min | 228 |
+| peak (two or three transients, 20 to 42 pulses) | 15 | 1.8 min to 4.2 min | 47 |
+| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.1 min to 0.9 min | 5 |
+| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) and the fault's divider runs | 16 | under 0.1 min to 0.4 min | 1 |
+| all of `make test` | 104 | | 333 |
 
-A transient costs about 7 s of one core for each switching pulse, most of it in the 100 ns
-around turn-off and in the LX ringing that follows demagnetization, and the truncation-error
-bound that keeps the control latch sound (trtol 1) adds about half. The CI run used 231 core-minutes in
-all. With the trim searches run to the end it would need about 1,600 core-minutes or more, well
-over three hours on eight cores against the 30 minutes it aims at, so each trim run is cut after
-one minute and its rows stand in signoff/pending. The trim runs were timed one at each corner at 9 V and 100 uA, and once at tt and
-10 uA, four at a time on the same machine.
+This is more than twice the 150 core-minutes that `make test` is given, so a CI machine with two
+cores would need close to three hours. ngspice reported 330 minutes of user time for the run. The
+trim rows alone take 228 core-minutes, because each of their 60 runs needs about 35 switching
+pulses at 5 s to 9 s of one core each. The miss is listed in signoff/pending, with `make` at tt,
+whose converter run took 15.8 minutes against 12.
 
 ## Status
 
-signoff/pending lists every row and part that is not met or not built, with its reason.
+signoff/pending lists every row and part that is not met or not built, with its reason. `make
+test` ends with SIGNOFF OPEN: the only failing item is model_agreement, whose model is not
+built yet.
