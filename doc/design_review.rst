@@ -113,13 +113,13 @@ yet" means the run exists only as a plan.
        release (later work), as the datasheet will say.
      - converter at ss_cold with trim_vout 15 on the highest-output sample, and the converter
        with a 1 Gohm vout bond, recorded as a listed miss.
-     - Divider span -5.07% to +4.92%. trim_vout 15 at ss_cold and 100 uA (``make review``,
-       dr8_trim_high, seeds 1 to 5, schematic, with the divider clamps): VOUT 9.456 V to
-       9.487 V, and the highest sample (seed 2, +5.42%) peaks LX at 10.03 V, 0.47 V under
+     - Divider span -5.07% to +4.92% at tt. trim_vout 15 at ss_cold and 100 uA (``make review``,
+       dr8_trim_high, seeds 1 to 5, schematic, res_high_po trim ladders): VOUT 4.23% to 5.53%
+       high, and the highest sample (seed 4, +5.53%) peaks LX at 10.05 V, 0.45 V under
        10.5 V. The vout pin through 1 Gohm at tt and 100 uA from 9 V (dr8_open_vout,
-       schematic, with the clamps): VFB stays under 17 mV, the switch pulses at its off-time,
+       schematic, final divider): VFB stays under 17 mV, the switch pulses at its off-time,
        VOUT climbs 6.5 V/ms, and LX peaks at 9.75 V, 10.08 V and 10.40 V at 50 us, 100 us and
-       150 us and passes 10.5 V 167 us after enable. Listed miss, not protected in this release.
+       150 us and passes 10.5 V 166.8 us after enable. Listed miss, not protected in this release.
    * - DR-9
      - With ibias lost during an on-time, trip and the on-time limit both lose their currents,
        and the inductor current heads for 1 A.

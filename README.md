@@ -26,8 +26,8 @@ is asserted (trip, the on-time limit, or a low enable), and either the comparato
 or the pulse has already started. A reset empties the off-time ramp within a nanosecond, so ready
 falls at once and stays low for the whole off-time, and each timer's done is a function of its
 ramp voltage. The state of the loop therefore lives on capacitors that charge at a known rate,
-and no simulator time step can leave a latch in a state that its inputs don't hold. doc/failures.rst
-tells how the first cut's set-reset latch was flipped by retried time steps.
+and the control has no latch that a retried simulator time step could leave flipped.
+doc/failures.rst tells how the first cut's set-reset latch was flipped by retried time steps.
 
 Every block is drawn as transistors and simulated as a schematic. Nothing is laid out yet, and
 the real-number model and the datasheet are not written yet.
@@ -177,21 +177,23 @@ at each corner's own supplies. Figures are in the order of the corners in the he
 | level_shifter | shifter_clamp (at most 1000 ns) | 290 ns | 83 ns | 290 ns | 34 ns |
 | level_shifter | shifter_low_vccd (at least 3.78 V) | 4.20 V | 4.20 V | 4.20 V | 4.20 V |
 | bias | bias_ok_threshold (0.2 uA to 0.7 uA) | 0.517 uA | 0.382 uA | 0.617 uA | 0.232 uA |
-| divider | divider_step_ratio (0.95 to 1.05) | 1.0004 | 1.0040 | 1.0016 | 0.9992 |
+| divider | divider_step_ratio (0.95 to 1.05) | 1.0026 | 1.0010 | 1.0035 | 0.9973 |
 | comparator | comparator_kick (at most 0.5 mV) | 0.126 mV | 0.129 mV | 0.126 mV | 0.149 mV |
 | comparator | comparator_hysteresis (at most 2 mV) | 0.70 mV | 1.66 mV | 0.70 mV | 1.65 mV |
-| monoflop | on_time_limit (1.3 us to 6 us) | 4.43 us | 3.27 us | 3.48 us | 2.90 us |
-| monoflop | monoflop_done_current (at most 20 nA) | 0.49 nA | 1.61 nA | 0.47 nA | 10.9 nA |
+| monoflop | on_time_limit (1.3 us to 6 us) | 4.47 us | 3.30 us | 3.52 us | 2.93 us |
+| monoflop | monoflop_done_current (at most 20 nA) | 0.50 nA | 1.97 nA | 0.47 nA | 23.1 nA, missed |
 | start | start_low_vccd (at most 10 us) | 4.77 us | 3.97 us | 4.34 us | 4.43 us |
 | start | start_crossing, own supplies (at most 10 us) | 4.61 us | 4.00 us | 4.38 us | 4.44 us |
 | sense_delay | sense_delay (at most 40 ns) | 19.7 ns | 13.8 ns | not run | not run |
 
-Every row that ran is met. The closest margin is bias_ok_threshold at 0.232 uA with the fast
-process and high passives. The level shifter, bias, divider, comparator and monoflop rows ran on
-the blocks as they were before the last two monoflop changes (the ramp held full at VIN, then
-emptied by a larger device), and the start rows on the control of that time. The sense_delay
-bench ran at two crossings only, in the sense path's own runs. The whole set was not run again on
-the final circuit.
+Every row that ran is met but one. The monoflop draws 23.1 nA once done with the fast process,
+4.2 V, 85 C and high passives, against the 20 nA of its row, which CI holds at tt (0.68 nA). The
+8 um device that empties the off-time ramp within a nanosecond leaks there, and the case is listed
+in signoff/pending. The closest margin among the rows met is bias_ok_threshold at 0.232 uA with
+the fast process and high passives. The divider and monoflop rows ran on the final blocks. The
+level shifter, bias and comparator rows ran on blocks that have not changed since, and the start
+rows on the control and monoflop as they were before the ramp's discharge device and the divider
+changed. The sense_delay bench ran at two crossings only, in the sense path's own runs.
 
 ## Soundness and cost of the whole-IP runs
 
