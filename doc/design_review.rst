@@ -234,4 +234,5 @@ yet" means the run exists only as a plan.
      - The bias block's ib_sns at each corner (1 uA into ibias, output at 2 V), and
        sense_delay against the peak bench at tt.
      - ib_sns 1.557 uA (tt), 1.564 uA (ss_cold), 1.551 uA (ff_hot). sense_delay at tt: 50.0 mA
-       at trip with code 8. The peak bench: not run yet on this sense amplifier.
+       at trip with code 8. The peak bench at tt (CI, five samples, regulation pulses from idle,
+       code 8): 49.6 mA to 52.0 mA before trim.
