@@ -212,10 +212,12 @@ reset input (trip, limit, en_v or bias_ok) in the 30 ns before it.
 | ff_hot | 21 (21) | 0.50% | 0.37% | 7.4 s | 559 |
 
 The comparison fails at the first pulse after enable, which ends at 46.8 mA in the project's run
-and at 34.4 mA in the reference at tt (40.2 mA and 32.7 mA at ss_cold). That pulse comes about
-4.5 us after enable, while the sense amplifier's leg bias is still settling (it takes about 8 us
-since the legs were lengthened for matching), so its trip depends on a slow, shallow crossing
-that the two step controls resolve differently. Every later pulse agrees within 0.41%, and every
+and at 34.4 mA in the reference at tt (40.2 mA and 32.7 mA at ss_cold). A rerun of the first
+12 us at tt with both settings shows why. The pulse comes while the sense amplifier's bias is
+still settling (vbn at 0.59 V against 0.96 V settled), so the detector already reads over the
+trip point and the pulse ends when blanking ends, at 6.07 us in both runs. What differs is its
+start, 5.45 us against 5.62 us, which the off-time timer's first ramp sets on a bias current
+that is itself still starting. Every later pulse agrees within 0.41%, and every
 gate fall had its reset input. The row stays open in signoff/pending. On the previous sense
 amplifier the same comparison passed at every corner (22, 27 and 23 pulses, every peak within
 0.14%, 0.20% and 0.16%). The whole-IP figures above rest on regulation pulses, which agree; the
