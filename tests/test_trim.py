@@ -13,11 +13,17 @@ def gate_record(rises, stop, width=0.5e-6, step=0.1e-6):
     return time, gate
 
 
+def regulation_window(time, gate, vdd):
+    """First and last start of the regulation periods that trim.regulation_pulses finds."""
+    regulation = trim.regulation_pulses(time, gate, vdd)
+    return regulation[0][0], regulation[-1][0]
+
+
 def test_regulation_window_skips_the_startup_burst():
     burst = [10e-6 + k * 3e-6 for k in range(20)]
     regulation = [300e-6 + k * 100e-6 for k in range(4)]
     time, gate = gate_record(burst + regulation, 700e-6)
-    start, stop = trim.regulation_window(time, gate, 3.6)
+    start, stop = regulation_window(time, gate, 3.6)
     assert start == pytest.approx(300e-6, abs=0.2e-6)
     assert stop == pytest.approx(600e-6, abs=0.2e-6)
 
@@ -25,19 +31,19 @@ def test_regulation_window_skips_the_startup_burst():
 def test_regulation_window_counts_a_double_pulse_as_one_period():
     rises = [10e-6, 13e-6, 300e-6, 400e-6, 403e-6, 500e-6, 600e-6]
     time, gate = gate_record(rises, 700e-6)
-    assert trim.regulation_window(time, gate, 3.6) == pytest.approx((300e-6, 600e-6), abs=0.2e-6)
+    assert regulation_window(time, gate, 3.6) == pytest.approx((300e-6, 600e-6), abs=0.2e-6)
 
 
 def test_regulation_window_fails_with_too_few_periods():
     time, gate = gate_record([10e-6, 300e-6, 400e-6, 500e-6], 700e-6)
     with pytest.raises(MeasurementError):
-        trim.regulation_window(time, gate, 3.6)
+        regulation_window(time, gate, 3.6)
 
 
 def test_regulation_window_fails_with_no_gate_edge():
     time, gate = gate_record([], 700e-6)
     with pytest.raises(MeasurementError):
-        trim.regulation_window(time, gate, 3.6)
+        regulation_window(time, gate, 3.6)
 
 
 def test_pick_code_sign_and_clamp():

@@ -11,10 +11,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from ngspice_session import Session  # noqa: E402
+from trim import DECK, ROOT, T_EN  # noqa: E402
 from waveform import (RESET_INPUTS, MeasurementError, load_wrdata, pulse_peaks, pulses,  # noqa: E402
                       reset_falls)
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VSET = 9.0
 ILOAD = 100e-6
@@ -26,19 +25,6 @@ PEAK_MARGIN = 50e-9
 VECTORS = ["gate", "cell", "i_ind"] + [name for name, _ in RESET_INPUTS]
 SAVES = "v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) " + " ".join(f"v(xdut.{name})" for name, _ in RESET_INPUTS)
 
-DECK = """BUDVIB reference transient
-.include {header}
-.include {cells}
-.include {root}/build/netlist/budvib.spice
-.include {root}/benches/board.spice
-.param vset={vset} iload={iload} code_peak=8 code_vout=8 t_en=1u vout_start={vout_start}
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
-.ic v(xboard.vout_cap)={vout_start}
-.include {root}/benches/divider_start.spice
-.save {saves}
-.end
-"""
 
 
 def pulse_record(path):
@@ -81,9 +67,9 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         deck = os.path.join(folder, "reference.cir")
         with open(deck, "w") as handle:
-            handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], cells=os.environ["SIGNOFF_NETLIST"],
-                                     root=ROOT, vset=VSET, iload=ILOAD, vout_start=START_FRACTION * VSET,
-                                     saves=SAVES))
+            handle.write(DECK.format(title="BUDVIB reference transient", header=os.environ["SIGNOFF_HEADER"],
+                                     cells=os.environ["SIGNOFF_NETLIST"], root=ROOT, vset=VSET, iload=ILOAD,
+                                     t_en=T_EN, vout_start=START_FRACTION * VSET, saves=SAVES))
         session = Session(deck, os.path.join(folder, "ngspice.log"))
         tran = f"tran 20n {TSTOP:g} 0 500n"
         project = os.path.join(folder, "project.txt")

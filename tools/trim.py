@@ -55,7 +55,7 @@ VECTORS = ["vout", "gate", "cell", "i_ind", "divider_max"] + [name for name, _ i
 SAVES = ("v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) v(divider_max) "
          + " ".join(f"v(xdut.{name})" for name, _ in RESET_INPUTS))
 
-DECK = """BUDVIB trim search
+DECK = """{title}
 .include {header}
 .include {cells}
 .include {root}/build/netlist/budvib.spice
@@ -88,12 +88,6 @@ def regulation_pulses(time, gate, vdd):
     if len(regulation) < MIN_PERIODS + 1:
         raise MeasurementError(f"{max(len(regulation) - 1, 0)} whole regulation periods, need {MIN_PERIODS}")
     return regulation
-
-
-def regulation_window(time, gate, vdd):
-    """First and last burst start of the regulation periods that follow the start-up burst."""
-    regulation = regulation_pulses(time, gate, vdd)
-    return regulation[0][0], regulation[-1][0]
 
 
 def regulation(record):
@@ -167,7 +161,7 @@ class Search:
         self.folder = folder
         deck = os.path.join(folder, "trim.cir")
         with open(deck, "w") as handle:
-            handle.write(DECK.format(header=header, cells=cells, root=ROOT, vset=conditions["vset"],
+            handle.write(DECK.format(title="BUDVIB trim search", header=header, cells=cells, root=ROOT, vset=conditions["vset"],
                                      iload=conditions["iload"], t_en=T_EN,
                                      vout_start=start_vout(conditions["vset"], UNTRIMMED_START_PCT),
                                      saves=SAVES))

@@ -124,7 +124,7 @@ def first_time_above(time, values, level, after):
     return float(times[0])
 
 
-# control latch reset inputs, each with the level that asserts it
+# reset inputs of the control, each with the level that asserts it
 RESET_INPUTS = (("trip", True), ("limit", True), ("en_v", False), ("bias_ok", False))
 RESET_WINDOW = 30e-9
 
