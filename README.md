@@ -247,7 +247,8 @@ from the file times of each run folder in that run, and the core-minutes add the
 | the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) and the fault's divider runs | 16 | under 0.1 min to 0.4 min | 1 |
 | all of `make test` | 104 | | 333 |
 
-This is more than twice the 150 core-minutes that `make test` is given, so a CI machine with two
+A second CI run on a fresh clone of the final commit, which only reworked the Python tools, gave
+the same figures in 45 minutes and 353 core-minutes (trim 237, converter 56, peak 53). This is more than twice the 150 core-minutes that `make test` is given, so a CI machine with two
 cores would need close to three hours. ngspice reported 330 minutes of user time for the run. The
 trim rows alone take 228 core-minutes, because each of their 60 runs needs about 35 switching
 pulses at 5 s to 9 s of one core each. The miss is listed in signoff/pending, with `make` at tt,
