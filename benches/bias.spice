@@ -24,7 +24,7 @@ vmcmp lcmp ib_cmp 0
 vmsns lsns ib_sns 0
 vmoff loff ib_off 0
 xlcmp lcmp lcmp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlsns lsns lsns vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsns lsns lsns vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloff loff loff vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HEADROOM, OUTPUTS HELD AT 0.5 V
@@ -49,7 +49,7 @@ vhoff h_off 0 0.5
 .meas tran i_ibias_ua param='iin*1e6'
 .meas tran cmp_err_pct param='(icmp/iin-1)*100'
 .meas tran off_err_pct param='(ioff/iin-1)*100'
-.meas tran sns_err_pct param='(isns/(1.5625*iin)-1)*100'
+.meas tran sns_err_pct param='(isns/(6.25*iin)-1)*100'
 .meas tran v_cmp_pin_v find v(ib_cmp) at=19.5u
 .meas tran v_sns_pin_v find v(ib_sns) at=19.5u
 

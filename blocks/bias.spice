@@ -2,13 +2,14 @@
 
 * input diode and mirrors
 * W/L of 0.2 keeps the mirrors in strong inversion at 1 uA, and 45 um2 keeps the current error
-* near 1% one sigma. ib_sns is 1.5625 uA, one unit of the sense amplifier. The model's effective
-* width is about 0.35 um short of the drawn width, so W 4.5 against W 3 gives that ratio: 1.557 uA
-* at tt and 1.551 to 1.564 uA at the other corners, from the board's 1 uA with the output at 2 V.
+* near 1% one sigma. ib_sns is 6.25 uA, four units of the sense amplifier, whose reference diode
+* is four units so that its leg bias settles within a few microseconds of enable. The model's
+* effective width is about 0.35 um short of the drawn width, so four W 4.5 against W 3 give that
+* ratio.
 xmd ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmcmp ib_cmp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmoff ib_off ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsns ib_sns ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmsns ib_sns ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=15 m=4 mult=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * enable
 xmenp en_b en vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

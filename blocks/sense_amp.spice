@@ -25,11 +25,13 @@ XMnb0 sw0_b trim0 nb0 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 XMnc0 nb0 gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STANDING BIAS
-* ib sinks one unit (1.5625 uA); vbp stays set while en is high so the legs start at full current.
+* ib sinks four units (6.25 uA) from a diode of four units, so vbp settles about 3 us after enable
+* and the first pulse trips on settled legs (one unit took 8 us, longer than the first off-time);
+* vbp stays set while en is high so the legs start at full current.
 * Every leg device is a copy of this unit, so the ratio holds with the narrow-width shift. The kit
 * draws mismatch once an instance over the root of W L mult, so each array carries mult beside m.
 * The long unit (overdrive about 0.55 V) keeps the diode's share of the trip error near 1%.
-XMpd vbp vbp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=7.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMpd vbp vbp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=7.5 m=4 mult=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMpib vbp en ib vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpoff vbp en vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbp decoupling against the leg switching kick

@@ -167,10 +167,11 @@ yet" means the run exists only as a plan.
        reltol 1e-4 rerun of the same deck in the same session.
      - ``make reference`` (schematic, before the sense-path repair): 22, 27 and 23 pulses at
        tt, ss_cold and ff_hot, the same count in the rerun, every peak within 0.14%, 0.20% and
-       0.16%. On this version: the same counts (22, 27, 21), every pulse after the first within
-       0.17%, 0.41% and 0.37%, but the first pulse after enable 35.9%, 22.9% and 0.50% apart,
-       because it comes while the sense amplifier's leg bias still settles (open, listed). Every
-       gate fall had its reset input.
+       0.16%. After the sense-path repair the first pulse after enable was 35.9%, 22.9% and 0.50%
+       apart, because it came while the sense amplifier's leg bias still settled. With the
+       four-unit reference diode on 6.25 uA (this version): 21, 26 and 20 pulses, the same
+       counts in the rerun, every peak within 0.15%, 0.33% and 0.37%, met. Every gate fall had
+       its reset input.
    * - R3-2
      - About 7 s of one core a pulse, 36 minutes for ``make`` at tt, and trim runs of 20 minutes,
        so the trim rows could not run in CI.
@@ -228,11 +229,14 @@ yet" means the run exists only as a plan.
      - ib_sns was 1.5 uA in the bias block's comment and 1.5625 uA in the sense amplifier and
        the sense_delay bench, and the bench fed the sense amplifier from a mirror of its own.
      - Low
-     - One value, 1.5625 uA. W 4.5 against W 3 already gives it, because the model's effective
-       width is about 0.35 um short of the drawn width. The sense_delay bench feeds the sense
+     - One value. It was 1.5625 uA, one unit, and is now 6.25 uA into a reference diode of four
+       units, so that the legs' bias settles before the first pulse after enable (R3-1). Four
+       W 4.5 against W 3 give the ratio, because the model's effective width is about 0.35 um
+       short of the drawn width. The sense_delay bench feeds the sense
        amplifier from the bias block on 1 uA with 100 Mohm across, as the board does.
      - The bias block's ib_sns at each corner (1 uA into ibias, output at 2 V), and
        sense_delay against the peak bench at tt.
-     - ib_sns 1.557 uA (tt), 1.564 uA (ss_cold), 1.551 uA (ff_hot). sense_delay at tt: 50.0 mA
-       at trip with code 8. The peak bench at tt (CI, five samples, regulation pulses from idle,
+     - ib_sns 6.230 uA (tt), 6.240 uA (ss_cold), 6.205 uA (ff_hot), that is 1.558, 1.560 and
+       1.551 uA a unit (bias bench, sim, this version; 1.557, 1.564 and 1.551 uA with the one-unit
+       mirror). sense_delay at tt: 50.0 mA at trip with code 8 (one-unit diode). The peak bench at tt (CI, five samples, regulation pulses from idle,
        code 8): 49.6 mA to 52.0 mA before trim.

@@ -239,15 +239,16 @@ bypass saved 24% of the time but ended one pulse 2% low, so both were dropped. W
 about 6 Newton iterations a time point, each about 1.4 ms for some 380 transistors, with a third
 of the time points rejected by the truncation-error test.
 
-First pulse after enable ends with blanking (open)
---------------------------------------------------
+First pulse after enable ended with blanking
+--------------------------------------------
 
-``make reference`` on the repaired sense amplifier gives the first pulse after enable 46.8 mA with
-the project's options and 34.4 mA at reltol 1e-4 at tt. That pulse comes about 4.5 us after
-enable, while the sense amplifier's bias is still settling (vbn at 0.59 V against 0.96 V), so the
-detector already reads over the trip point and trip follows the end of blanking, at 6.07 us in
-both runs. Its start, 5.45 us against 5.62 us, is set by the off-time timer's first ramp on a
-bias current that is itself still starting. The second pulse ends at 44 mA in both runs, and
-every later pulse agrees within 0.41%. The longer leg unit that the matching needs has made the
-bias settle in about 8 us instead of 3 us. Holding the first pulse until the sense bias has
-settled, or starting that bias faster, is the fix still to be made.
+``make reference`` on the repaired sense amplifier gave the first pulse after enable 46.8 mA with
+the project's options and 34.4 mA at reltol 1e-4 at tt. That pulse came about 4.5 us after
+enable, while the sense amplifier's leg bias was still settling (vbn at 0.59 V against 0.96 V), so
+the detector already read over the trip point and trip followed the end of blanking, at 6.07 us in
+both runs. Its start, 5.45 us against 5.62 us, was set by the off-time timer's first ramp on a bias
+current that was itself still starting. The longer leg unit that the matching needs put about
+4 pF of gate on vbp, which one 1.56 uA unit slewed in about 8 us. The reference diode is now four
+units fed by four units of ib_sns (6.25 uA), so vbp is within 3 mV of its final value 4 us after
+enable, and the first pulse at tt ends by trip at 50.05 mA against 50.08 mA in the reltol 1e-4
+rerun. The quiescent current rises from 7.5 uA to 12.1 uA at tt.

@@ -48,9 +48,9 @@ the range over their five samples.
 | startup_overshoot | under 5% | 0.16% | 0.11% | 0.22% | CI, converter |
 | switch_drain (LX peak) | at most 10.5 V | 9.46 V | 9.57 V | 9.35 V | CI, converter |
 | ripple (stretch) | under 50 mV | 21.8 mV | 18.5 mV | 25.7 mV | CI, converter |
-| iq | at most 40 uA (tt) | 7.46 uA | | | CI, quiescent |
+| iq | at most 40 uA (tt) | 12.1 uA | | | sim, quiescent |
 | off_time | at least 1.6 us | 2.18 us | 2.35 us | 1.98 us | CI, off_time |
-| sense_delay | at most 40 ns (ss_cold) | 20.0 ns | 13.2 ns | 23.9 ns | CI (ss_cold), sim (tt, ff_hot) |
+| sense_delay | at most 40 ns (ss_cold) | 21.7 ns | 21.3 ns | 21.5 ns | sim |
 | ipk_trimmed (peak after trim, 5 samples) | within 20% | -0.75% to +0.58% | -3.14% to -1.63% | -1.17% to +2.58% | CI, peak |
 | vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.64% to +0.66% | -0.36% to +0.92% | -0.92% to +0.30% | CI, trim |
 | vout_trimmed (same runs) | within 2% | -0.29% to +0.56% | -0.17% to +0.88% | -0.48% to +0.59% | CI, trim |
@@ -90,12 +90,12 @@ longer there to reach the threshold where the timer switches off.
 The trip current at code 8 has 1.95% one-sigma mismatch at tt and 2.19% at ss_cold over 20
 seeds (`make dr1`, schematic), against a 3% budget; the comparator threshold has 1.44 mV and
 1.35 mV. Every matched array carries mult beside m, so the kit draws its mismatch as silicon
-would. The static trip current at code 8 is 48.6 mA at tt, 49.6 mA at ss_cold and 47.6 mA at
-ff_hot, and the current at trip of a first pulse after 100 us of idle is 50.0 mA, 50.3 mA and
-49.6 mA (sense_delay bench, sim). Against trim_peak code at tt (`make trip-codes`) the static trip
-runs from 35.76 mA at code 0 to 59.83 mA at code 15 in even steps of 1.60 mA. The sense delay is
-20.0 ns at tt, 13.2 ns at ss_cold and 23.9 ns at ff_hot, and the blanking (armed) ends 62 ns,
-50 ns and 66 ns after the gate rises.
+would. With the four-unit reference diode (this version, sense_delay bench, sim) the static trip
+current at code 8 is 48.6 mA at tt, 49.6 mA at ss_cold and 47.6 mA at ff_hot, the current at trip
+of a first pulse after 100 us of idle is 50.2 mA, 50.7 mA and 49.4 mA, the sense delay is 21.7 ns,
+21.3 ns and 21.5 ns, and the blanking (armed) ends 62 ns, 50 ns and 66 ns after the gate rises.
+Against trim_peak code at tt (`make trip-codes`, one-unit diode) the static trip ran from
+35.76 mA at code 0 to 59.83 mA at code 15 in even steps of 1.60 mA.
 ## Use
 
     make             # netlists the top level and runs the converter at tt, printing its figures
@@ -141,7 +141,7 @@ ground even as a subcircuit port.
 | Block | Ports | Content |
 |---|---|---|
 | power_switch | lx sns gate vss | 100 fingers of 20 um (two instances of 1000 um, the model's width limit) and a 2 um sense finger |
-| sense_amp | vin vss lx sns gate en ib trim3..0 trip armed | Isolation pair, common-gate pair of W 72 L 3, two trimmed legs of 1.5625 uA units (W 2.5 L 7.5, m with mult), charge dummies on the leg bias, diode current detector, low-threshold and hysteretic inverters, 60 ns blanking (armed) |
+| sense_amp | vin vss lx sns gate en ib trim3..0 trip armed | Isolation pair, common-gate pair of W 72 L 3, reference diode of four units on 6.25 uA, two trimmed legs of 1.5625 uA units (W 2.5 L 7.5, m with mult), charge dummies on the leg bias, diode current detector, low-threshold and hysteretic inverters, 60 ns blanking (armed) |
 | comparator | vin vss inp inn ib en out | NMOS pair with cascodes, clamped first stage, steered hysteresis, output stage |
 | monoflop | vin vss run ib vref done | MIM ramp on a mirror of ib, emptied within 1 ns while run is low; done is the ramp above vref (comparator) and above an empty threshold; the ramp is held at VIN once full, with no current |
 | gate_driver | vin vss in gate | Four inverters with a taper of 4 |
@@ -159,9 +159,9 @@ The design departs from the architecture's block table in these places:
   ngspice to false solutions.
 - The power switch is two instances of 1000 um because the kit's nfet_g5v0d10v5 model has no bin
   above 1010 um. Ron is 1.05 ohm, set by the drift region rather than the gate drive.
-- ib_sns is 1.5625 uA, one unit of the sense amplifier's trip legs. The reference diode is one
-  long unit rather than several, because several units would need several times the standing
-  current.
+- ib_sns is 6.25 uA, four units of the sense amplifier's trip legs, into a reference diode of
+  four units. One unit took 8 us to settle the legs' bias after enable, longer than the first
+  off-time, so the first pulse ended with blanking. It costs 4.7 uA of quiescent current.
 
 doc/design_review.rst holds the review table, and doc/failures.rst the design failures met so
 far with their causes and fixes.
@@ -203,25 +203,19 @@ default truncation-error factor) and again at reltol 1e-4 in the same session, a
 pulse by pulse. The converter, trim and peak measurements also fail on any gate fall that had no
 reset input (trip, limit, en_v or bias_ok) in the 30 ns before it.
 
-`make reference` on this version (schematic, three corners at once on this machine):
+`make reference` on this version (schematic, three corners at once on this machine), met at
+every corner:
 
-| Corner | Pulses (reference) | Largest peak difference | Largest after the first pulse | CPU a pulse | Time points a pulse |
+| Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | Time points a pulse |
 |---|---|---|---|---|---|
-| tt | 22 (22) | 35.9% | 0.17% | 8.3 s | 675 |
-| ss_cold | 27 (27) | 22.9% | 0.41% | 8.0 s | 672 |
-| ff_hot | 21 (21) | 0.50% | 0.37% | 7.4 s | 559 |
+| tt | 21 (21) | 0.15% | 50.01 mA to 50.08 mA | 7.0 s | 680 |
+| ss_cold | 26 (26) | 0.33% | 49.32 mA to 50.64 mA | 6.9 s | 685 |
+| ff_hot | 20 (20) | 0.37% | 49.18 mA to 49.36 mA | 5.6 s | 571 |
 
-The comparison fails at the first pulse after enable, which ends at 46.8 mA in the project's run
-and at 34.4 mA in the reference at tt (40.2 mA and 32.7 mA at ss_cold). A rerun of the first
-12 us at tt with both settings shows why. The pulse comes while the sense amplifier's bias is
-still settling (vbn at 0.59 V against 0.96 V settled), so the detector already reads over the
-trip point and the pulse ends when blanking ends, at 6.07 us in both runs. What differs is its
-start, 5.45 us against 5.62 us, which the off-time timer's first ramp sets on a bias current
-that is itself still starting. Every later pulse agrees within 0.41%, and every
-gate fall had its reset input. The row stays open in signoff/pending. On the previous sense
-amplifier the same comparison passed at every corner (22, 27 and 23 pulses, every peak within
-0.14%, 0.20% and 0.16%). The whole-IP figures above rest on regulation pulses, which agree; the
-start-up figures include the first pulse.
+The first pulse after enable used to differ (46.8 mA against 34.4 mA at tt), because it came
+while the sense amplifier's leg bias was still settling and ended with blanking. The reference
+diode is now four units on 6.25 uA, so the leg bias settles about 4 us after enable, before the
+first pulse (doc/failures.rst). Every gate fall had its reset input.
 
 The cost a pulse misses its 2.5 s target, and `make` at tt its 12 minutes. About 500 to 650 time
 points a pulse remain: some 60 at turn-on, 40 in the on-time, 100 around turn-off and 150 in the
