@@ -27,8 +27,9 @@ yet" means the run exists only as a plan.
      - 20-seed mismatch run of the comparator threshold and of the trip current at code 8, at tt
        and ss_cold (``make dr1``).
      - ``make dr1``, 20 seeds, every array drawn as on silicon and the bias block's mirror
-       drawn too: trip current at code 8 0.95 mA sigma of a 48.4 mA mean (1.95%) at tt and
-       1.08 mA of 49.4 mA (2.19%) at ss_cold, within the 3% budget (see R3-5). Comparator
+       drawn too, four-unit reference diode: trip current at code 8 0.86 mA sigma of a 48.4 mA
+       mean (1.78%) at tt and 0.97 mA of 49.4 mA (1.97%) at ss_cold, within the 3% budget (see
+       R3-5). Comparator
        threshold 1.44 mV sigma (tt) and 1.35 mV (ss_cold), met. Bias mirrors, 20 seeds at tt:
        1.15%.
    * - DR-2
@@ -61,8 +62,8 @@ yet" means the run exists only as a plan.
      - quiescent at tt, converter at tt and ff_hot, and the sense_delay bench, which prints the
        trip of the first pulse after 100 us of idle and of a pulse after a full off-time.
      - sense_delay (sim, sense path of this version): current at trip of the first pulse after
-       idle 50.0 mA at tt, 50.3 mA at ss_cold and 49.6 mA at ff_hot, delay 20.0 ns, 13.2 ns and
-       23.9 ns. The converter regulates at every
+       idle 50.2 mA at tt, 50.7 mA at ss_cold and 49.4 mA at ff_hot, delay 21.7 ns, 21.3 ns and
+       21.5 ns. The converter regulates at every
        corner (CI) with every gate fall ended by a reset input, and a second pulse always
        comes. iq 7.46 uA at tt (CI).
    * - DR-5
@@ -221,10 +222,11 @@ yet" means the run exists only as a plan.
      - ``make dr1``, 20 seeds at tt and ss_cold with the bias block's mirror drawn too, trip
        current at code 8 within 3% one sigma. sense_delay at every corner, and ``make
        trip-codes`` for the trip current against code at tt.
-     - 1.95% sigma at tt and 2.19% at ss_cold, met. Static trip at code 8 48.6 mA (tt),
-       49.6 mA (ss_cold), 47.6 mA (ff_hot), current at trip 50.0, 50.3 and 49.6 mA after 100 us
-       of idle. Delay 20.0, 13.2 and 23.9 ns. armed rises 61.6, 49.7 and 65.9 ns after gate. At
-       tt the static trip runs from 35.8 mA (code 0) to 59.8 mA (code 15) in steps of 1.60 mA.
+     - With the four-unit reference diode (this version, sim): 1.78% sigma at tt and 1.97% at
+       ss_cold, met. Static trip at code 8 48.6 mA (tt), 49.6 mA (ss_cold), 47.6 mA (ff_hot),
+       current at trip 50.2, 50.7 and 49.4 mA after 100 us of idle. Delay 21.7, 21.3 and
+       21.5 ns. armed rises 61.6, 49.7 and 66.0 ns after gate. With the one-unit diode: 1.95%
+       and 2.19%, delay 20.0, 13.2 and 23.9 ns. At tt the static trip ran from 35.8 mA (code 0) to 59.8 mA (code 15) in steps of 1.60 mA.
    * - R3-6
      - ib_sns was 1.5 uA in the bias block's comment and 1.5625 uA in the sense amplifier and
        the sense_delay bench, and the bench fed the sense amplifier from a mirror of its own.

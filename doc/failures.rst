@@ -223,21 +223,31 @@ With the longer legs the first pulse after idle tripped 115 ns late at 54.5 mA, 
 device gives up a third of its channel charge to vbp as it enters saturation. That dipped vbp by
 90 mV, and the 1.56 uA unit needs microseconds to restore it. PMOS capacitors on vbp, switched
 with each leg group, now take that charge back, and vbp is within 6 mV 100 ns after gate rises at
-every corner. ``make dr1`` gives 1.95% sigma at tt and 2.19% at ss_cold with the bias block's
+every corner. ``make dr1`` gave 1.95% sigma at tt and 2.19% at ss_cold with the bias block's
 mirror drawn as well, and the delay is 20.0 ns at tt and 13.2 ns at ss_cold.
 
 Switching pulse above its cost target (open)
 --------------------------------------------
 
 A whole-IP pulse costs 5 s to 9 s of one core against the 2.5 s target, and ``make`` at tt takes
-about 16 minutes against 12. Four attempts were made and measured against the reltol 1e-4
+about 16 minutes against 12. Five attempts were made and measured against the reltol 1e-4
 reference. The default truncation-error factor (trtol 7 in place of 1), safe once the control
 held no latch, gave about 2.5 times fewer time points a pulse (about 650 in place of 1,700) and
 is kept. A 5 us maximum step while idle saved another 10% and is kept. The trapezoidal rule saved
 22% of the iterations but gave two pulses more at tt and peaks up to 4% off at ff_hot, and device
-bypass saved 24% of the time but ended one pulse 2% low, so both were dropped. What remains is
-about 6 Newton iterations a time point, each about 1.4 ms for some 380 transistors, with a third
-of the time points rejected by the truncation-error test.
+bypass saved 24% of the time but ended one pulse 2% low, so both were dropped.
+
+The fifth attempt measured where the iterations go, in a nine-pulse run from 0.5% below 9 V at
+tt (scratch runs, not kept): about 3,700 Newton iterations a pulse at 1.6 ms each, 70% of it in
+device evaluation. chgtol 1e-13 gave 19% fewer time points but 5% more iterations, trtol 10 gave
+10% fewer iterations with one peak 0.4% from the reference, and itl4 of 5 or 20, a maximum step
+of 10 us or 20 us, the comparator and sense hysteresis switched off and linear resistors in the
+divider each changed the count by under 4%. Ideal level shifters saved 19% of the time. Pausing
+the run at marks around one pulse showed half of its iterations within 30 ns of the rise and the
+trip, at up to 17 iterations a point, and the idle wait at about 10 iterations a point. Every
+kit MOS carries rbodymod 1 and source and drain resistances, so each of the 390 transistors adds
+up to five internal nodes. No option found reaches the target, and a design with far fewer
+transistors would be needed to meet it; the miss stays listed.
 
 First pulse after enable ended with blanking
 --------------------------------------------

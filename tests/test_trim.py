@@ -83,24 +83,90 @@ def test_pulse_charge_matches_the_pulse_rate():
 
 # START AND STOP
 
-def test_untrimmed_start_in_both_ranges():
-    assert trim.start_vout(9.0, trim.UNTRIMMED_START_PCT) == pytest.approx(8.865)
-    assert trim.start_vout(6.0, trim.UNTRIMMED_START_PCT) == pytest.approx(5.91)
+def test_expected_output_from_the_divider_ratio():
+    # 9 V over 1.2 V: a ratio of 7.5
+    assert trim.expected_from_ratio(9.0, 1.2, 1.2) == pytest.approx(9.0)
+    # VFB reads 1% low, so the loop settles 1% high
+    assert trim.expected_from_ratio(9.0, 1.188, 1.2) == pytest.approx(9.0909, rel=1e-4)
+    assert trim.expected_from_ratio(6.0, 1.2, 1.17) == pytest.approx(5.85)
+    for garbled in ((9.0, 0.0, 1.2), (9.0, 9.5, 1.2), (0.0, 1.2, 1.2), (9.0, 1.2, -1.2)):
+        with pytest.raises(MeasurementError):
+            trim.expected_from_ratio(*garbled)
 
 
-def test_trimmed_start_in_both_ranges():
-    # untrimmed +1.2%, code 6 takes 1.34% off, 0.7% below that
-    start = trim.trimmed_start_pct(1.2, 6, trim.VOUT_STEP_PCT)
-    assert start == pytest.approx(-0.84)
-    assert trim.start_vout(9.0, start) == pytest.approx(8.9244)
-    assert trim.start_vout(6.0, start) == pytest.approx(5.9496)
-    # untrimmed -2.5%, code 12 adds 2.68%
-    assert trim.trimmed_start_pct(-2.5, 12, trim.VOUT_STEP_PCT) == pytest.approx(-0.52)
+def test_expected_start_below_and_above_in_both_ranges():
+    # expected 9.09 V at the 9 V setpoint, 0.6% below: 9.03546 V, +0.394%
+    assert trim.expected_start_pct(9.0, 9.09, 0.6) == pytest.approx(0.394, abs=1e-3)
+    assert trim.expected_start_pct(9.0, 9.09, -0.6) == pytest.approx(1.606, abs=1e-3)
+    # expected 5.94 V at 6 V, 0.4% below: 5.91624 V, -1.396%
+    assert trim.expected_start_pct(6.0, 5.94, 0.4) == pytest.approx(-1.396, abs=1e-3)
+    assert trim.trimmed_span(6.0, 5.94) == pytest.approx((-1.396, -0.604), abs=1e-3)
 
 
-def test_trimmed_peak_start_keeps_the_output():
-    assert trim.trimmed_start_pct(-0.4, 3, 0.0) == pytest.approx(-1.1)
-    assert trim.trimmed_start_pct(0.3, 13, 0.0) == pytest.approx(-0.4)
+class FakeSearch:
+    """Stands in for the ngspice session: a divider that predicts expected volts at code 8 and
+    0.67% more a code, and transients whose regulation is given in order."""
+
+    def __init__(self, expected=9.09, regulations=()):
+        self.expected = expected
+        self.regulations = list(regulations)
+        self.runs = []
+        self.restarts = 0
+
+    def expected_vout(self, conditions, codes):
+        return self.expected * (1 + 0.0067 * (codes["vout"] - 8))
+
+    def run(self, conditions, codes, start_pct, high_pct):
+        self.runs.append((start_pct, high_pct))
+        return self.regulations.pop(0)
+
+    regulated = trim.Search.regulated
+
+
+def test_untrimmed_span_from_the_ratio_or_forced():
+    corner = {"vset": 9.0}
+    start, high = trim.untrimmed_span(FakeSearch(9.09), corner, None)
+    assert (start, high) == pytest.approx((0.394, 1.606), abs=1e-3)
+    assert trim.untrimmed_span(FakeSearch(9.09), corner, -8.0) == (-8.0, trim.RESTART_DROP_PCT)
+
+
+def test_trimmed_output_follows_the_code_ratio():
+    search = FakeSearch(9.0)
+    assert trim.trimmed_vout(search, {"vset": 9.0}, 9.1, 8) == 9.1
+    # code 6: two steps down
+    assert trim.trimmed_vout(search, {"vset": 9.0}, 9.1, 6) == pytest.approx(9.1 * (1 - 0.0134) / 1.0, rel=1e-9)
+
+
+def judged(record):
+    """Regulation of a fake record: the record itself, or the error it stands for."""
+    if isinstance(record, Exception):
+        raise record
+    return record
+
+
+def test_restart_from_lower_once_a_run_starts_high(monkeypatch):
+    monkeypatch.setattr(trim, "regulation", judged)
+    search = FakeSearch(regulations=[trim.StartedHigh("no start-up burst after enable"), {"vout": 9.0}])
+    record, regulated = search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, 0.4, 1.6)
+    assert regulated == {"vout": 9.0}
+    assert search.runs == [(0.4, 1.6), (0.4 - trim.RESTART_DROP_PCT, 1.6)]
+    assert search.restarts == 1
+
+
+def test_no_restart_for_a_sound_run_and_no_second_restart(monkeypatch):
+    monkeypatch.setattr(trim, "regulation", judged)
+    search = FakeSearch(regulations=[{"vout": 9.0}])
+    assert search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, 0.4, 1.6)[1] == {"vout": 9.0}
+    assert search.restarts == 0
+    high = trim.StartedHigh("started at 9.1 V, not below regulation (9.05 V)")
+    search = FakeSearch(regulations=[high, high])
+    with pytest.raises(trim.StartedHigh):
+        search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, 0.4, 1.6)
+    # a failure of another kind is not a reason to restart
+    search = FakeSearch(regulations=[MeasurementError("2 whole regulation periods, need 3"), {"vout": 9.0}])
+    with pytest.raises(MeasurementError):
+        search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, 0.4, 1.6)
+    assert len(search.runs) == 1
 
 
 def test_stop_time_at_100u_and_10u():
@@ -152,13 +218,13 @@ def test_regulation_takes_the_pulses_from_idle():
 
 def test_regulation_fails_when_started_above():
     rises = [6e-6, 300e-6, 400e-6, 500e-6, 600e-6]
-    with pytest.raises(MeasurementError, match="not below regulation"):
+    with pytest.raises(trim.StartedHigh, match="not below regulation"):
         trim.regulation(regulation_record(rises, 9.2))
 
 
 def test_regulation_fails_without_a_startup_burst():
     rises = [40e-6, 300e-6, 400e-6, 500e-6, 600e-6]
-    with pytest.raises(MeasurementError, match="start-up burst"):
+    with pytest.raises(trim.StartedHigh, match="start-up burst"):
         trim.regulation(regulation_record(rises, 8.7))
 
 

@@ -27,13 +27,17 @@ VREF = 1.2
 TYPICAL = {"vdd": 3.6, "temp": 27.0, "vccd": 1.8, "vset": 9.0, "iload": 100e-6, "vref": VREF}
 
 # START POINTS
-# An untrimmed transient starts below the lowest output that the spread before trim allows, and a
-# trimmed one just below the output that the untrimmed result and the code predict. The spread is
-# taken as 1.5%, three times the 3 sigma of the comparator offset and the corner shift together; a
-# sample that lies lower starts above regulation and its search fails.
-UNTRIMMED_SPREAD_PCT = 1.5
-UNTRIMMED_START_PCT = -1.5
-START_MARGIN_PCT = 0.7
+# Each transient starts just below the output it is expected to regulate at. Before an untrimmed
+# transient, the operating point of the same circuit gives the divider's ratio, and the start lies
+# EXPECTED_MARGIN_PCT below VREF over that ratio, which covers three sigma of the comparator offset
+# (0.36% of VOUT), its hysteresis and the ripple. A trimmed transient starts TRIMMED_MARGIN_PCT
+# below the untrimmed result moved by the ratio that the code gives, which leaves only the ripple
+# to cover. A transient that still starts at or above regulation is run once more from
+# RESTART_DROP_PCT lower, the spread before trim taken as three times the 3 sigma of the
+# comparator offset and the corner shift together.
+EXPECTED_MARGIN_PCT = 0.6
+TRIMMED_MARGIN_PCT = 0.4
+RESTART_DROP_PCT = 1.5
 
 # STOP TIME
 BOARD_L = 47e-6
@@ -60,6 +64,9 @@ PEAK_MARGIN = 50e-9
 VECTORS = ["vout", "gate", "cell", "i_ind", "divider_max"] + [name for name, _ in RESET_INPUTS]
 SAVES = ("v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) v(divider_max) "
          + " ".join(f"v(xdut.{name})" for name, _ in RESET_INPUTS))
+
+# VOUT at the pin, VFB and VREF at the comparator, for the divider's ratio
+RATIO_SAVES = "v(xboard.vout_b) v(xdut.vfb) v(vref)"
 
 DECK = """{title}
 .include {header}
@@ -89,7 +96,7 @@ def regulation_pulses(time, gate, vdd):
     """
     starts = bursts(pulses(time, gate, 0.5 * vdd))
     if not starts or starts[0][0] > T_EN + FIRST_PULSE_MAX:
-        raise MeasurementError("no start-up burst after enable")
+        raise StartedHigh("no start-up burst after enable")
     regulation = starts[1:]
     if len(regulation) < MIN_PERIODS + 1:
         raise MeasurementError(f"{max(len(regulation) - 1, 0)} whole regulation periods, need {MIN_PERIODS}")
@@ -103,7 +110,7 @@ def regulation(record):
     start, stop = isolated[0][0], isolated[-1][0]
     vout_low = float(vout[(time >= start) & (time <= stop)].min())
     if vout[0] >= vout_low:
-        raise MeasurementError(f"started at {vout[0]:.4g} V, not below regulation ({vout_low:.4g} V)")
+        raise StartedHigh(f"started at {vout[0]:.4g} V, not below regulation ({vout_low:.4g} V)")
     return {"vout": average(time, vout, start, stop), "isolated": isolated}
 
 
@@ -128,12 +135,6 @@ def pulse_charge(vdd, vout, ipk):
 
 def start_vout(vset, start_pct):
     return vset * (1 + start_pct / 100)
-
-
-def trimmed_start_pct(untrimmed_pct, code, step_pct):
-    """Start of a trimmed transient, in percent from the setpoint, for a code that moves the output
-    by step_pct a code (0 for trim_peak)."""
-    return untrimmed_pct + (code - NOMINAL_CODE) * step_pct - START_MARGIN_PCT
 
 
 def stop_time(conditions, start_pct, high_pct):
@@ -184,6 +185,26 @@ def check_divider(record, vset):
         raise MeasurementError(f"a divider node reached {highest:.4g} V during the transient")
 
 
+class StartedHigh(MeasurementError):
+    """The transient started at or above regulation, so it holds no start-up burst to skip."""
+
+
+def expected_from_ratio(vout, vfb, vref):
+    """VOUT at which VFB reaches VREF, for the divider ratio that vfb over vout gives."""
+    if not (vout > 0 and vfb > 0 and vref > 0 and vfb < vout):
+        raise MeasurementError(f"no divider ratio from VOUT {vout} V, VFB {vfb} V, VREF {vref} V")
+    return vref * vout / vfb
+
+
+def pct_from(vset, vout):
+    return 100.0 * (vout - vset) / vset
+
+
+def expected_start_pct(vset, expected, margin_pct):
+    """Start in percent from the setpoint, margin_pct below the expected output."""
+    return pct_from(vset, expected * (1 - margin_pct / 100))
+
+
 class Search:
     def __init__(self, folder, header, cells, conditions):
         self.folder = folder
@@ -191,25 +212,50 @@ class Search:
         with open(deck, "w") as handle:
             handle.write(DECK.format(title="BUDVIB trim search", header=header, cells=cells, root=ROOT, vset=conditions["vset"],
                                      iload=conditions["iload"], t_en=T_EN,
-                                     vout_start=start_vout(conditions["vset"], UNTRIMMED_START_PCT),
-                                     saves=SAVES))
+                                     vout_start=conditions["vset"],
+                                     saves=f"{SAVES} {RATIO_SAVES}"))
         self.session = Session(deck, os.path.join(folder, "ngspice.log"))
         self.runs = 0
+        self.restarts = 0
         self.pulses = 0
         self.divider_start_max = 0.0
+
+    def settle(self, conditions, codes, start_pct):
+        """Set the conditions, codes and starting VOUT, and reset the circuit."""
+        settings = [("vdd", conditions["vdd"]), ("vccd", conditions["vccd"]), ("vset", conditions["vset"]),
+                    ("iload", conditions["iload"]), ("vref", conditions["vref"]), ("code_vout", codes["vout"]),
+                    ("code_peak", codes["peak"]), ("vout_start", start_vout(conditions["vset"], start_pct))]
+        self.session.command("\n".join([f"alterparam {name}={value:.6g}" for name, value in settings]
+                                       + ["reset", f"option temp={conditions['temp']}"]))
+
+    def expected_vout(self, conditions, codes):
+        """VREF at the comparator over the divider's ratio, from the first point of a 2 ns transient
+        started at the setpoint: the output at which the comparator trips, offset aside."""
+        self.settle(conditions, codes, 0.0)
+        path = os.path.join(self.folder, f"ratio{self.runs + 1}.txt")
+        self.session.command("\n".join(["tran 1n 2n", f"wrdata {path} {RATIO_SAVES}", "destroy all"]))
+        record = load_wrdata(path, ["vout", "vfb", "vref"])
+        return expected_from_ratio(float(record["vout"][0]), float(record["vfb"][0]), float(record["vref"][0]))
+
+    def regulated(self, conditions, codes, start_pct, high_pct):
+        """A transient started at start_pct and its regulation, which may lie as high as high_pct;
+        once more from RESTART_DROP_PCT lower if it started at or above regulation."""
+        record = self.run(conditions, codes, start_pct, high_pct)
+        try:
+            return record, regulation(record)
+        except StartedHigh:
+            self.restarts += 1
+            record = self.run(conditions, codes, start_pct - RESTART_DROP_PCT, high_pct)
+            return record, regulation(record)
 
     def run(self, conditions, codes, start_pct, high_pct):
         """One transient with VOUT started start_pct from the setpoint, with the reset check; returns
         the record."""
         self.runs += 1
-        settings = [("vdd", conditions["vdd"]), ("vccd", conditions["vccd"]), ("vset", conditions["vset"]),
-                    ("iload", conditions["iload"]), ("vref", conditions["vref"]), ("code_vout", codes["vout"]),
-                    ("code_peak", codes["peak"]), ("vout_start", start_vout(conditions["vset"], start_pct))]
         path = os.path.join(self.folder, f"run{self.runs}.txt")
         tstop = stop_time(conditions, start_pct, high_pct)
         pauses = checkpoints(conditions, tstop)
-        self.session.command("\n".join([f"alterparam {name}={value:.6g}" for name, value in settings]
-                                       + ["reset", f"option temp={conditions['temp']}"]))
+        self.settle(conditions, codes, start_pct)
         start = f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}"
         for pause in pauses[:-1]:
             self.session.command("\n".join([f"stop when time > {pause:.6g}", start]), pause=True)
@@ -229,7 +275,7 @@ class Search:
         return record
 
     def figures(self):
-        return {"transient_count": self.runs, "pulse_count": self.pulses,
+        return {"transient_count": self.runs, "restart_count": self.restarts, "pulse_count": self.pulses,
                 "divider_start_max_v": self.divider_start_max}
 
     def close(self):
@@ -275,41 +321,67 @@ def typical_for(corner):
     return None if typical == corner else typical
 
 
-def measurements(search, corner, start_pct):
+def untrimmed_span(search, conditions, forced_pct):
+    """Start of an untrimmed transient and the highest output it may regulate at, in percent from
+    the setpoint: EXPECTED_MARGIN_PCT either side of the output that the divider's ratio predicts,
+    or forced_pct and the spread before trim when a start is forced."""
+    if forced_pct is not None:
+        return forced_pct, RESTART_DROP_PCT
+    expected = search.expected_vout(conditions, {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE})
+    return (expected_start_pct(conditions["vset"], expected, EXPECTED_MARGIN_PCT),
+            expected_start_pct(conditions["vset"], expected, -EXPECTED_MARGIN_PCT))
+
+
+def measurements(search, corner, forced_pct=None):
     """Untrimmed record at the corner and typical record, each with its regulation; at the typical
     corner one transient serves as both."""
     nominal = {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE}
-    record = search.run(corner, nominal, start_pct, UNTRIMMED_SPREAD_PCT)
-    untrimmed = (record, regulation(record))
+    untrimmed = search.regulated(corner, nominal, *untrimmed_span(search, corner, forced_pct))
     typical = typical_for(corner)
     if typical is None:
         return untrimmed, untrimmed
-    record = search.run(typical, nominal, start_pct, UNTRIMMED_SPREAD_PCT)
-    return untrimmed, (record, regulation(record))
+    return untrimmed, search.regulated(typical, nominal, *untrimmed_span(search, typical, forced_pct))
 
 
-def trim_vout(search, corner, start_pct=UNTRIMMED_START_PCT):
-    (_, untrimmed_regulation), (_, typical_regulation) = measurements(search, corner, start_pct)
+def trimmed_span(vset, expected):
+    """Start and highest output of a trimmed transient, TRIMMED_MARGIN_PCT either side of expected."""
+    return (expected_start_pct(vset, expected, TRIMMED_MARGIN_PCT),
+            expected_start_pct(vset, expected, -TRIMMED_MARGIN_PCT))
+
+
+def trimmed_vout(search, corner, untrimmed_vout, code):
+    """Output expected with the code: the untrimmed output moved by the ratio that the code gives."""
+    if code == NOMINAL_CODE:
+        return untrimmed_vout
+    nominal = {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE}
+    moved = search.expected_vout(corner, {**nominal, "vout": code}) / search.expected_vout(corner, nominal)
+    return untrimmed_vout * moved
+
+
+def trim_vout(search, corner, forced_pct=None):
+    (_, untrimmed_regulation), (_, typical_regulation) = measurements(search, corner, forced_pct)
     untrimmed = vout_error_pct(untrimmed_regulation, corner["vset"])
     typical = vout_error_pct(typical_regulation, TYPICAL["vset"])
     code = pick_code(typical, VOUT_STEP_PCT)
 
-    start = trimmed_start_pct(untrimmed, code, VOUT_STEP_PCT)
-    record = search.run(corner, {"vout": code, "peak": NOMINAL_CODE}, start, start + 2 * START_MARGIN_PCT)
-    trimmed = vout_error_pct(regulation(record), corner["vset"])
+    expected = trimmed_vout(search, corner, untrimmed_regulation["vout"], code)
+    _, trimmed_regulation = search.regulated(corner, {"vout": code, "peak": NOMINAL_CODE},
+                                             *trimmed_span(corner["vset"], expected))
+    trimmed = vout_error_pct(trimmed_regulation, corner["vset"])
     return {"vout_untrim_err_pct": untrimmed, "vout_typical_err_pct": typical, "trim_vout_code": code,
             "vout_trim_err_pct": trimmed}
 
 
-def trim_peak(search, corner, start_pct=UNTRIMMED_START_PCT):
-    untrimmed_run, typical_run = measurements(search, corner, start_pct)
+def trim_peak(search, corner, forced_pct=None):
+    untrimmed_run, typical_run = measurements(search, corner, forced_pct)
     _, untrimmed = peak_errors(*untrimmed_run, PEAK_SETTING)
     typical, _ = peak_errors(*typical_run, PEAK_SETTING)
     code = pick_code(typical, PEAK_STEP_PCT)
 
-    start = trimmed_start_pct(vout_error_pct(untrimmed_run[1], corner["vset"]), code, 0.0)
-    record = search.run(corner, {"vout": NOMINAL_CODE, "peak": code}, start, start + 2 * START_MARGIN_PCT)
-    _, trimmed = peak_errors(record, regulation(record), PEAK_SETTING)
+    # trim_peak leaves the output where it was
+    record, regulated = search.regulated(corner, {"vout": NOMINAL_CODE, "peak": code},
+                                         *trimmed_span(corner["vset"], untrimmed_run[1]["vout"]))
+    _, trimmed = peak_errors(record, regulated, PEAK_SETTING)
     return {"ipk_untrim_err_pct": untrimmed, "ipk_typical_err_pct": typical, "trim_peak_code": code,
             "ipk_trim_err_pct": trimmed}
 
@@ -322,14 +394,15 @@ def main(argv=None):
     try:
         corner = corner_conditions(os.environ)
 
-        # another start of the untrimmed transient, for the run from two starting charges
-        start_pct = spice_number(os.environ.get("SIGNOFF_START_PCT", str(UNTRIMMED_START_PCT)))
+        # a start of the untrimmed transients of its own, for the run from two starting charges
+        forced = os.environ.get("SIGNOFF_START_PCT")
+        forced_pct = None if forced is None else spice_number(forced)
         folder = os.environ["SIGNOFF_DIR"]
         if args.target == "peak":
             corner.update(vset=9.0, iload=100e-6)
         search = Search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
         search_figures = trim_vout if args.target == "vout" else trim_peak
-        result = {**search_figures(search, corner, start_pct), **search.figures()}
+        result = {**search_figures(search, corner, forced_pct), **search.figures()}
     except (MeasurementError, KeyError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

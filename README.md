@@ -87,8 +87,8 @@ longer there to reach the threshold where the timer switches off.
 
 ## Sense path
 
-The trip current at code 8 has 1.95% one-sigma mismatch at tt and 2.19% at ss_cold over 20
-seeds (`make dr1`, schematic), against a 3% budget; the comparator threshold has 1.44 mV and
+The trip current at code 8 has 1.78% one-sigma mismatch at tt and 1.97% at ss_cold over 20
+seeds (`make dr1` on this version, schematic), against a 3% budget; the comparator threshold has 1.44 mV and
 1.35 mV. Every matched array carries mult beside m, so the kit draws its mismatch as silicon
 would. With the four-unit reference diode (this version, sense_delay bench, sim) the static trip
 current at code 8 is 48.6 mA at tt, 49.6 mA at ss_cold and 47.6 mA at ff_hot, the current at trip
