@@ -187,9 +187,13 @@ at each corner's own supplies. Figures are in the order of the corners in the he
 | sense_delay | sense_delay (at most 40 ns) | 19.7 ns | 13.8 ns | not run | not run |
 
 Every row that ran is met but one. The monoflop draws 23.1 nA once done with the fast process,
-4.2 V, 85 C and high passives, against the 20 nA of its row, which CI holds at tt (0.68 nA). The
-8 um device that empties the off-time ramp within a nanosecond leaks there, and the case is listed
-in signoff/pending. The closest margin among the rows met is bias_ok_threshold at 0.232 uA with
+4.2 V, 85 C and high passives, against the 20 nA of its row, which CI holds at tt (0.68 nA). A
+probe of that run (scratch deck, this version) shows the cause: the on-time limit's ramp reaches
+its full threshold 6.8 us after run rises, 0.2 us before the bench's window opens, so the window
+catches the keeper's last charge; over the last 0.8 us of the window the timer draws 3.1 nA, and
+the off-time timer 3.1 nA throughout. A stack of two devices in place of the 8 um device that
+empties the ramp was tried and left the figure where it was, so that device is not the cause,
+as an earlier version of this page said. The case is listed in signoff/pending. The closest margin among the rows met is bias_ok_threshold at 0.232 uA with
 the fast process and high passives. The divider and monoflop rows ran on the final blocks. The
 level shifter, bias and comparator rows ran on blocks that have not changed since, and the start
 rows on the control and monoflop as they were before the ramp's discharge device and the divider
