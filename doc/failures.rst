@@ -262,3 +262,16 @@ current that was itself still starting. The longer leg unit that the matching ne
 units fed by four units of ib_sns (6.25 uA), so vbp is within 3 mV of its final value 4 us after
 enable, and the first pulse at tt ends by trip at 50.05 mA against 50.08 mA in the reltol 1e-4
 rerun. The quiescent current rises from 7.5 uA to 12.1 uA at tt.
+
+Search transients paused by ngspice
+-----------------------------------
+
+To stop each search transient as soon as it held its three regulation periods, the searches set
+``stop when time > t`` at half-period marks and resumed until the record was complete. In the CI
+run that followed, 50 of the 75 trim and peak runs failed at their first mark, because ngspice
+printed "Too many iterations without convergence" where it otherwise prints "pause requested",
+and a rerun of one of those runs on its own paused as expected. A stop whose outcome differs from
+run to run can't carry sign-off figures, so the pauses were taken out, and each transient runs
+to its computed stop time. The starts just below the expected output, which saved most of the
+pulses, are kept.
+

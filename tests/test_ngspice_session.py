@@ -51,31 +51,3 @@ def test_broken_deck_fails(tmp_path):
         finally:
             session.close()
 
-
-def test_pause_and_resume_give_the_same_record(tmp_path):
-    deck = tmp_path / "rc.cir"
-    deck.write_text(RC_DECK)
-    session = Session(str(deck), str(tmp_path / "log"))
-    try:
-        session.command("stop when time > 1u\ntran 1n 3u", pause=True)
-        session.command(f"delete all\nwrdata {tmp_path / 'part.txt'} v(out)")
-        session.command(f"resume\nwrdata {tmp_path / 'whole.txt'} v(out)")
-    finally:
-        session.close()
-    part = load_wrdata(tmp_path / "part.txt", ["out"])
-    whole = load_wrdata(tmp_path / "whole.txt", ["out"])
-    assert 1e-6 < part["time"][-1] < 1.1e-6
-    assert whole["time"][-1] == pytest.approx(3e-6)
-    assert whole["out"][abs(whole["time"] - 1e-6).argmin()] == pytest.approx(1 - math.exp(-1), abs=0.01)
-    assert whole["out"][abs(whole["time"] - 2e-6).argmin()] == pytest.approx(1 - math.exp(-2), abs=0.01)
-
-
-def test_pause_that_never_comes_fails(tmp_path):
-    deck = tmp_path / "rc.cir"
-    deck.write_text(RC_DECK)
-    session = Session(str(deck), str(tmp_path / "log"))
-    try:
-        with pytest.raises(MeasurementError):
-            session.command("stop when time > 5u\ntran 1n 3u", pause=True)
-    finally:
-        session.close()

@@ -242,39 +242,3 @@ def test_divider_check_passes_a_sound_record_and_fails_a_jump():
     with pytest.raises(MeasurementError):
         trim.check_divider({"divider_max": np.array([7.0, -1260.0])}, 9.0)
 
-
-# CHECKPOINTS
-
-def test_checkpoints_at_100u():
-    # nominal period 10.129 nC / 100 uA = 101.29 us; first pause 11 us + 3 periods = 314.9 us,
-    # then every 50.65 us, and the stop time last
-    tt = {"vdd": 3.6, "vset": 9.0, "iload": 100e-6}
-    pauses = trim.checkpoints(tt, 500e-6)
-    assert pauses[0] == pytest.approx(314.9e-6, rel=1e-3)
-    assert pauses[1] - pauses[0] == pytest.approx(50.65e-6, rel=1e-3)
-    assert pauses[-1] == 500e-6
-    assert pauses == sorted(pauses) and len(pauses) == 5
-
-
-def test_checkpoints_at_10u_are_ten_times_apart():
-    tt = {"vdd": 3.6, "vset": 9.0, "iload": 10e-6}
-    pauses = trim.checkpoints(tt, 5000e-6)
-    assert pauses[1] - pauses[0] == pytest.approx(506.5e-6, rel=1e-3)
-    assert trim.checkpoints(tt, 1000e-6) == [1000e-6]
-
-
-def test_complete_once_the_last_period_has_closed(monkeypatch):
-    rises = [6e-6 + k * 3e-6 for k in range(10)] + [300e-6, 400e-6, 500e-6, 600e-6]
-    assert trim.complete(regulation_record(rises, 8.7, stop=700e-6))
-    # the pulse at 600 us has not ended
-    assert not trim.complete(regulation_record(rises, 8.7, stop=600.3e-6))
-    # it ended at 600.45 us, but not PEAK_MARGIN before the record does at 600.5 us
-    monkeypatch.setattr(trim, "PEAK_MARGIN", 0.2e-6)
-    assert not trim.complete(regulation_record(rises, 8.7, stop=600.55e-6))
-    assert trim.complete(regulation_record(rises, 8.7, stop=600.75e-6))
-    # one regulation period short
-    assert not trim.complete(regulation_record(rises[:-1], 8.7, stop=700e-6))
-
-
-def test_complete_is_false_on_a_record_without_pulses():
-    assert not trim.complete(regulation_record([], 8.7))

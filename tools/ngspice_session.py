@@ -4,7 +4,6 @@ import subprocess
 
 from waveform import MeasurementError
 
-PAUSE_NOTE = "doAnalyses: pause requested"
 ERROR_MARKS = ("Error", "ERROR", "error:", "Fatal", "doAnalyses", "Timestep too small", "singular matrix")
 
 
@@ -19,11 +18,8 @@ class Session:
         self.process.stdin.write("n\n")
         self.command("echo started")
 
-    def command(self, text, pause=False):
-        """Send commands and return what ngspice printed for them; any error line fails.
-
-        With pause, the commands must end in a stop set by "stop when": ngspice's note that the
-        analysis was paused is then expected, and its absence fails."""
+    def command(self, text):
+        """Send commands and return what ngspice printed for them; any error line fails."""
         self.count += 1
         marker = f"@@done{self.count}@@"
         self.process.stdin.write(f"{text}\necho {marker}\n")
@@ -38,11 +34,7 @@ class Session:
             self.log.flush()
             raise MeasurementError(f"ngspice stopped during: {text.splitlines()[0]}")
         self.log.flush()
-        stopped = [line for line in lines if line.strip() == PAUSE_NOTE]
-        if pause and not stopped:
-            raise MeasurementError(f"ngspice did not pause during: {text.splitlines()[0]}")
-        errors = [line.strip() for line in lines if any(mark in line for mark in ERROR_MARKS)
-                  and not (pause and line.strip() == PAUSE_NOTE)]
+        errors = [line.strip() for line in lines if any(mark in line for mark in ERROR_MARKS)]
         if errors:
             raise MeasurementError(f"ngspice reported: {errors[0]}")
         return lines

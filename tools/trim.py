@@ -51,12 +51,6 @@ SPARE_PERIODS = 0.25
 DIVIDER_LIMIT = 1.5             # highest divider node over vset
 MAX_STEP = 5e-6                # the idle wait between regulation pulses needs no finer step
 
-# CHECKPOINTS
-# The stop time holds for the slowest start that the spreads allow, so the transient is paused
-# every CHECK_PERIODS of a nominal regulation period from the earliest time that MIN_PERIODS
-# could be done, and ends as soon as its record holds the regulation periods it needs.
-CHECK_PERIODS = 0.5
-
 # REGULATION RECORD
 BURST_GAP = 15e-6             # pulses closer than this belong to one burst
 MIN_PERIODS = 3
@@ -155,28 +149,6 @@ def stop_time(conditions, start_pct, high_pct):
     return T_EN + FIRST_PULSE_MAX + burst + (MIN_PERIODS + 1 + SPARE_PERIODS) * period
 
 
-def checkpoints(conditions, tstop):
-    """Simulated times at which a transient is paused to see whether its record is complete: from
-    enable, the first pulse and MIN_PERIODS nominal regulation periods, every CHECK_PERIODS of a
-    period, up to tstop, which always ends the list."""
-    period = pulse_charge(conditions["vdd"], conditions["vset"], PEAK_SETTING) / conditions["iload"]
-    first = T_EN + FIRST_PULSE_MAX + MIN_PERIODS * period
-    count = max(0, math.ceil((tstop - first) / (CHECK_PERIODS * period)))
-    times = [first + k * CHECK_PERIODS * period for k in range(count)]
-    return [time for time in times if time < tstop] + [tstop]
-
-
-def complete(record):
-    """True when the record holds MIN_PERIODS whole regulation periods after its start-up burst and
-    the last pulse that closes them has ended PEAK_MARGIN before the record does."""
-    time = record["time"]
-    try:
-        isolated = regulation_pulses(time, record["gate"], float(record["cell"][0]))
-    except MeasurementError:
-        return False
-    return isolated[-1][1] + PEAK_MARGIN <= time[-1]
-
-
 def check_divider(record, vset):
     """Fails when a divider node leaves the range that VOUT allows at any time of the record, the
     mark of a false solution of the kit's resistor model."""
@@ -254,18 +226,9 @@ class Search:
         self.runs += 1
         path = os.path.join(self.folder, f"run{self.runs}.txt")
         tstop = stop_time(conditions, start_pct, high_pct)
-        pauses = checkpoints(conditions, tstop)
         self.settle(conditions, codes, start_pct)
-        start = f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}"
-        for pause in pauses[:-1]:
-            self.session.command("\n".join([f"stop when time > {pause:.6g}", start]), pause=True)
-            self.session.command("\n".join(["delete all", f"wrdata {path} {SAVES}"]))
-            start = "resume"
-            if complete(load_wrdata(path, VECTORS)):
-                break
-        else:
-            self.session.command("\n".join([start, f"wrdata {path} {SAVES}"]))
-        self.session.command("destroy all")
+        self.session.command("\n".join([f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}", f"wrdata {path} {SAVES}",
+                                        "destroy all"]))
         record = load_wrdata(path, VECTORS)
         vdd = float(record["cell"][0])
         reset_falls(record, vdd)

@@ -221,14 +221,27 @@ while the sense amplifier's leg bias was still settling and ended with blanking.
 diode is now four units on 6.25 uA, so the leg bias settles about 4 us after enable, before the
 first pulse (doc/failures.rst). Every gate fall had its reset input.
 
-The cost a pulse misses its 2.5 s target, and `make` at tt its 12 minutes. About 500 to 650 time
-points a pulse remain: some 60 at turn-on, 40 in the on-time, 100 around turn-off and 150 in the
-LX ringing after demagnetization. Each costs about 6 Newton iterations of about 1.4 ms for some
-380 transistors. The trapezoidal rule (22% fewer iterations) and device bypass (24% less time)
-were tried, and both failed the comparison with the reference (the trapezoidal rule gave two
-pulses more at tt and peaks up to 4% off at ff_hot, bypass a pulse 2% low at tt). Looser voltage
-and current tolerances (vntol 1e-4, abstol 1e-9) saved 14% of the iterations in a ten-pulse run
-and spread the peaks over 0.6%, and were not taken further.
+The cost a pulse misses its 2.5 s target, and `make` at tt its 12 minutes. A nine-pulse run
+from 0.5% below 9 V at tt (scratch runs on this version) takes about 3,700 Newton iterations a
+pulse at 1.6 ms each, 70% of it in device evaluation: some 390 transistors, each of which the kit
+models with a body-resistance network and source and drain resistances, so up to five internal
+nodes a transistor. Half of a pulse's iterations fall within 30 ns of its rise and of its trip, at
+up to 17 iterations a time point, and the idle wait takes about 10 a point. The trapezoidal rule
+(22% fewer iterations) and device bypass (24% less time) failed the comparison with the reference
+(two pulses more at tt and peaks up to 4% off at ff_hot; a pulse 2% low at tt). chgtol 1e-13,
+trtol 10, itl4 5 or 20, abstol 1e-10, vntol 1e-5, a longer idle step, the hysteresis of the
+comparator and of the sense amplifier switched off, and linear divider resistors each changed
+the iterations by 10% or less, and trtol 10 put a peak 0.4% from the reference. Ideal level
+shifters would save 19% of the time. The target needs a design with far fewer transistors; the
+five attempts are in doc/failures.rst.
+
+The searches therefore save pulses instead. Each untrimmed transient starts 0.6% below VREF over
+the divider's ratio, read at the operating point of the same circuit just before it, and each
+trimmed one 0.4% below the output that the untrimmed result and the code's ratio predict; a run
+that still starts at or above regulation is run once more from 1.5% lower. A trim run at tt,
+9 V, 100 uA (`make trim-tt`) now needs 16 pulses and 1.6 minutes on its own (0.058% before and
+0.052% after trim). Pausing each transient once its regulation periods were complete saved a few
+pulses more, but was dropped (doc/failures.rst).
 
 ## CI time
 
