@@ -100,7 +100,15 @@ def test_expected_start_below_and_above_in_both_ranges():
     assert trim.expected_start_pct(9.0, 9.09, -0.6) == pytest.approx(1.606, abs=1e-3)
     # expected 5.94 V at 6 V, 0.4% below: 5.91624 V, -1.396%
     assert trim.expected_start_pct(6.0, 5.94, 0.4) == pytest.approx(-1.396, abs=1e-3)
-    assert trim.trimmed_span(6.0, 5.94) == pytest.approx((-1.396, -0.604), abs=1e-3)
+    # 6 V at VIN 4.2 V: 55 mA pulses of 32.3 nC step 470 nF by 68.75 mV, 1.146% of 6 V
+    hot = {"vdd": 4.2, "vset": 6.0}
+    assert trim.ripple_pct(hot) == pytest.approx(1.1458, rel=1e-3)
+    # expected mean 5.94 V: start 0.573% + 0.3% below it, top 0.3% above it
+    start, high = trim.trimmed_span(hot, 5.94)
+    assert start == pytest.approx(100 * (5.94 * (1 - 0.008733) - 6) / 6, abs=2e-3)
+    assert high == pytest.approx(100 * (5.94 * 1.003 - 6) / 6, abs=1e-6)
+    # at 9 V and VIN 3.6 V the ripple is 0.290%, so the start lies closer
+    assert trim.ripple_pct({"vdd": 3.6, "vset": 9.0}) == pytest.approx(0.2898, rel=1e-3)
 
 
 class FakeSearch:
@@ -242,3 +250,13 @@ def test_divider_check_passes_a_sound_record_and_fails_a_jump():
     with pytest.raises(MeasurementError):
         trim.check_divider({"divider_max": np.array([7.0, -1260.0])}, 9.0)
 
+
+
+def test_stop_time_shortens_with_the_schottky_leakage():
+    # 6 V at ff_hot, 10 uA: the 21 uA that the Schottky leaks at 85 C makes the periods 3.1 times shorter
+    hot = {"vdd": 4.2, "vset": 6.0, "iload": 10e-6}
+    alone = trim.stop_time(hot, -0.5, 0.7)
+    leaking = trim.stop_time(hot, -0.5, 0.7, 21e-6)
+    period = trim.pulse_charge(4.2, 6.0 * 0.995, 55e-3)
+    assert alone - leaking == pytest.approx(period * (1 / 10e-6 - 1 / 31e-6) * 4.25, rel=1e-6)
+    assert trim.stop_time(hot, -0.5, 0.7, 0.0) == alone

@@ -29,14 +29,15 @@ TYPICAL = {"vdd": 3.6, "temp": 27.0, "vccd": 1.8, "vset": 9.0, "iload": 100e-6, 
 # START POINTS
 # Each transient starts just below the output it is expected to regulate at. Before an untrimmed
 # transient, the operating point of the same circuit gives the divider's ratio, and the start lies
-# EXPECTED_MARGIN_PCT below VREF over that ratio, which covers three sigma of the comparator offset
-# (0.36% of VOUT), its hysteresis and the ripple. A trimmed transient starts TRIMMED_MARGIN_PCT
-# below the untrimmed result moved by the ratio that the code gives, which leaves only the ripple
-# to cover. A transient that still starts at or above regulation is run once more from
-# RESTART_DROP_PCT lower, the spread before trim taken as three times the 3 sigma of the
-# comparator offset and the corner shift together.
+# EXPECTED_MARGIN_PCT below VREF over that ratio, the output at which a pulse starts, which covers
+# three sigma of the comparator offset (0.36% of VOUT) and its hysteresis. A trimmed transient
+# starts below the untrimmed mean output moved by the ratio that the code gives, by half of the
+# largest ripple (the mean lies that far above the output at which a pulse starts, 0.6% at 6 V and
+# VIN 4.2 V) and TRIMMED_MARGIN_PCT more. A transient that still starts at or above regulation is
+# run once more from RESTART_DROP_PCT lower, the spread before trim taken as three times the
+# 3 sigma of the comparator offset and the corner shift together.
 EXPECTED_MARGIN_PCT = 0.6
-TRIMMED_MARGIN_PCT = 0.4
+TRIMMED_MARGIN_PCT = 0.3
 RESTART_DROP_PCT = 1.5
 
 # STOP TIME
@@ -60,7 +61,7 @@ SAVES = ("v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) v(divid
          + " ".join(f"v(xdut.{name})" for name, _ in RESET_INPUTS))
 
 # VOUT at the pin, VFB and VREF at the comparator, for the divider's ratio
-RATIO_SAVES = "v(xboard.vout_b) v(xdut.vfb) v(vref)"
+RATIO_SAVES = "v(xboard.vout_b) v(xdut.vfb) v(vref) @d.xboard.xdiode.dmain[id] @r.xboard.xdiode.rshunt[i]"
 
 DECK = """{title}
 .include {header}
@@ -131,11 +132,13 @@ def start_vout(vset, start_pct):
     return vset * (1 + start_pct / 100)
 
 
-def stop_time(conditions, start_pct, high_pct):
+def stop_time(conditions, start_pct, high_pct, leakage=0.0):
     """Enable, a start-up burst from start_pct to as high as high_pct, the wait for the first
     regulation pulse, MIN_PERIODS regulation periods and a spare, with the peak current at either
-    end of its spread before trim."""
-    vdd, vset, iload = conditions["vdd"], conditions["vset"], conditions["iload"]
+    end of its spread before trim. leakage adds to the load (the board Schottky's reverse current,
+    which is twice the 10 uA load at 85 C)."""
+    vdd, vset = conditions["vdd"], conditions["vset"]
+    iload = conditions["iload"] + leakage
     v_start, v_high = start_vout(vset, start_pct), start_vout(vset, high_pct)
     ipk_low, ipk_high = PEAK_SETTING * (1 - PEAK_SPREAD), PEAK_SETTING * (1 + PEAK_SPREAD)
 
@@ -159,6 +162,10 @@ def check_divider(record, vset):
 
 class StartedHigh(MeasurementError):
     """The transient started at or above regulation, so it holds no start-up burst to skip."""
+
+
+def leakage_key(conditions):
+    return conditions["vdd"], conditions["temp"], conditions["vset"]
 
 
 def expected_from_ratio(vout, vfb, vref):
@@ -189,6 +196,7 @@ class Search:
         self.session = Session(deck, os.path.join(folder, "ngspice.log"))
         self.runs = 0
         self.restarts = 0
+        self.leakage = {}
         self.pulses = 0
         self.divider_start_max = 0.0
 
@@ -202,11 +210,13 @@ class Search:
 
     def expected_vout(self, conditions, codes):
         """VREF at the comparator over the divider's ratio, from the first point of a 2 ns transient
-        started at the setpoint: the output at which the comparator trips, offset aside."""
+        started at the setpoint: the output at which the comparator trips, offset aside. The board
+        Schottky's reverse current at that point is kept for the stop time."""
         self.settle(conditions, codes, 0.0)
         path = os.path.join(self.folder, f"ratio{self.runs + 1}.txt")
         self.session.command("\n".join(["tran 1n 2n", f"wrdata {path} {RATIO_SAVES}", "destroy all"]))
-        record = load_wrdata(path, ["vout", "vfb", "vref"])
+        record = load_wrdata(path, ["vout", "vfb", "vref", "diode", "shunt"])
+        self.leakage[leakage_key(conditions)] = -float(record["diode"][0] + record["shunt"][0])
         return expected_from_ratio(float(record["vout"][0]), float(record["vfb"][0]), float(record["vref"][0]))
 
     def regulated(self, conditions, codes, start_pct, high_pct):
@@ -225,7 +235,7 @@ class Search:
         the record."""
         self.runs += 1
         path = os.path.join(self.folder, f"run{self.runs}.txt")
-        tstop = stop_time(conditions, start_pct, high_pct)
+        tstop = stop_time(conditions, start_pct, high_pct, max(0.0, self.leakage.get(leakage_key(conditions), 0.0)))
         self.settle(conditions, codes, start_pct)
         self.session.command("\n".join([f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}", f"wrdata {path} {SAVES}",
                                         "destroy all"]))
@@ -306,9 +316,18 @@ def measurements(search, corner, forced_pct=None):
     return untrimmed, search.regulated(typical, nominal, *untrimmed_span(search, typical, forced_pct))
 
 
-def trimmed_span(vset, expected):
-    """Start and highest output of a trimmed transient, TRIMMED_MARGIN_PCT either side of expected."""
-    return (expected_start_pct(vset, expected, TRIMMED_MARGIN_PCT),
+def ripple_pct(conditions):
+    """VOUT step of one pulse at the top of the peak current's spread, in percent of the setpoint."""
+    vset = conditions["vset"]
+    step = pulse_charge(conditions["vdd"], vset, PEAK_SETTING * (1 + PEAK_SPREAD)) / BOARD_COUT
+    return 100.0 * step / vset
+
+
+def trimmed_span(conditions, expected):
+    """Start and highest output of a trimmed transient whose mean output is expected: half a ripple
+    and TRIMMED_MARGIN_PCT below it, and TRIMMED_MARGIN_PCT above it."""
+    vset = conditions["vset"]
+    return (expected_start_pct(vset, expected, ripple_pct(conditions) / 2 + TRIMMED_MARGIN_PCT),
             expected_start_pct(vset, expected, -TRIMMED_MARGIN_PCT))
 
 
@@ -329,7 +348,7 @@ def trim_vout(search, corner, forced_pct=None):
 
     expected = trimmed_vout(search, corner, untrimmed_regulation["vout"], code)
     _, trimmed_regulation = search.regulated(corner, {"vout": code, "peak": NOMINAL_CODE},
-                                             *trimmed_span(corner["vset"], expected))
+                                             *trimmed_span(corner, expected))
     trimmed = vout_error_pct(trimmed_regulation, corner["vset"])
     return {"vout_untrim_err_pct": untrimmed, "vout_typical_err_pct": typical, "trim_vout_code": code,
             "vout_trim_err_pct": trimmed}
@@ -343,7 +362,7 @@ def trim_peak(search, corner, forced_pct=None):
 
     # trim_peak leaves the output where it was
     record, regulated = search.regulated(corner, {"vout": NOMINAL_CODE, "peak": code},
-                                         *trimmed_span(corner["vset"], untrimmed_run[1]["vout"]))
+                                         *trimmed_span(corner, untrimmed_run[1]["vout"]))
     _, trimmed = peak_errors(record, regulated, PEAK_SETTING)
     return {"ipk_untrim_err_pct": untrimmed, "ipk_typical_err_pct": typical, "trim_peak_code": code,
             "ipk_trim_err_pct": trimmed}
