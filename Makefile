@@ -2,8 +2,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLIST := build/netlist/budvib.spice
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := power_switch sense_amp
 
-.PHONY: all netlist converter test pytest signoff pending trim-tt peak-tt dr1 crossings reference clean
+.PHONY: all netlist layout merged converter test pytest signoff pending trim-tt peak-tt dr1 crossings reference clean
 
 all: converter
 
@@ -12,20 +15,38 @@ netlist: $(NETLIST)
 $(NETLIST): xschem/budvib.sch $(wildcard xschem/*.sym) xschem/xschemrc tools/netlist_top.sh
 	tools/netlist_top.sh
 
+# DRAWN CORE
+# Each layout script writes its cell into build/layout. The whole-IP runs simulate each drawn
+# cell from Magic's extraction with its parallel fingers and unit devices merged into one
+# instance each (m and mult alike, so mismatch draws as for the schematic's arrays).
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	test -s $@
+
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds signoff/%.toml blocks/%.spice tools/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	mkdir -p build/merged
+	$(PYTHON) tools/merge_parallel.py build/extracted/$*.spice $@
+
 # converter at tt, with its figures
-converter: netlist
+converter: netlist merged
 	signoff sim signoff/budvib.toml converter --corner tt
 
 # trim searches run to the end, outside CI
-trim-tt: netlist
+trim-tt: netlist merged
 	signoff sim runs/long.toml trim --corner tt --at vset=9 --at iload=100u --samples 0
 
-peak-tt: netlist
+peak-tt: netlist merged
 	signoff sim signoff/budvib.toml peak --corner tt --samples 0
 
 # design review DR-1: trip current at code 8 and comparator threshold over 20 mismatch samples,
 # one corner at a time on two cores; the sigma of itrip_static_ma is the trip current's
-dr1:
+dr1: merged
 	@status=0; for corner in tt ss_cold; do \
 	    signoff sim signoff/budvib.toml sense_delay --corner $$corner --samples 20 -j 2 \
 	        --out build/dr1/sense_delay_$$corner || status=1; \
@@ -35,14 +56,14 @@ dr1:
 
 # static trip current and sense delay against trim_peak code at tt, outside CI
 .PHONY: trip-codes
-trip-codes:
+trip-codes: merged
 	signoff sim signoff/budvib.toml sense_delay --corner tt --samples 0 -j 2 \
 	    --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/trip_codes
 
 # design review DR-5, DR-7 and DR-8: whole-IP runs from runs/review.toml, outside CI, two
 # simulations at a time. The untrimmed starts lie below the -2.5% that VREF 1.17 V gives.
 .PHONY: review
-review: netlist
+review: netlist merged
 	@status=0; \
 	signoff sim runs/review.toml trim --corner tt --at vset=9 --at iload=10u --at vref=1.17 \
 	    --at start_pct=-4,-8 --samples 0 -j 2 --out build/review/dr5 || status=1; \
@@ -56,20 +77,20 @@ review: netlist
 CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_low_vin,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := level_shifter bias divider comparator monoflop sense_delay start
 
-crossings: netlist
+crossings: netlist merged
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    echo "== crossings $$bench"; \
 	    signoff sim runs/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 2 || status=1; \
 	done; exit $$status
 
 # whole IP near regulation, the project's options against reltol 1e-4, at the three corners, outside CI
-reference: netlist
+reference: netlist merged
 	signoff sim runs/reference.toml reference --corner tt,ss_cold,ff_hot -j 3
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout merged
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

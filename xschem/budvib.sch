@@ -247,11 +247,6 @@ m=1
 value=20f}
 C {lab_pin.sym} 2260 -990 0 0 {name=l206 lab=run_off}
 C {lab_pin.sym} 2260 -930 0 0 {name=l207 lab=vss}
-C {capa.sym} 2380 -960 0 0 {name=Cw_armed
-m=1
-value=20f}
-C {lab_pin.sym} 2380 -990 0 0 {name=l209 lab=armed}
-C {lab_pin.sym} 2380 -930 0 0 {name=l210 lab=vss}
 C {capa.sym} 2500 -960 0 0 {name=Cw_bias_ok
 m=1
 value=20f}
@@ -267,11 +262,6 @@ m=1
 value=100f}
 C {lab_pin.sym} 2020 -870 0 0 {name=l218 lab=gate}
 C {lab_pin.sym} 2020 -810 0 0 {name=l219 lab=vss}
-C {capa.sym} 2140 -840 0 0 {name=Cw_sns
-m=1
-value=100f}
-C {lab_pin.sym} 2140 -870 0 0 {name=l221 lab=sns}
-C {lab_pin.sym} 2140 -810 0 0 {name=l222 lab=vss}
 C {capa.sym} 2260 -840 0 0 {name=Cw_ib_cmp
 m=1
 value=50f}

@@ -29,8 +29,9 @@ ramp voltage. The state of the loop therefore lives on capacitors that charge at
 and the control has no latch that a retried simulator time step could leave flipped.
 doc/failures.rst tells how the first cut's set-reset latch was flipped by retried time steps.
 
-Every block is drawn as transistors and simulated as a schematic. Nothing is laid out yet, and
-the real-number model and the datasheet are not written yet.
+Every block is drawn as transistors. The power switch and the sense amplifier are laid out in
+Magic, and every whole-IP bench simulates their extracted netlists; the other blocks are
+simulated as schematics. The real-number model and the datasheet are not written yet.
 
 ## Results
 
@@ -96,9 +97,61 @@ of a first pulse after 100 us of idle is 50.2 mA, 50.7 mA and 49.4 mA, the sense
 21.3 ns and 21.5 ns, and the blanking (armed) ends 62 ns, 50 ns and 66 ns after the gate rises.
 Against trim_peak code at tt (`make trip-codes`, one-unit diode) the static trip ran from
 35.76 mA at code 0 to 59.83 mA at code 15 in even steps of 1.60 mA.
+## Drawn core
+
+layout/power_switch.tcl and layout/sense_amp.tcl place the kit's device generators and draw the
+wiring of each cell, and `make layout` runs them in Magic into build/layout. Each cell has an
+analog configuration of its own (signoff/power_switch.toml, signoff/sense_amp.toml) with the
+three corners, in which `signoff run` checks DRC and LVS, extracts capacitance and simulates the
+extracted cell. For the whole-IP runs, `make merged` takes Magic's extraction of each cell and
+writes it with every group of parallel fingers or unit devices as one instance (m and mult alike,
+tools/merge_parallel.py). The switch's 100 fingers then cost one instance, and the sense
+amplifier's 302 extracted devices 96, so the extracted core costs the whole-IP runs about what
+the schematic did.
+
+- Power switch: one row of 50 fingers of W 20, the sense finger and 50 more, 87 um by 44 um. The
+  sense finger sits at the centroid between the two halves, and its source joins the vss bar on
+  a metal 3 stripe of its own at one point (Kelvin). Every drain and source column is metal 1 to
+  metal 3 over its length, into lx and vss bars of metal 3 to metal 5, sized for a train of
+  on-time-limit pulses (0.55 A peak) against the kit's current-density limits. One guard ring,
+  tied to vss, is the only substrate tap.
+- Sense amplifier: 199 um by 305 um. The common-gate pair is drawn X A B B A X with dummies, the
+  reference diode and the units of both trip legs share one common-centroid block of 6 by 15 units
+  with dummies, and the detector (X M M D M M X) and the isolation pair (X A B B A X) are
+  symmetric. The detector's bias copy (six units) sits outside the leg block, the wiring of the
+  leg block is not mirrored, and the switches, charge dummies and logic are not matched.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| switch_ron (at most 1.5 ohm), extracted | 1.040 ohm | 1.054 ohm | 1.105 ohm | signoff run, power_switch |
+| sense_ratio (900 to 1100), extracted | 1007 | 1032 | 985 | signoff run, power_switch |
+| sense_delay (at most 40 ns at ss_cold), schematic | 21.7 ns | 21.3 ns | 21.5 ns | sim, budvib, schematic |
+| sense_delay, extracted and merged | 33.8 ns | 31.9 ns | 39.7 ns | sim, budvib |
+| static trip at code 8, extracted and merged | 48.79 mA | 49.73 mA | 47.75 mA | sim, budvib |
+| current at trip after 100 us idle, extracted and merged | 51.3 mA | 51.5 mA | 51.0 mA | sim, budvib |
+
+The extracted wiring is 917 fF in the switch (gate 258 fF, lx 772 fF) and 3,519 fF in the sense
+amplifier. That wiring adds 10 ns to 18 ns to the sense delay, most of it on the detector's
+output (g1 and g1p, about 0.3 ns a fF), which leaves the delay at ff_hot within 0.3 ns of the
+40 ns that the specification sets at ss_cold alone. The planted layout fault
+(tests/faults/sense_source_strap.patch, the sense finger's source strap left out) is caught by
+LVS in the switch's configuration.
+
+Extraction is capacitance only, so the metal resistance of the switch was computed from the drawn
+squares and the kit's sheet resistances (metal 1 and 2 0.125 ohm/sq, metal 3 and 4 0.047, metal 5
+0.0285, from the kit's Magic technology file). Each column is 1.16 ohm of metal 1 to metal 3 in
+parallel, 0.39 ohm for current that enters evenly along it, which gives 7.6 mohm on the drain side
+and 7.7 mohm on the source side over all columns. The bars add about 9.9 mohm each, about 17.5
+mohm to lx and 17.6 mohm to vss, 35 mohm in all or 3.4% of Ron. Because the sense finger sees
+neither, the sense ratio falls by about 3.3% (974, 999 and 954 at tt, ss_cold and ff_hot). The
+diffusion contacts add about 64 mohm a side more. A scratch extraction with resistance
+(parasitics "rc", not part of the sign-off) gave Ron of 1.32, 1.33 and 1.38 ohm and ratios of 940,
+961 and 925, still within the 900 to 1100 of the row.
+
 ## Use
 
     make             # netlists the top level and runs the converter at tt, printing its figures
+    make layout      # the drawn core into build/layout, and make merged for its extracted netlists
     make test        # pytest, then signoff run on each configuration in signoff/, then signoff/pending
     make reference   # whole IP near regulation against a reltol 1e-4 rerun, at each corner
     make crossings   # each block's shortest bench at the four crossing corners
@@ -109,7 +162,7 @@ Against trim_peak code at tt (`make trip-codes`, one-unit diode) the static trip
 
 Every target but `make test` runs outside CI, and its record is below or in
 doc/design_review.rst. The project needs these tools on PATH: `signoff` (the project's
-sign-off), ngspice, xschem, python3 with numpy and pytest, and the sky130A kit under PDK_ROOT.
+sign-off), ngspice, xschem, magic, python3 with numpy and pytest, and the sky130A kit under PDK_ROOT.
 `signoff` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which `make test` prints. .ci/run
 installs what is missing and calls `make test`.
