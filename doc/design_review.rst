@@ -178,10 +178,15 @@ yet" means the run exists only as a plan.
        so the trim rows could not run in CI.
      - High
      - Default truncation-error factor once the control was sound (about 2.5 times fewer time
-       points a pulse), a 5 us maximum step while idle, searches started 1.5% below the
-       setpoint, and the typical measurement reused at tt, 9 V, 100 uA. The trapezoidal rule
-       (22% fewer iterations) and device bypass (24% less time) were tried and failed the
-       reference comparison.
+       points a pulse), a 5 us maximum step while idle, and the typical measurement reused at tt,
+       9 V, 100 uA. Each untrimmed search transient starts 0.6% below VREF over the divider
+       ratio read at its own operating point, each trimmed one half a ripple and 0.3% below the
+       output its code predicts, with one restart from 1.5% lower, and its stop time counts the
+       board Schottky's leakage read at the same point. The trapezoidal rule (22% fewer
+       iterations) and device bypass (24% less time) failed the reference comparison, and a
+       dozen further options and circuit changes moved the iterations by 10% or less
+       (doc/failures.rst). Pausing each transient once complete was dropped, because ngspice's
+       pause ended some runs with a convergence message.
      - CPU a pulse from ``make reference``, ``make`` at tt timed, and the CI total in
        core-minutes against 150 (README, CI time).
      - 7.4 s to 8.3 s of one core a pulse in ``make reference`` with three corners run at once,

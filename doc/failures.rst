@@ -275,3 +275,20 @@ run to run can't carry sign-off figures, so the pauses were taken out, and each 
 to its computed stop time. The starts just below the expected output, which saved most of the
 pulses, are kept.
 
+
+Sense delay of the drawn sense amplifier
+----------------------------------------
+
+The first extraction of the drawn sense amplifier put the sense delay at 31.8 ns at ss_cold and
+39.5 ns at ff_hot, against 21 ns to 22 ns on the schematic. The wiring adds about 15 fF to the
+detector output g1 and 9 fF to its bias copy g1p, which the detector swings on a few
+microamperes, at about 0.3 ns a fF, and some 50 fF to nout and ncg. The row is met at ss_cold,
+where the specification sets it, but ff_hot keeps only 0.3 ns of margin. Shorter g1 and g1p
+wires, with the detector's bias copy moved next to the detector, are the next step.
+
+Kit cell named sense_amp
+------------------------
+
+The kit's SRAM library holds a cell named sense_amp, which Magic's search path finds, so the
+layout script's first load opened that cell instead of a new one. The script now creates its cell
+by name before loading it.

@@ -124,8 +124,8 @@ class FakeSearch:
     def expected_vout(self, conditions, codes):
         return self.expected * (1 + 0.0067 * (codes["vout"] - 8))
 
-    def run(self, conditions, codes, start_pct, high_pct):
-        self.runs.append((start_pct, high_pct))
+    def run(self, conditions, codes, start_pct, high_pct, periods=trim.MIN_PERIODS + 1 + trim.SPARE_PERIODS):
+        self.runs.append((start_pct, high_pct, periods))
         return self.regulations.pop(0)
 
     regulated = trim.Search.regulated
@@ -157,7 +157,7 @@ def test_restart_from_lower_once_a_run_starts_high(monkeypatch):
     search = FakeSearch(regulations=[trim.StartedHigh("no start-up burst after enable"), {"vout": 9.0}])
     record, regulated = search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, 0.4, 1.6)
     assert regulated == {"vout": 9.0}
-    assert search.runs == [(0.4, 1.6), (0.4 - trim.RESTART_DROP_PCT, 1.6)]
+    assert [run[:2] for run in search.runs] == [(0.4, 1.6), (0.4 - trim.RESTART_DROP_PCT, 1.6)]
     assert search.restarts == 1
 
 
@@ -170,11 +170,29 @@ def test_no_restart_for_a_sound_run_and_no_second_restart(monkeypatch):
     search = FakeSearch(regulations=[high, high])
     with pytest.raises(trim.StartedHigh):
         search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, 0.4, 1.6)
-    # a failure of another kind is not a reason to restart
-    search = FakeSearch(regulations=[MeasurementError("2 whole regulation periods, need 3"), {"vout": 9.0}])
+    # a failure of another kind is not a reason to run again
+    search = FakeSearch(regulations=[MeasurementError("a divider node reached 1618 V"), {"vout": 9.0}])
     with pytest.raises(MeasurementError):
         search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, 0.4, 1.6)
     assert len(search.runs) == 1
+
+
+def test_a_short_record_runs_once_more_for_double_pulses(monkeypatch):
+    monkeypatch.setattr(trim, "regulation", judged)
+    short = trim.ShortRecord("2 whole regulation periods, need 3")
+    search = FakeSearch(regulations=[short, {"vout": 6.0}])
+    assert search.regulated({"vset": 6.0}, {"vout": 7, "peak": 8}, -0.9, 0.3)[1] == {"vout": 6.0}
+    assert search.runs == [(-0.9, 0.3, 4.25), (-0.9, 0.3, trim.LONG_PERIODS)]
+    assert trim.LONG_PERIODS == 8.25 and search.restarts == 1
+    search = FakeSearch(regulations=[short, short])
+    with pytest.raises(trim.ShortRecord):
+        search.regulated({"vset": 6.0}, {"vout": 7, "peak": 8}, -0.9, 0.3)
+    # started high and then short: lowered once, then lengthened once
+    high = trim.StartedHigh("no start-up burst after enable")
+    search = FakeSearch(regulations=[high, short, {"vout": 6.0}])
+    search.regulated({"vset": 6.0}, {"vout": 8, "peak": 8}, 0.2, 0.8)
+    assert search.runs == [(0.2, 0.8, 4.25), (0.2 - trim.RESTART_DROP_PCT, 0.8, 4.25),
+                           (0.2 - trim.RESTART_DROP_PCT, 0.8, trim.LONG_PERIODS)]
 
 
 def test_stop_time_at_100u_and_10u():

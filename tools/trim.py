@@ -55,6 +55,7 @@ MAX_STEP = 5e-6                # the idle wait between regulation pulses needs n
 # REGULATION RECORD
 BURST_GAP = 15e-6             # pulses closer than this belong to one burst
 MIN_PERIODS = 3
+LONG_PERIODS = 2 * (MIN_PERIODS + 1) + SPARE_PERIODS   # every period a double pulse
 PEAK_MARGIN = 50e-9
 VECTORS = ["vout", "gate", "cell", "i_ind", "divider_max"] + [name for name, _ in RESET_INPUTS]
 SAVES = ("v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) v(divider_max) "
@@ -94,7 +95,7 @@ def regulation_pulses(time, gate, vdd):
         raise StartedHigh("no start-up burst after enable")
     regulation = starts[1:]
     if len(regulation) < MIN_PERIODS + 1:
-        raise MeasurementError(f"{max(len(regulation) - 1, 0)} whole regulation periods, need {MIN_PERIODS}")
+        raise ShortRecord(f"{max(len(regulation) - 1, 0)} whole regulation periods, need {MIN_PERIODS}")
     return regulation
 
 
@@ -132,7 +133,7 @@ def start_vout(vset, start_pct):
     return vset * (1 + start_pct / 100)
 
 
-def stop_time(conditions, start_pct, high_pct, leakage=0.0):
+def stop_time(conditions, start_pct, high_pct, leakage=0.0, periods=MIN_PERIODS + 1 + SPARE_PERIODS):
     """Enable, a start-up burst from start_pct to as high as high_pct, the wait for the first
     regulation pulse, MIN_PERIODS regulation periods and a spare, with the peak current at either
     end of its spread before trim. leakage adds to the load (the board Schottky's reverse current,
@@ -149,7 +150,7 @@ def stop_time(conditions, start_pct, high_pct, leakage=0.0):
     burst = math.ceil(BOARD_COUT * (v_high - v_start) / net_charge) * spacing
 
     period = pulse_charge(vdd, v_start, ipk_high) / iload
-    return T_EN + FIRST_PULSE_MAX + burst + (MIN_PERIODS + 1 + SPARE_PERIODS) * period
+    return T_EN + FIRST_PULSE_MAX + burst + periods * period
 
 
 def check_divider(record, vset):
@@ -162,6 +163,10 @@ def check_divider(record, vset):
 
 class StartedHigh(MeasurementError):
     """The transient started at or above regulation, so it holds no start-up burst to skip."""
+
+
+class ShortRecord(MeasurementError):
+    """The transient ended before MIN_PERIODS whole regulation periods, as after double pulses."""
 
 
 def leakage_key(conditions):
@@ -220,22 +225,36 @@ class Search:
         return expected_from_ratio(float(record["vout"][0]), float(record["vfb"][0]), float(record["vref"][0]))
 
     def regulated(self, conditions, codes, start_pct, high_pct):
-        """A transient started at start_pct and its regulation, which may lie as high as high_pct;
-        once more from RESTART_DROP_PCT lower if it started at or above regulation."""
-        record = self.run(conditions, codes, start_pct, high_pct)
-        try:
-            return record, regulation(record)
-        except StartedHigh:
-            self.restarts += 1
-            record = self.run(conditions, codes, start_pct - RESTART_DROP_PCT, high_pct)
-            return record, regulation(record)
+        """A transient started at start_pct and its regulation, which may lie as high as high_pct.
+        A run that started at or above regulation is run once more from RESTART_DROP_PCT lower, and
+        one that ended too soon, because double pulses stretched its periods, once more for
+        LONG_PERIODS."""
+        periods = MIN_PERIODS + 1 + SPARE_PERIODS
+        lowered = extended = False
+        while True:
+            record = self.run(conditions, codes, start_pct, high_pct, periods)
+            try:
+                return record, regulation(record)
+            except StartedHigh:
+                if lowered:
+                    raise
+                lowered = True
+                self.restarts += 1
+                start_pct -= RESTART_DROP_PCT
+            except ShortRecord:
+                if extended:
+                    raise
+                extended = True
+                self.restarts += 1
+                periods = LONG_PERIODS
 
-    def run(self, conditions, codes, start_pct, high_pct):
-        """One transient with VOUT started start_pct from the setpoint, with the reset check; returns
-        the record."""
+    def run(self, conditions, codes, start_pct, high_pct, periods=MIN_PERIODS + 1 + SPARE_PERIODS):
+        """One transient with VOUT started start_pct from the setpoint, long enough for periods
+        regulation periods, with the reset check; returns the record."""
         self.runs += 1
         path = os.path.join(self.folder, f"run{self.runs}.txt")
-        tstop = stop_time(conditions, start_pct, high_pct, max(0.0, self.leakage.get(leakage_key(conditions), 0.0)))
+        leakage = max(0.0, self.leakage.get(leakage_key(conditions), 0.0))
+        tstop = stop_time(conditions, start_pct, high_pct, leakage, periods)
         self.settle(conditions, codes, start_pct)
         self.session.command("\n".join([f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}", f"wrdata {path} {SAVES}",
                                         "destroy all"]))
