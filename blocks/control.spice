@@ -18,9 +18,10 @@ XMn2b run_off limit vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 XMn2c run_off en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * on, ready and run_off and (demand or held)
-* held follows on, rising in about 30 ns and falling in about 150 ns on its own 0.3 pF, and keeps
+* held follows on, rising within a few ns and falling in about 150 ns on its own 0.3 pF, and keeps
 * a pulse that has started, because the comparator can answer the previous pulse in the middle of
-* this one. After a reset ready is already low, so held does not restart the pulse.
+* this one. A rise of 25 ns at ss_cold let demand fall first and end a burst pulse after 23 ns.
+* After a reset ready is already low, so held does not restart the pulse.
 XMp3a on_b ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp3b on_b run_off vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp3c p3 demand vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,7 +35,7 @@ XMn4 on on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * held, slow copy of on
 XMp5 held_b on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMn5 held_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMn5 held_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCh held_b vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMp6 held held_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn6 held held_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
