@@ -170,9 +170,11 @@ yet" means the run exists only as a plan.
        tt, ss_cold and ff_hot, the same count in the rerun, every peak within 0.14%, 0.20% and
        0.16%. After the sense-path repair the first pulse after enable was 35.9%, 22.9% and 0.50%
        apart, because it came while the sense amplifier's leg bias still settled. With the
-       four-unit reference diode on 6.25 uA (this version): 21, 26 and 20 pulses, the same
+       four-unit reference diode on 6.25 uA (schematic core): 21, 26 and 20 pulses, the same
        counts in the rerun, every peak within 0.15%, 0.33% and 0.37%, met. Every gate fall had
-       its reset input.
+       its reset input. On this version, with the extracted core and a faster held (made so
+       because a burst pulse at ss_cold ended by demand), it misses at tt (1.76%) and ff_hot (one
+       pulse more), and a rerun at tt traces the miss to the faster held (listed).
    * - R3-2
      - About 7 s of one core a pulse, 36 minutes for ``make`` at tt, and trim runs of 20 minutes,
        so the trim rows could not run in CI.
@@ -189,9 +191,9 @@ yet" means the run exists only as a plan.
        pause ended some runs with a convergence message.
      - CPU a pulse from ``make reference``, ``make`` at tt timed, and the CI total in
        core-minutes against 150 (README, CI time).
-     - 7.4 s to 8.3 s of one core a pulse in ``make reference`` with three corners run at once,
+     - 5.6 s to 7.4 s of one core a pulse in ``make reference`` with three corners run at once,
        against the 2.5 s target, which is missed and listed in signoff/pending, as are ``make``
-       at tt (15.8 minutes in CI) and the CI total (333 core-minutes).
+       at tt and the CI total (README, CI time).
    * - R3-3
      - Every IP ground port was named gnd, which ngspice makes node 0 even as a subcircuit port,
        so the ground bond and pad capacitance were never simulated.

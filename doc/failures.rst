@@ -292,3 +292,13 @@ Kit cell named sense_amp
 The kit's SRAM library holds a cell named sense_amp, which Magic's search path finds, so the
 layout script's first load opened that cell instead of a new one. The script now creates its cell
 by name before loading it.
+
+Burst pulse ended by demand after 23 ns
+---------------------------------------
+
+A CI trim run at ss_cold, 6 V, 100 uA ended the second pulse of its start-up burst 23 ns after the
+gate rose, with no trip, limit or enable in view, and the reset check failed the run. The pulse
+had started as ready rose while demand was still high, and the comparator's late answer to the
+first pulse took demand low before held, which then rose in about 25 ns at ss_cold, had caught
+the pulse. held's pull-down is now W 2 L 1 in place of W 0.42 L 4, so it rises within a few ns,
+and the five samples of that case regulate with every gate fall ended by trip.

@@ -35,32 +35,34 @@ simulated as schematics. The real-number model and the datasheet are not written
 
 ## Results
 
-Figures are from schematic simulations (no extracted layout, no model). "CI" is the
-`signoff run` of `bash .ci/run` on a fresh clone of this version (43 minutes on an 8-core
-machine). "sim" is `signoff sim signoff/budvib.toml BENCH --corner C` on the same sources.
+Figures are from simulations of the extracted power switch and sense amplifier (Magic,
+capacitance only, parallel devices merged) with every other block as a schematic, and none from a
+model. "CI" is the `signoff run` of `bash .ci/run` on a fresh clone of f95d7a3, which differs
+from this version only in held's pull-down (37 minutes on an 8-core machine). "sim" is `signoff sim signoff/budvib.toml BENCH --corner C` on the
+same sources.
 Converter figures are at 9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give
 the range over their five samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| main_tt, main_corners (VOUT error) | within 6% | +0.055% | +0.315% | -0.221% | CI, converter |
-| eff_tt, eff_corners | 65% (tt), 55% | 88.0% | 87.7% | 80.0% | CI, converter |
-| startup_time | at most 1.5 ms | 0.29 ms | 0.48 ms | 0.20 ms | CI, converter |
-| startup_overshoot | under 5% | 0.16% | 0.11% | 0.22% | CI, converter |
-| switch_drain (LX peak) | at most 10.5 V | 9.46 V | 9.57 V | 9.35 V | CI, converter |
-| ripple (stretch) | under 50 mV | 21.8 mV | 18.5 mV | 25.7 mV | CI, converter |
-| iq | at most 40 uA (tt) | 12.1 uA | | | sim, quiescent |
+| main_tt, main_corners (VOUT error) | within 6% | +0.059% | +0.320% | -0.084% | CI, converter |
+| eff_tt, eff_corners | 65% (tt), 55% | 87.0% | 86.3% | 81.5% | CI, converter |
+| startup_time | at most 1.5 ms | 0.28 ms | 0.48 ms | 0.19 ms | CI, converter |
+| startup_overshoot | under 5% | 0.17% | 0.10% | 0.27% | CI, converter |
+| switch_drain (LX peak) | at most 10.5 V | 9.46 V | 9.58 V | 9.37 V | CI, converter |
+| iq | at most 40 uA (tt) | 12.1 uA |  |  | CI, quiescent |
 | off_time | at least 1.6 us | 2.18 us | 2.35 us | 1.98 us | CI, off_time |
-| sense_delay | at most 40 ns (ss_cold) | 21.7 ns | 21.3 ns | 21.5 ns | sim |
-| ipk_trimmed (peak after trim, 5 samples) | within 20% | -0.75% to +0.58% | -3.14% to -1.63% | -1.17% to +2.58% | CI, peak |
-| vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.64% to +0.66% | -0.36% to +0.92% | -0.92% to +0.30% | CI, trim |
-| vout_trimmed (same runs) | within 2% | -0.29% to +0.56% | -0.17% to +0.88% | -0.48% to +0.59% | CI, trim |
+| sense_delay (extracted core) | at most 40 ns (ss_cold) |  | 31.9 ns |  | CI, sense_delay |
+| ipk_trimmed (peak after trim, 5 samples, extracted core) | within 20% | -1.56% to +1.15% | -3.60% to -2.05% | +0.29% to +3.15% | CI, peak |
+| ripple (stretch) | under 50 mV | 23.5 mV | | | CI, converter |
+| vout_untrimmed, vout_trimmed | within 6%, within 2% | | | | one run failed in that CI run; met in the run before it (20cb53a) |
 | model_agreement, eff_10u_model | | not built | | | |
 
-The converter pulses at 10.4 kHz at tt, 12.1 kHz at ss_cold and 11.2 kHz at ff_hot, and the
-ground of the IP bounces by 9.7 mV, 6.3 mV and 7.6 mV peak to peak behind its 50 mohm bond. Before
-trim the peak current lies within -1.7% to +5.3% of 50 mA over the fifteen peak samples. Every
-gate fall of every converter, trim and peak transient in CI had its reset input.
+On the schematic core (CI of the previous release, 757b4e0) the converter pulsed at 10.4 kHz at
+tt, 12.1 kHz at ss_cold and 11.2 kHz at ff_hot, and the ground of the IP bounced by 9.7 mV,
+6.3 mV and 7.6 mV peak to peak behind its 50 mohm bond. In the CI run of f95d7a3 every gate fall
+of every converter, trim and peak transient had its reset input but one, the 23 ns burst pulse
+in doc/failures.rst, which failed its trim run.
 
 Rows of the project's own, all met in CI:
 
@@ -260,8 +262,8 @@ default truncation-error factor) and again at reltol 1e-4 in the same session, a
 pulse by pulse. The converter, trim and peak measurements also fail on any gate fall that had no
 reset input (trip, limit, en_v or bias_ok) in the 30 ns before it.
 
-`make reference` on this version (schematic, three corners at once on this machine), met at
-every corner:
+`make reference` on the schematic core, before the core was drawn and before held was made
+faster (three corners at once on this machine), met at every corner:
 
 | Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | Time points a pulse |
 |---|---|---|---|---|---|
@@ -273,6 +275,23 @@ The first pulse after enable used to differ (46.8 mA against 34.4 mA at tt), bec
 while the sense amplifier's leg bias was still settling and ended with blanking. The reference
 diode is now four units on 6.25 uA, so the leg bias settles about 4 us after enable, before the
 first pulse (doc/failures.rst). Every gate fall had its reset input.
+
+On this version, with the extracted core and the faster held, `make reference` misses:
+
+| Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | Time points a pulse |
+|---|---|---|---|---|---|
+| tt | 20 (20) | 1.76% | 50.27 mA to 51.15 mA | 7.1 s | 645 |
+| ss_cold | 25 (25) | 0.18% | 50.10 mA to 51.33 mA | 7.4 s | 654 |
+| ff_hot | 20 (19) | 1.79% | 50.00 mA to 50.90 mA | 6.5 s | 551 |
+
+A rerun at tt of each change alone (scratch copies of this version) shows the cause. With the
+extracted core and held as it was (pull-down W 0.42 L 4), the comparison passes (20 pulses in
+both, every peak within 0.20%), and with the faster held on the schematic core it fails (24
+pulses against 21, 1.71%). held now rises within a few ns, and a loop that fast through on is
+again at the mercy of the time step, as the first cut's latch was. The slower held let a burst
+pulse at ss_cold end by demand after 23 ns (doc/failures.rst), which the reset check failed in
+CI, so neither sizing is sound yet, and the whole-IP figures of this version are not yet backed
+by an agreeing reference run. The miss is listed in signoff/pending.
 
 The cost a pulse misses its 2.5 s target, and `make` at tt its 12 minutes. A nine-pulse run
 from 0.5% below 9 V at tt (scratch runs on this version) takes about 3,700 Newton iterations a
@@ -298,28 +317,30 @@ pulses more, but was dropped (doc/failures.rst).
 
 ## CI time
 
-The CI run of this version (`bash .ci/run` on a fresh clone, on an 8-core machine) took
-43 minutes, eight simulations at a time with one ngspice thread each. The times a run below are
+The CI run of f95d7a3 (`bash .ci/run` on a fresh clone, on an 8-core machine, eight simulations
+at a time with one ngspice thread each) took 37 minutes; it differs from this version only in
+held's pull-down, and one of its trim runs failed (doc/failures.rst, the 23 ns burst pulse). The times a run below are
 from the file times of each run folder in that run, and the core-minutes add them up.
 
 | Run | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| converter (133 to 219 pulses from enable) | 3 | 12.5 min (ff_hot), 15.8 min (tt), 24.2 min (ss_cold) | 52 |
-| trim (two or three transients, 20 to 58 pulses) | 60 | 1.6 min to 6.2 min | 228 |
-| peak (two or three transients, 20 to 42 pulses) | 15 | 1.8 min to 4.2 min | 47 |
-| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.1 min to 0.9 min | 5 |
-| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) and the fault's divider runs | 16 | under 0.1 min to 0.4 min | 1 |
-| all of `make test` | 104 | | 333 |
+| converter (133 to 219 pulses from enable) | 3 | 13.9 min (ff_hot), 17.8 min (tt), 26.5 min (ss_cold) | 58 |
+| trim (two or three transients, one more for a start above regulation or a short record) | 60 | 1.9 min to 4.2 min | 169 |
+| peak (three transients, two at tt) | 15 | 1.9 min to 3.4 min | 37 |
+| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.2 min to 0.9 min | 7 |
+| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) and the fault's divider runs | 13 | under 0.1 min to 0.6 min | 1 |
+| signoff/power_switch.toml and signoff/sense_amp.toml (DRC, LVS, extraction, their rows, the layout fault) | 2 | 0.3 min and 1.8 min | 2 |
+| all of `make test` | | | 274 |
 
-A second CI run on a fresh clone of the final commit, which only reworked the Python tools, gave
-the same figures in 45 minutes and 353 core-minutes (trim 237, converter 56, peak 53). This is more than twice the 150 core-minutes that `make test` is given, so a CI machine with two
-cores would need close to three hours. ngspice reported 330 minutes of user time for the run. The
-trim rows alone take 228 core-minutes, because each of their 60 runs needs about 35 switching
-pulses at 5 s to 9 s of one core each. The miss is listed in signoff/pending, with `make` at tt,
-whose converter run took 15.8 minutes against 12.
+This is more than the 150 core-minutes that `make test` is given, so a CI machine with two cores
+would need about two hours and a quarter. The trim rows take most of it: each of their 60 runs
+needs two or three transients of 6 to 12 switching pulses, at 6 s to 9 s of one core a pulse
+with eight simulations sharing the machine. The miss is listed in signoff/pending, with `make` at
+tt, whose converter run took 17.8 minutes in that run against 12. Before this version the CI
+took 333 and 353 core-minutes.
 
 ## Status
 
 signoff/pending lists every row and part that is not met or not built, with its reason. `make
-test` ends with SIGNOFF OPEN: the only failing item is model_agreement, whose model is not
-built yet.
+test` ends with SIGNOFF OPEN for budvib, whose only failing item is model_agreement (the model is
+not built yet), and SIGNOFF PASS for power_switch and sense_amp.
