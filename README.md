@@ -64,7 +64,7 @@ tt, 12.1 kHz at ss_cold and 11.2 kHz at ff_hot, and the ground of the IP bounced
 of every converter, trim and peak transient had its reset input but one, the 23 ns burst pulse
 in doc/failures.rst, which failed its trim run.
 
-Rows of the project's own, all met in CI:
+Rows of the project's own, all met in the CI run of f95d7a3:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -78,9 +78,9 @@ Rows of the project's own, all met in CI:
 | comparator_divider_transitions_up, _down | exactly 1 | 1, 1 | tt |
 | on_time_limit | 1.3 us to 6 us | 1.84 us to 5.54 us | every corner |
 | monoflop_done_current | at most 20 nA | 0.68 nA | tt |
-| start_low_vccd (first pulse after en, VIN 4.2 V, VCCD 1.62 V) | at most 10 us | 4.80 us | ss_cold |
-| ibias_loss_gate (gate high after ibias is lost in an on-time) | at most 6 us | 0.62 us | tt, ss_cold |
-| ibias_loss_lx | at most 10.5 V | 5.04 V | tt, ss_cold |
+| start_low_vccd (first pulse after en, VIN 4.2 V, VCCD 1.62 V) | at most 10 us | 5.46 us | ss_cold |
+| ibias_loss_gate (gate high after ibias is lost in an on-time) | at most 6 us | 0.55 us | tt, ss_cold |
+| ibias_loss_lx | at most 10.5 V | 5.05 V | tt, ss_cold |
 | divider_start_* (highest divider node at the start) | at most 12 V | 7.27 V | every whole-IP bench, corner and sample |
 
 The planted circuit fault (tests/faults/divider_bit0_range.patch, bit 0 of the 9 V trim ladder
