@@ -37,34 +37,34 @@ simulated as schematics. The real-number model and the datasheet are not written
 
 Figures are from simulations of the extracted power switch and sense amplifier (Magic,
 capacitance only, parallel devices merged) with every other block as a schematic, and none from a
-model. "CI" is the `signoff run` of `bash .ci/run` on a fresh clone of f95d7a3, which differs
-from this version only in held's pull-down (37 minutes on an 8-core machine). "sim" is `signoff sim signoff/budvib.toml BENCH --corner C` on the
+model. "CI" is the `signoff run` of `bash .ci/run` on a fresh clone of cad706a, whose later commits
+change only README, doc/ and signoff/pending (58 minutes on an 8-core machine). "sim" is `signoff sim signoff/budvib.toml BENCH --corner C` on the
 same sources.
 Converter figures are at 9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give
 the range over their five samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| main_tt, main_corners (VOUT error) | within 6% | +0.059% | +0.320% | -0.084% | CI, converter |
-| eff_tt, eff_corners | 65% (tt), 55% | 87.0% | 86.3% | 81.5% | CI, converter |
+| main_tt, main_corners (VOUT error) | within 6% | +0.114% | +0.321% | -0.158% | CI, converter |
+| eff_tt, eff_corners | 65% (tt), 55% | 87.9% | 86.8% | 78.4% | CI, converter |
 | startup_time | at most 1.5 ms | 0.28 ms | 0.48 ms | 0.19 ms | CI, converter |
-| startup_overshoot | under 5% | 0.17% | 0.10% | 0.27% | CI, converter |
-| switch_drain (LX peak) | at most 10.5 V | 9.46 V | 9.58 V | 9.37 V | CI, converter |
+| startup_overshoot | under 5% | 0.73% | 0.11% | 0.35% | CI, converter |
+| switch_drain (LX peak) | at most 10.5 V | 9.52 V | 9.58 V | 9.37 V | CI, converter |
 | iq | at most 40 uA (tt) | 12.1 uA |  |  | CI, quiescent |
 | off_time | at least 1.6 us | 2.18 us | 2.35 us | 1.98 us | CI, off_time |
 | sense_delay (extracted core) | at most 40 ns (ss_cold) |  | 31.9 ns |  | CI, sense_delay |
-| ipk_trimmed (peak after trim, 5 samples, extracted core) | within 20% | -1.56% to +1.15% | -3.60% to -2.05% | +0.29% to +3.15% | CI, peak |
-| ripple (stretch) | under 50 mV | 23.5 mV | | | CI, converter |
-| vout_untrimmed, vout_trimmed | within 6%, within 2% | | | | one run failed in that CI run; met in the run before it (20cb53a) |
+| ipk_trimmed (peak after trim, 5 samples, extracted core) | within 20% | -1.53% to +1.18% | -3.67% to -2.04% | +0.29% to +3.14% | CI, peak |
+| vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.11% to +0.93% | +0.07% to +0.91% | -0.52% to +1.20% | CI, trim |
+| vout_trimmed (same runs) | within 2% | -0.32% to +0.65% | -0.02% to +0.75% | -0.52% to +0.74% | CI, trim |
+| ripple (stretch) | under 50 mV | 41.8 mV | | | CI, converter |
 | model_agreement, eff_10u_model | | not built | | | |
 
 On the schematic core (CI of the previous release, 757b4e0) the converter pulsed at 10.4 kHz at
 tt, 12.1 kHz at ss_cold and 11.2 kHz at ff_hot, and the ground of the IP bounced by 9.7 mV,
-6.3 mV and 7.6 mV peak to peak behind its 50 mohm bond. In the CI run of f95d7a3 every gate fall
-of every converter, trim and peak transient had its reset input but one, the 23 ns burst pulse
-in doc/failures.rst, which failed its trim run.
+6.3 mV and 7.6 mV peak to peak behind its 50 mohm bond. In the CI run of this version every gate fall
+of every converter, trim and peak transient had its reset input.
 
-Rows of the project's own, all met in the CI run of f95d7a3:
+Rows of the project's own, all met in the CI run of this version:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -317,26 +317,26 @@ pulses more, but was dropped (doc/failures.rst).
 
 ## CI time
 
-The CI run of f95d7a3 (`bash .ci/run` on a fresh clone, on an 8-core machine, eight simulations
-at a time with one ngspice thread each) took 37 minutes; it differs from this version only in
-held's pull-down, and one of its trim runs failed (doc/failures.rst, the 23 ns burst pulse). The times a run below are
+The CI run of this version (`bash .ci/run` on a fresh clone of cad706a, whose later commits change
+only README, doc/ and signoff/pending, on an 8-core machine, eight simulations at a time with one
+ngspice thread each) took 58 minutes. The times a run below are
 from the file times of each run folder in that run, and the core-minutes add them up.
 
 | Run | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| converter (133 to 219 pulses from enable) | 3 | 13.9 min (ff_hot), 17.8 min (tt), 26.5 min (ss_cold) | 58 |
-| trim (two or three transients, one more for a start above regulation or a short record) | 60 | 1.9 min to 4.2 min | 169 |
-| peak (three transients, two at tt) | 15 | 1.9 min to 3.4 min | 37 |
-| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.2 min to 0.9 min | 7 |
-| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) and the fault's divider runs | 13 | under 0.1 min to 0.6 min | 1 |
+| converter (133 to 219 pulses from enable) | 3 | 14.5 min (ff_hot), 19.1 min (tt), 30.3 min (ss_cold) | 64 |
+| trim (two or three transients, one more for a start above regulation or a short record) | 60 | 2.5 min to 8.8 min | 296 |
+| peak (three transients, two at tt) | 15 | 1.7 min to 5.8 min | 53 |
+| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.2 min to 0.9 min | 5 |
+| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) and the fault's divider runs | 13 | under 0.1 min to 0.7 min | 1 |
 | signoff/power_switch.toml and signoff/sense_amp.toml (DRC, LVS, extraction, their rows, the layout fault) | 2 | 0.3 min and 1.8 min | 2 |
-| all of `make test` | | | 274 |
+| all of `make test` | | | 422 |
 
 This is more than the 150 core-minutes that `make test` is given, so a CI machine with two cores
 would need about two hours and a quarter. The trim rows take most of it: each of their 60 runs
 needs two or three transients of 6 to 12 switching pulses, at 6 s to 9 s of one core a pulse
 with eight simulations sharing the machine. The miss is listed in signoff/pending, with `make` at
-tt, whose converter run took 17.8 minutes in that run against 12. Before this version the CI
+tt, whose converter run took 19.1 minutes in that run against 12. Before this version the CI
 took 333 and 353 core-minutes.
 
 ## Status
