@@ -333,11 +333,14 @@ from the file times of each run folder in that run, and the core-minutes add the
 | all of `make test` | | | 422 |
 
 This is more than the 150 core-minutes that `make test` is given, so a CI machine with two cores
-would need about two hours and a quarter. The trim rows take most of it: each of their 60 runs
+would need about three and a half hours. The trim rows take most of it: each of their 60 runs
 needs two or three transients of 6 to 12 switching pulses, at 6 s to 9 s of one core a pulse
 with eight simulations sharing the machine. The miss is listed in signoff/pending, with `make` at
 tt, whose converter run took 19.1 minutes in that run against 12. Before this version the CI
-took 333 and 353 core-minutes.
+took 333 and 353 core-minutes, and the run of f95d7a3 272. This run took more, because at 6 V the
+converter often fires two to four pulses in a period, and most 6 V searches ran a transient a
+second time for twice the periods; giving 6 V transients the longer stop time at once is the next
+step.
 
 ## Status
 
