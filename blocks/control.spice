@@ -18,10 +18,8 @@ XMn2b run_off limit vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 XMn2c run_off en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * on, ready and run_off and (demand or held)
-* held follows on, rising within a few ns and falling in about 150 ns on its own 0.3 pF, and keeps
-* a pulse that has started, because the comparator can answer the previous pulse in the middle of
-* this one. A rise of 25 ns at ss_cold let demand fall first and end a burst pulse after 23 ns.
-* After a reset ready is already low, so held does not restart the pulse.
+* held keeps a pulse that has started, because the comparator can answer the previous pulse in the
+* middle of this one. After a reset ready is already low, so held does not restart the pulse.
 XMp3a on_b ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp3b on_b run_off vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp3c p3 demand vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,10 +31,19 @@ XMn3d s2 held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=
 XMp4 on on_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn4 on on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* held, slow copy of on
-XMp5 held_b on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMn5 held_b on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCh held_b vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* held, set by on and demand, kept by on alone, emptied while ready is low
+* Each path is sized so that no time step can close the loop of on and held while demand is low.
+* The keeper needs over 1 us to empty the 2 pF at every corner, and a step that long with the
+* switch on would pass the trip current. The set path needs demand, and empties it within a few
+* ns, because at ss_cold demand can fall 25 ns into a burst pulse. A fast keeper (W 0.42 L 4 on
+* 0.3 pF) let an 81 ns step at ff_hot start a pulse with demand low.
+XMp5 held_b ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp5a held_b on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMn5a held_b on s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn5b s5 demand vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn5c held_b on k5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMn5d k5 on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCh held_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMp6 held held_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn6 held held_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends control

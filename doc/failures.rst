@@ -302,3 +302,19 @@ had started as ready rose while demand was still high, and the comparator's late
 first pulse took demand low before held, which then rose in about 25 ns at ss_cold, had caught
 the pulse. held's pull-down is now W 2 L 1 in place of W 0.42 L 4, so it rises within a few ns,
 and the five samples of that case regulate with every gate fall ended by trip.
+
+Pulse started by on and held with no demand
+-------------------------------------------
+
+With held's pull-down made fast, ``make reference`` missed at tt (1.76%) and ff_hot (19 pulses
+against 20). A rerun of the tt case that saved the control's nodes showed a pulse at 827.6 us
+with VFB 2 mV above VREF and demand low: in one 3 ns time step on and held rose together. They
+form a loop (on sets held, held keeps on), and with a pull-down that empties held's 0.3 pF in a
+few ns, both high was a solution of that step. Three more pulses followed, peaks 0.8 mA low, and
+the output overshot.
+
+held is now set through on and demand in series (W 2 L 1 each), so it still rises within a few ns
+in a pulse that demand started, and kept by on alone through the slow W 0.42 L 4 device, which
+can't empty the capacitor in a short step. The tt reference run then agreed (20 pulses in both,
+every peak within 0.16%), and the five samples of the ss_cold, 6 V, 100 uA trim run that had
+shown the 23 ns burst pulse regulated with every gate fall ended by trip.

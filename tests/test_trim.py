@@ -120,11 +120,12 @@ class FakeSearch:
         self.regulations = list(regulations)
         self.runs = []
         self.restarts = 0
+        self.periods = {}
 
     def expected_vout(self, conditions, codes):
         return self.expected * (1 + 0.0067 * (codes["vout"] - 8))
 
-    def run(self, conditions, codes, start_pct, high_pct, periods=trim.MIN_PERIODS + 1 + trim.SPARE_PERIODS):
+    def run(self, conditions, codes, start_pct, high_pct, periods=trim.SHORT_PERIODS):
         self.runs.append((start_pct, high_pct, periods))
         return self.regulations.pop(0)
 
@@ -150,6 +151,29 @@ def judged(record):
     if isinstance(record, Exception):
         raise record
     return record
+
+
+def test_nominal_code_reuses_the_untrimmed_run(monkeypatch):
+    monkeypatch.setattr(trim, "regulation", judged)
+    tt = dict(trim.TYPICAL)
+    # typical error 0.1%: code 8, so the untrimmed run is the trimmed one
+    search = FakeSearch(regulations=[{"vout": 9.009}])
+    result = trim.trim_vout(search, tt)
+    assert result["trim_vout_code"] == 8 and result["vout_trim_err_pct"] == pytest.approx(0.1)
+    assert len(search.runs) == 1
+    # typical error +1.4%: code 6 and a second transient
+    search = FakeSearch(regulations=[{"vout": 9.126}, {"vout": 9.004}])
+    result = trim.trim_vout(search, tt)
+    assert result["trim_vout_code"] == 6 and result["vout_trim_err_pct"] == pytest.approx(0.0444, abs=1e-3)
+    assert len(search.runs) == 2
+    # the peak search alike
+    monkeypatch.setattr(trim, "peak_errors", lambda record, regulated, target: (regulated["ipk"], regulated["ipk"]))
+    search = FakeSearch(regulations=[{"vout": 9.0, "ipk": 1.0}])
+    result = trim.trim_peak(search, tt)
+    assert result["trim_peak_code"] == 8 and result["ipk_trim_err_pct"] == 1.0 and len(search.runs) == 1
+    search = FakeSearch(regulations=[{"vout": 9.0, "ipk": -7.0}, {"vout": 9.0, "ipk": -0.8}])
+    result = trim.trim_peak(search, tt)
+    assert result["trim_peak_code"] == 10 and result["ipk_trim_err_pct"] == -0.8 and len(search.runs) == 2
 
 
 def test_restart_from_lower_once_a_run_starts_high(monkeypatch):
@@ -193,6 +217,23 @@ def test_a_short_record_runs_once_more_for_double_pulses(monkeypatch):
     search.regulated({"vset": 6.0}, {"vout": 8, "peak": 8}, 0.2, 0.8)
     assert search.runs == [(0.2, 0.8, 4.25), (0.2 - trim.RESTART_DROP_PCT, 0.8, 4.25),
                            (0.2 - trim.RESTART_DROP_PCT, 0.8, trim.LONG_PERIODS)]
+
+
+def test_later_runs_at_a_setpoint_with_double_pulses_start_long(monkeypatch):
+    monkeypatch.setattr(trim, "regulation", judged)
+    short = trim.ShortRecord("2 whole regulation periods, need 3")
+    search = FakeSearch(regulations=[short, {"vout": 6.0}, {"vout": 6.02}, {"vout": 9.0}])
+    search.regulated({"vset": 6.0}, {"vout": 8, "peak": 8}, -0.9, 0.3)
+    search.regulated({"vset": 6.0}, {"vout": 7, "peak": 8}, -0.5, 0.3)
+    search.regulated({"vset": 9.0}, {"vout": 8, "peak": 8}, -0.5, 0.3)
+    assert [run[2] for run in search.runs] == [4.25, trim.LONG_PERIODS, trim.LONG_PERIODS, 4.25]
+    assert search.restarts == 1
+    # a long run that is still short fails at once
+    search = FakeSearch(regulations=[short, {"vout": 6.0}, short])
+    search.regulated({"vset": 6.0}, {"vout": 8, "peak": 8}, -0.9, 0.3)
+    with pytest.raises(trim.ShortRecord):
+        search.regulated({"vset": 6.0}, {"vout": 7, "peak": 8}, -0.5, 0.3)
+    assert len(search.runs) == 3
 
 
 def test_stop_time_at_100u_and_10u():

@@ -55,6 +55,7 @@ MAX_STEP = 5e-6                # the idle wait between regulation pulses needs n
 # REGULATION RECORD
 BURST_GAP = 15e-6             # pulses closer than this belong to one burst
 MIN_PERIODS = 3
+SHORT_PERIODS = MIN_PERIODS + 1 + SPARE_PERIODS
 LONG_PERIODS = 2 * (MIN_PERIODS + 1) + SPARE_PERIODS   # every period a double pulse
 PEAK_MARGIN = 50e-9
 VECTORS = ["vout", "gate", "cell", "i_ind", "divider_max"] + [name for name, _ in RESET_INPUTS]
@@ -133,7 +134,7 @@ def start_vout(vset, start_pct):
     return vset * (1 + start_pct / 100)
 
 
-def stop_time(conditions, start_pct, high_pct, leakage=0.0, periods=MIN_PERIODS + 1 + SPARE_PERIODS):
+def stop_time(conditions, start_pct, high_pct, leakage=0.0, periods=SHORT_PERIODS):
     """Enable, a start-up burst from start_pct to as high as high_pct, the wait for the first
     regulation pulse, MIN_PERIODS regulation periods and a spare, with the peak current at either
     end of its spread before trim. leakage adds to the load (the board Schottky's reverse current,
@@ -190,6 +191,9 @@ def expected_start_pct(vset, expected, margin_pct):
 
 
 class Search:
+    vectors = VECTORS
+    saves = SAVES
+
     def __init__(self, folder, header, cells, conditions):
         self.folder = folder
         deck = os.path.join(folder, "trim.cir")
@@ -197,11 +201,13 @@ class Search:
             handle.write(DECK.format(title="BUDVIB trim search", header=header, cells=cells, root=ROOT, vset=conditions["vset"],
                                      iload=conditions["iload"], t_en=T_EN,
                                      vout_start=conditions["vset"],
-                                     saves=f"{SAVES} {RATIO_SAVES}"))
+                                     saves=f"{self.saves} {RATIO_SAVES}"))
         self.session = Session(deck, os.path.join(folder, "ngspice.log"))
         self.runs = 0
         self.restarts = 0
         self.leakage = {}
+        self.expected = {}
+        self.periods = {}
         self.pulses = 0
         self.divider_start_max = 0.0
 
@@ -217,20 +223,26 @@ class Search:
         """VREF at the comparator over the divider's ratio, from the first point of a 2 ns transient
         started at the setpoint: the output at which the comparator trips, offset aside. The board
         Schottky's reverse current at that point is kept for the stop time."""
+        key = (*leakage_key(conditions), conditions["vref"], codes["vout"], codes["peak"])
+        if key in self.expected:
+            return self.expected[key]
         self.settle(conditions, codes, 0.0)
         path = os.path.join(self.folder, f"ratio{self.runs + 1}.txt")
         self.session.command("\n".join(["tran 1n 2n", f"wrdata {path} {RATIO_SAVES}", "destroy all"]))
         record = load_wrdata(path, ["vout", "vfb", "vref", "diode", "shunt"])
         self.leakage[leakage_key(conditions)] = -float(record["diode"][0] + record["shunt"][0])
-        return expected_from_ratio(float(record["vout"][0]), float(record["vfb"][0]), float(record["vref"][0]))
+        self.expected[key] = expected_from_ratio(float(record["vout"][0]), float(record["vfb"][0]),
+                                                 float(record["vref"][0]))
+        return self.expected[key]
 
     def regulated(self, conditions, codes, start_pct, high_pct):
         """A transient started at start_pct and its regulation, which may lie as high as high_pct.
         A run that started at or above regulation is run once more from RESTART_DROP_PCT lower, and
         one that ended too soon, because double pulses stretched its periods, once more for
-        LONG_PERIODS."""
-        periods = MIN_PERIODS + 1 + SPARE_PERIODS
-        lowered = extended = False
+        LONG_PERIODS. Later transients of the search at the same setpoint then start with
+        LONG_PERIODS, so that a sample with double pulses pays for one short run, not three."""
+        periods = self.periods.get(conditions["vset"], SHORT_PERIODS)
+        lowered = False
         while True:
             record = self.run(conditions, codes, start_pct, high_pct, periods)
             try:
@@ -242,13 +254,12 @@ class Search:
                 self.restarts += 1
                 start_pct -= RESTART_DROP_PCT
             except ShortRecord:
-                if extended:
+                if periods == LONG_PERIODS:
                     raise
-                extended = True
                 self.restarts += 1
-                periods = LONG_PERIODS
+                periods = self.periods[conditions["vset"]] = LONG_PERIODS
 
-    def run(self, conditions, codes, start_pct, high_pct, periods=MIN_PERIODS + 1 + SPARE_PERIODS):
+    def run(self, conditions, codes, start_pct, high_pct, periods=SHORT_PERIODS):
         """One transient with VOUT started start_pct from the setpoint, long enough for periods
         regulation periods, with the reset check; returns the record."""
         self.runs += 1
@@ -256,9 +267,9 @@ class Search:
         leakage = max(0.0, self.leakage.get(leakage_key(conditions), 0.0))
         tstop = stop_time(conditions, start_pct, high_pct, leakage, periods)
         self.settle(conditions, codes, start_pct)
-        self.session.command("\n".join([f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}", f"wrdata {path} {SAVES}",
+        self.session.command("\n".join([f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}", f"wrdata {path} {self.saves}",
                                         "destroy all"]))
-        record = load_wrdata(path, VECTORS)
+        record = load_wrdata(path, self.vectors)
         vdd = float(record["cell"][0])
         reset_falls(record, vdd)
         self.pulses += len(pulses(record["time"], record["gate"], 0.5 * vdd))
@@ -352,8 +363,6 @@ def trimmed_span(conditions, expected):
 
 def trimmed_vout(search, corner, untrimmed_vout, code):
     """Output expected with the code: the untrimmed output moved by the ratio that the code gives."""
-    if code == NOMINAL_CODE:
-        return untrimmed_vout
     nominal = {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE}
     moved = search.expected_vout(corner, {**nominal, "vout": code}) / search.expected_vout(corner, nominal)
     return untrimmed_vout * moved
@@ -365,9 +374,12 @@ def trim_vout(search, corner, forced_pct=None):
     typical = vout_error_pct(typical_regulation, TYPICAL["vset"])
     code = pick_code(typical, VOUT_STEP_PCT)
 
-    expected = trimmed_vout(search, corner, untrimmed_regulation["vout"], code)
-    _, trimmed_regulation = search.regulated(corner, {"vout": code, "peak": NOMINAL_CODE},
-                                             *trimmed_span(corner, expected))
+    # at the nominal code the trimmed part is the untrimmed one, already run at the corner
+    trimmed_regulation = untrimmed_regulation
+    if code != NOMINAL_CODE:
+        expected = trimmed_vout(search, corner, untrimmed_regulation["vout"], code)
+        _, trimmed_regulation = search.regulated(corner, {"vout": code, "peak": NOMINAL_CODE},
+                                                 *trimmed_span(corner, expected))
     trimmed = vout_error_pct(trimmed_regulation, corner["vset"])
     return {"vout_untrim_err_pct": untrimmed, "vout_typical_err_pct": typical, "trim_vout_code": code,
             "vout_trim_err_pct": trimmed}
@@ -380,8 +392,10 @@ def trim_peak(search, corner, forced_pct=None):
     code = pick_code(typical, PEAK_STEP_PCT)
 
     # trim_peak leaves the output where it was
-    record, regulated = search.regulated(corner, {"vout": NOMINAL_CODE, "peak": code},
-                                         *trimmed_span(corner, untrimmed_run[1]["vout"]))
+    record, regulated = untrimmed_run
+    if code != NOMINAL_CODE:
+        record, regulated = search.regulated(corner, {"vout": NOMINAL_CODE, "peak": code},
+                                             *trimmed_span(corner, untrimmed_run[1]["vout"]))
     _, trimmed = peak_errors(record, regulated, PEAK_SETTING)
     return {"ipk_untrim_err_pct": untrimmed, "ipk_typical_err_pct": typical, "trim_peak_code": code,
             "ipk_trim_err_pct": trimmed}
