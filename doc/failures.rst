@@ -313,8 +313,12 @@ form a loop (on sets held, held keeps on), and with a pull-down that empties hel
 few ns, both high was a solution of that step. Three more pulses followed, peaks 0.8 mA low, and
 the output overshot.
 
-held is now set through on and demand in series (W 2 L 1 each), so it still rises within a few ns
-in a pulse that demand started, and kept by on alone through the slow W 0.42 L 4 device, which
-can't empty the capacitor in a short step. The tt reference run then agreed (20 pulses in both,
-every peak within 0.16%), and the five samples of the ss_cold, 6 V, 100 uA trim run that had
-shown the 23 ns burst pulse regulated with every gate fall ended by trip.
+held was first set through on and demand in series and kept by on alone through the old
+W 0.42 L 4 device. tt then agreed, but at ff_hot an 81 ns time step found on and held high with
+demand low, because that keeper empties 0.3 pF in about 20 ns there. held_b is now 2 pF, set
+through on and demand (W 8 L 0.5 each, a few ns), kept by two W 0.42 L 20 devices in series
+(1.6 uA to 3.6 uA, so over 1 us to empty it at every corner, and a step that long with the switch
+on would pass the trip current), and emptied through a PMOS on ready while the off-time runs.
+``make reference`` then agreed at every corner (20, 25 and 19 pulses, the same counts in the
+rerun, every peak within 0.16%, 0.17% and 0.49%), and the five samples of the ss_cold, 6 V,
+100 uA trim run that had shown the 23 ns burst pulse regulated with every gate fall ended by trip.
