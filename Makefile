@@ -90,7 +90,7 @@ reference: netlist merged
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout merged
+signoff: netlist layout merged model
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -103,3 +103,22 @@ test: netlist pytest signoff pending
 
 clean:
 	rm -rf build
+
+# REAL-NUMBER MODEL
+# The Verilator runtime is compiled without optimisation, because it takes most of the build time
+# and a model run is only milliseconds.
+.PHONY: model
+
+MODEL_SOURCE ?= model
+MODEL_BUILD ?= build/model
+MODEL_FLAGS := --binary --no-timing -j 1 -MAKEFLAGS "OPT_GLOBAL=-O0 OPT_SLOW=-O0 OPT_FAST=-O1"
+
+model: $(MODEL_BUILD)/budvib $(MODEL_BUILD)/budvib_tb
+
+$(MODEL_BUILD)/budvib: $(MODEL_SOURCE)/budvib.sv
+$(MODEL_BUILD)/budvib_tb: $(MODEL_SOURCE)/budvib.sv $(MODEL_SOURCE)/budvib_tb.sv
+
+$(MODEL_BUILD)/budvib $(MODEL_BUILD)/budvib_tb:
+	mkdir -p $@.obj
+	verilator $(MODEL_FLAGS) --Mdir $@.obj --top-module $(notdir $@) -o $(abspath $@) $^ \
+	    >$@.log 2>&1 || (cat $@.log; exit 1)

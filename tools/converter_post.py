@@ -19,6 +19,18 @@ STARTUP_WINDOW = 1.5e-3
 REGULATION_PERIODS = 5
 
 
+def energies(signals, iload, start, stop):
+    """Energy out (load and the change stored in COUT) and energy in (cell, IBIAS and VCCD) from
+    start to stop."""
+    time = signals["time"]
+    energy_in = (integral(time, -signals["cell"] * signals["i_cell"], start, stop)
+                 + IBIAS * integral(time, signals["ibias"], start, stop)
+                 + integral(time, -signals["vccd"] * signals["i_vccd"], start, stop))
+    cap = signals["vout_cap"]
+    stored = 0.5 * COUT * (float(np.interp(stop, time, cap)) ** 2 - float(np.interp(start, time, cap)) ** 2)
+    return iload * integral(time, signals["vout"], start, stop) + stored, energy_in
+
+
 def figures(signals):
     time = signals["time"]
     vset = float(signals["vset"][0])
@@ -41,16 +53,9 @@ def figures(signals):
     _, peak_after_start = extremes(time, vout, t_start, time[-1])
     gnd_low, gnd_high = extremes(time, signals["vss"], t_enable, time[-1])
 
-    energy_in = (integral(time, -signals["cell"] * signals["i_cell"], start, stop)
-                 + IBIAS * integral(time, signals["ibias"], start, stop)
-                 + integral(time, -signals["vccd"] * signals["i_vccd"], start, stop))
-    cap = signals["vout_cap"]
-    stored = 0.5 * COUT * (float(np.interp(stop, time, cap)) ** 2 - float(np.interp(start, time, cap)) ** 2)
-    energy_out = iload * integral(time, vout, start, stop) + stored
-
     return {
         "vout_err_pct": 100.0 * (settled - vset) / vset,
-        "eff_pct": efficiency(energy_out, energy_in),
+        "eff_pct": efficiency(*energies(signals, iload, start, stop)),
         "t_start_ms": 1e3 * (t_start - t_enable),
         "overshoot_pct": 100.0 * (peak_after_start - settled) / settled,
         "ripple_mv": 1e3 * (high - low),

@@ -1,0 +1,131 @@
+// Self-checking testbench of the BUDVIB real-number model.
+
+module budvib_tb;
+  import budvib_pkg::*;
+
+  localparam real PEAK_TOLERANCE = 0.02;
+  localparam real CHARGE_TOLERANCE = 0.03;
+  localparam real TIME_ACCURACY = 1e-9;
+  localparam real STEP_DROOP = 10e-3;      // below the setpoint after the load step
+  localparam real STEP_RISE = 100e-3;      // above the setpoint after the load step
+
+  int failures = 0;
+
+  function automatic void check(string name, real value, real low, real high);
+    if (value >= low && value <= high) begin
+      $display("ok   %s = %g (%g to %g)", name, value, low, high);
+    end else begin
+      $display("FAIL %s = %g, outside %g to %g", name, value, low, high);
+      failures++;
+    end
+  endfunction
+
+  function automatic budvib_model simulate(string name, budvib_parameters p, bit measured);
+    budvib_model model = new(p);
+    string error = model.invalid();
+
+    if (error == "") begin
+      model.run();
+      if (measured) error = model.measure();
+    end
+    if (error != "") begin
+      $display("FAIL %s: %s", name, error);
+      failures++;
+      return null;
+    end
+    return model;
+  endfunction
+
+  // Peak current, charge a pulse and pulse rate against the textbook DCM figures. The charge
+  // takes the LX capacitance and rpar off the peak as the model does, so what is left is the
+  // series resistance and the curvature of the diode drop, both under 2% of the charge.
+  function automatic void check_pulses(string name, budvib_parameters p, budvib_figures f);
+    real peak = p.ipk + p.tsense * (p.vin - (p.rin + p.dcr + p.ron) * p.ipk) / p.l;
+    real demag = f.vout_mean_v + f.vd_mean_v - p.vin;
+    real peak_squared = f.ipk_mean_a ** 2 - p.clx * (f.vout_mean_v + f.vd_mean_v) ** 2 / p.l;
+    real charge = p.l * peak_squared / (2.0 * demag) - p.l * $sqrt(peak_squared) / p.rpar;
+    real rate = f.load_mean_a / charge;
+
+    check({name, " peak_a"}, f.ipk_mean_a, (1 - PEAK_TOLERANCE) * peak, (1 + PEAK_TOLERANCE) * peak);
+    check({name, " charge_c"}, f.charge_mean_c, (1 - CHARGE_TOLERANCE) * charge,
+          (1 + CHARGE_TOLERANCE) * charge);
+    check({name, " pulse_hz"}, f.pulse_hz, (1 - CHARGE_TOLERANCE) * rate, (1 + CHARGE_TOLERANCE) * rate);
+  endfunction
+
+  function automatic void check_regulation(string name, real setpoint, budvib_figures f);
+    check({name, " vout_mean_v"}, f.vout_mean_v, setpoint - 1e-3 * f.ripple_mv, setpoint + 1e-3 * f.ripple_mv);
+    check({name, " ripple_mv"}, f.ripple_mv, 1.0, 1e3 * STEP_RISE);
+  endfunction
+
+  initial begin
+    budvib_parameters typical, p;
+    budvib_model model;
+    string error;
+    real setpoint, pulse_rise, burst_rise, period_light, period_heavy;
+
+    error = read_parameters(typical);
+    if (error != "") $fatal(1, "error: missing or garbled parameters:%s", error);
+    setpoint = typical.ratio * typical.vref;
+
+    // Rough burst period, only to place the load step and the windows.
+    pulse_rise = typical.l * typical.ipk ** 2 / (2.0 * (setpoint + 0.4 - typical.vin)) / typical.cout;
+    burst_rise = typical.ratio * typical.vhyst + pulse_rise;
+    period_light = typical.cout * burst_rise / (10e-6 + setpoint / typical.rdiv);
+    period_heavy = typical.cout * burst_rise / (100e-6 + setpoint / typical.rdiv);
+
+    // REGULATION
+    model = simulate("regulation", typical, 1);
+    if (model != null) begin
+      model.print();
+      check_pulses("regulation", typical, model.f);
+      check_regulation("regulation", setpoint, model.f);
+    end
+
+    // LOAD STEP 10 UA TO 100 UA
+    p = typical;
+    p.iload = 10e-6;
+    p.iload_step = 100e-6;
+    p.vout_start = setpoint + 0.5 * burst_rise;
+    p.t_step = 1.5 * period_light;
+    p.t_settle = p.t_step + 2.0 * period_heavy;
+    p.periods = 4;
+    p.t_stop = p.t_settle + 12.0 * period_heavy;
+    model = simulate("load step", p, 1);
+    if (model != null) begin
+      check("load step vout_step_min_v", model.f.vout_step_min_v, setpoint - STEP_DROOP, setpoint + 1.0);
+      check("load step vout_step_max_v", model.f.vout_step_max_v, setpoint, setpoint + STEP_RISE);
+      check("load step load_mean_a", model.f.load_mean_a, p.iload_step, p.iload_step + 2.0 * setpoint / p.rdiv);
+      check_pulses("load step", p, model.f);
+      check_regulation("load step", setpoint, model.f);
+    end
+
+    // OFF-TIME
+    // From half the setpoint every pulse is requested, so the gate stays low for the off-time only.
+    p = typical;
+    p.vout_start = 0.5 * setpoint;
+    p.t_settle = 0.0;
+    p.t_stop = 20.0 * (p.toff + p.tonmax);
+    model = simulate("off-time", p, 0);
+    if (model != null) begin
+      check("off-time pulses", model.pulses_run, 5, 1e9);
+      check("off-time gate_low_min_s", model.gate_low_min, p.toff - TIME_ACCURACY, p.toff + TIME_ACCURACY);
+    end
+
+    // ON-TIME LIMIT
+    // A peak a hundred times the setting is never reached, so the limit ends the first pulse.
+    p = typical;
+    p.ipk = 100.0 * typical.ipk;
+    p.vout_start = 0.99 * setpoint;
+    p.t_settle = 0.0;
+    p.t_stop = 2.0 * (p.toff + p.tonmax);
+    model = simulate("on-time limit", p, 0);
+    if (model != null) begin
+      check("on-time limit pulses", model.pulses_run, 1, 1e9);
+      check("on-time limit ton_max_s", model.ton_max, p.tonmax - TIME_ACCURACY, p.tonmax + TIME_ACCURACY);
+    end
+
+    if (failures > 0) $fatal(1, "FAIL: %0d checks failed", failures);
+    $display("PASS");
+    $finish;
+  end
+endmodule
