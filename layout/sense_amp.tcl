@@ -120,26 +120,20 @@ for {set i 0} {$i < 85} {incr i 17} {
 }
 
 # bit drive and bias control
-set drive_p [list $ntap \
-    [pdev 2 0.5 en_b en vin] [pdev 2 0.5 gate_b gate vin] \
-    [pdev 1 0.5 sw3_b trim3 vin] [pdev 1 0.5 sw3_b gate vin] \
-    [pdev 1 0.5 sw2_b trim2 vin] [pdev 1 0.5 sw2_b gate vin] \
-    [pdev 1 0.5 sw1_b trim1 vin] [pdev 1 0.5 sw1_b gate vin] \
-    [pdev 1 0.5 sw0_b trim0 vin] [pdev 1 0.5 sw0_b gate vin] \
-    [pdev 1 0.5 vbp en vin] [pdev 4 0.5 gate_d gate_b vin] \
-    [pdev 2 0.5 sw0 sw0_b vin] [pdev 2 0.5 sw1 sw1_b vin] \
-    [pdev 2 0.5 sw2 sw2_b vin] [pdev 2 0.5 sw3 sw3_b vin] $ntap]
-
-set drive_n [list $ptap \
-    [ndev 1 0.5 en_b en vss] [ndev 1 0.5 gate_b gate vss] \
-    [ndev 2 0.5 sw3_b trim3 nb3] [ndev 2 0.5 nb3 gate vss] \
-    [ndev 2 0.5 sw2_b trim2 nb2] [ndev 2 0.5 nb2 gate vss] \
-    [ndev 2 0.5 sw1_b trim1 nb1] [ndev 2 0.5 nb1 gate vss] \
-    [ndev 2 0.5 sw0_b trim0 nb0] [ndev 2 0.5 nb0 gate vss] \
-    [ndev 1 0.5 sw0 sw0_b vss] [ndev 1 0.5 sw1 sw1_b vss] \
-    [ndev 1 0.5 sw2 sw2_b vss] [ndev 1 0.5 sw3 sw3_b vss] \
-    [ndev 2 0.5 gate_d gate_b vss] [ndev 2 0.5 vbp en ib] [ndev 1 4 vbn vbn vss] \
-    [ndev 1 0.5 vbn_d en vbn] [ndev 1 0.5 vbn en_b vss] $ptap]
+set drive_p [list $ntap [pdev 2 0.5 en_b en vin] [pdev 2 0.5 gate_b gate vin]]
+set drive_n [list $ptap [ndev 1 0.5 en_b en vss] [ndev 1 0.5 gate_b gate vss]]
+foreach bit {3 2 1 0} {
+    lappend drive_p [pdev 1 0.5 sw${bit}_b trim$bit vin] [pdev 1 0.5 sw${bit}_b gate vin]
+    lappend drive_n [ndev 2 0.5 sw${bit}_b trim$bit nb$bit] [ndev 2 0.5 nb$bit gate vss]
+}
+lappend drive_p [pdev 1 0.5 vbp en vin] [pdev 4 0.5 gate_d gate_b vin]
+foreach bit {0 1 2 3} {
+    lappend drive_p [pdev 2 0.5 sw$bit sw${bit}_b vin]
+    lappend drive_n [ndev 1 0.5 sw$bit sw${bit}_b vss]
+}
+lappend drive_p $ntap
+lappend drive_n [ndev 2 0.5 gate_d gate_b vss] [ndev 2 0.5 vbp en ib] [ndev 1 4 vbn vbn vss] \
+    [ndev 1 0.5 vbn_d en vbn] [ndev 1 0.5 vbn en_b vss] $ptap
 
 # leg switches, the nout side next to the spines
 set switch_p [list $ntap \
