@@ -161,7 +161,10 @@ yet" means the run exists only as a plan.
        trip was rejected, and its retry started from the rejected solution with the latch
        already flipped (doc/failures.rst). The control now holds no state. on is ready, run_off
        and (demand or held), a reset empties the off-time ramp, and done of each timer is a
-       function of its ramp voltage. The step control is gear at the default tolerance.
+       function of its ramp voltage. held is set through on and demand within a few ns, kept
+       by a keeper that needs over 1 us to empty its 2 pF, and emptied while ready is low, so
+       no time step can set it without demand. The step control is gear at the default
+       tolerance.
      - The reset check in tools/waveform.py (a gate fall with no trip, limit, en_v or bias_ok in
        the 30 ns before it fails the converter, trim and peak measurements), with pytest cases.
        ``make reference``: 1.2 ms from 2% below 9 V at 100 uA, at each corner, against a
@@ -172,9 +175,10 @@ yet" means the run exists only as a plan.
        apart, because it came while the sense amplifier's leg bias still settled. With the
        four-unit reference diode on 6.25 uA (schematic core): 21, 26 and 20 pulses, the same
        counts in the rerun, every peak within 0.15%, 0.33% and 0.37%, met. Every gate fall had
-       its reset input. On this version, with the extracted core and a faster held (made so
-       because a burst pulse at ss_cold ended by demand), it misses at tt (1.76%) and ff_hot (one
-       pulse more), and a rerun at tt traces the miss to the faster held (listed).
+       its reset input. A held made fast through on alone (because a burst pulse at ss_cold
+       ended by demand) missed at tt (1.76%) and ff_hot, one time step setting on and held with
+       demand low. On this version (extracted core, held set through on and demand): 20, 25 and
+       19 pulses, the same counts in the rerun, every peak within 0.16%, 0.17% and 0.49%, met.
    * - R3-2
      - About 7 s of one core a pulse, 36 minutes for ``make`` at tt, and trim runs of 20 minutes,
        so the trim rows could not run in CI.

@@ -21,17 +21,21 @@ VIN.
         ibias ──▶ bias ──▶ mirrors, bias_ok
 ```
 
-The control holds no state of its own. The gate is on while the off-time timer is ready, no reset
-is asserted (trip, the on-time limit, or a low enable), and either the comparator asks for a pulse
-or the pulse has already started. A reset empties the off-time ramp within a nanosecond, so ready
-falls at once and stays low for the whole off-time, and each timer's done is a function of its
-ramp voltage. The state of the loop therefore lives on capacitors that charge at a known rate,
-and the control has no latch that a retried simulator time step could leave flipped.
-doc/failures.rst tells how the first cut's set-reset latch was flipped by retried time steps.
+The control holds no latch. The gate is on while the off-time timer is ready, no reset is
+asserted (trip, the on-time limit, or a low enable), and either the comparator asks for a pulse
+or the pulse has already started (held). A reset empties the off-time ramp within a nanosecond,
+so ready falls at once and stays low for the whole off-time, and each timer's done is a function
+of its ramp voltage. held is set within a few ns through on and demand together, kept by a keeper
+that needs over 1 us to act on its 2 pF, and emptied while ready is low. The state of the loop
+therefore lives on capacitors that charge at a known rate, and no simulator time step can set
+held without demand. doc/failures.rst tells how the first cut's set-reset latch, and later a fast
+held, were flipped by time steps.
 
 Every block is drawn as transistors. The power switch and the sense amplifier are laid out in
 Magic, and every whole-IP bench simulates their extracted netlists; the other blocks are
-simulated as schematics. The real-number model and the datasheet are not written yet.
+simulated as schematics. A real-number SystemVerilog model, run in Verilator, takes its
+parameters from block runs at each corner and gives efficiency against load and load steps.
+doc/datasheet.rst is the datasheet.
 
 ## Results
 
@@ -201,7 +205,7 @@ ground even as a subcircuit port.
 | monoflop | vin vss run ib vref done | MIM ramp on a mirror of ib, emptied within 1 ns while run is low; done is the ramp above vref (comparator) and above an empty threshold; the ramp is held at VIN once full, with no current |
 | gate_driver | vin vss in gate | Four inverters with a taper of 4 |
 | divider | vout vin vss range trim3..0 vfb | 9 Mohm res_xhigh_po string, one binary res_high_po trim ladder for each range, range by a ground-end switch, off-transistor clamps on the tap and the upper nodes |
-| control | vin vss en demand trip ready limit on run_off | Static CMOS without a latch: run_off is no trip, limit or low en; on is ready, run_off and (demand or held), held a slow copy of on |
+| control | vin vss en demand trip ready limit on run_off | Static CMOS without a latch: run_off is no trip, limit or low en; on is ready, run_off and (demand or held), held set by on and demand, kept by on through a slow keeper, emptied while ready is low |
 | bias | vin vss ibias en ib_cmp ib_sns ib_off bias_ok | NMOS diode, strong-inversion mirrors, bias_ok current comparison |
 | level_shifter | vccd vin vss a y | Cross-coupled shifter whose output is held low while VCCD is absent |
 
@@ -262,36 +266,24 @@ default truncation-error factor) and again at reltol 1e-4 in the same session, a
 pulse by pulse. The converter, trim and peak measurements also fail on any gate fall that had no
 reset input (trip, limit, en_v or bias_ok) in the 30 ns before it.
 
-`make reference` on the schematic core, before the core was drawn and before held was made
-faster (three corners at once on this machine), met at every corner:
+`make reference` on this version (extracted core, held set through on and demand), three
+corners at once on this machine with other runs beside them, met at every corner:
 
 | Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | Time points a pulse |
 |---|---|---|---|---|---|
-| tt | 21 (21) | 0.15% | 50.01 mA to 50.08 mA | 7.0 s | 680 |
-| ss_cold | 26 (26) | 0.33% | 49.32 mA to 50.64 mA | 6.9 s | 685 |
-| ff_hot | 20 (20) | 0.37% | 49.18 mA to 49.36 mA | 5.6 s | 571 |
+| tt | 20 (20) | 0.16% | 51.08 mA to 51.19 mA | 8.2 s | 705 |
+| ss_cold | 25 (25) | 0.17% | 50.13 mA to 51.35 mA | 8.1 s | 716 |
+| ff_hot | 19 (19) | 0.49% | 50.65 mA to 50.93 mA | 7.9 s | 626 |
 
-The first pulse after enable used to differ (46.8 mA against 34.4 mA at tt), because it came
-while the sense amplifier's leg bias was still settling and ended with blanking. The reference
-diode is now four units on 6.25 uA, so the leg bias settles about 4 us after enable, before the
-first pulse (doc/failures.rst). Every gate fall had its reset input.
-
-On this version, with the extracted core and the faster held, `make reference` misses:
-
-| Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | Time points a pulse |
-|---|---|---|---|---|---|
-| tt | 20 (20) | 1.76% | 50.27 mA to 51.15 mA | 7.1 s | 645 |
-| ss_cold | 25 (25) | 0.18% | 50.10 mA to 51.33 mA | 7.4 s | 654 |
-| ff_hot | 20 (19) | 1.79% | 50.00 mA to 50.90 mA | 6.5 s | 551 |
-
-A rerun at tt of each change alone (scratch copies of this version) shows the cause. With the
-extracted core and held as it was (pull-down W 0.42 L 4), the comparison passes (20 pulses in
-both, every peak within 0.20%), and with the faster held on the schematic core it fails (24
-pulses against 21, 1.71%). held now rises within a few ns, and a loop that fast through on is
-again at the mercy of the time step, as the first cut's latch was. The slower held let a burst
-pulse at ss_cold end by demand after 23 ns (doc/failures.rst), which the reset check failed in
-CI, so neither sizing is sound yet, and the whole-IP figures of this version are not yet backed
-by an agreeing reference run. The miss is listed in signoff/pending.
+Every gate fall had its reset input. At ff_hot the same pulses come in the same order in both
+runs, and the project's options end each up to 3 ns early, 0.49% of the peak at most. Two earlier
+held designs failed here. A held that rose within a few ns through on alone let one 3 ns step at
+tt, and a held kept by a W 0.42 L 4 device one 81 ns step at ff_hot, find on and held high with
+demand low and start a pulse (1.76% and 2.21%, doc/failures.rst), and a held that rose in 25 ns
+at ss_cold had let a burst pulse end by demand. The first pulse after enable used to differ as
+well (46.8 mA against 34.4 mA at tt), because it came while the sense amplifier's leg bias was
+still settling; the reference diode is now four units on 6.25 uA, so the bias settles about 4 us
+after enable.
 
 The cost a pulse misses its 2.5 s target, and `make` at tt its 12 minutes. A nine-pulse run
 from 0.5% below 9 V at tt (scratch runs on this version) takes about 3,700 Newton iterations a
