@@ -122,3 +122,41 @@ $(MODEL_BUILD)/budvib $(MODEL_BUILD)/budvib_tb:
 	mkdir -p $@.obj
 	verilator $(MODEL_FLAGS) --Mdir $@.obj --top-module $(notdir $@) -o $(abspath $@) $^ \
 	    >$@.log 2>&1 || (cat $@.log; exit 1)
+
+# PLOTS
+# PNGs in doc/ from the runs' own folders, outside CI. The plots need matplotlib (python3 -m pip
+# install matplotlib), and the pictures of the drawn cells need KLayout's Python module, which
+# PYTHON_EXE must have. A missing folder fails the target and names the target that makes it.
+.PHONY: plots layout-png converter-runs divider-codes
+
+MODEL_RUNS ?= build/model_sweep
+CONVERTER_RUNS ?= build/converter
+TRIP_CODES ?= build/trip_codes
+DIVIDER_CODES ?= build/divider_codes
+PLOTS_OUT ?= doc
+
+plots: layout-png
+	$(PYTHON) tools/plots.py draw --model-runs $(MODEL_RUNS) --converter-runs $(CONVERTER_RUNS) \
+	    --trip-codes $(TRIP_CODES) --divider-codes $(DIVIDER_CODES) --out $(PLOTS_OUT)
+
+layout-png: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with KLayout's module" >&2; exit 1; }
+	$(PYTHON_EXE) tools/layout_png.py $(DRAWN:%=build/layout/%.gds) --out $(PLOTS_OUT)
+
+# the converter bench at the three corners on two cores, 15 to 30 minutes of one core a corner
+converter-runs: netlist merged
+	signoff sim signoff/budvib.toml converter --corner tt,ss_cold,ff_hot -j 2 --out $(CONVERTER_RUNS)
+
+# the divider bench at tt with its output kept at every trim_vout code
+divider-codes:
+	mkdir -p build/dev
+	$(PYTHON) tools/plots.py divider-config >build/dev/divider_codes.toml
+	signoff sim build/dev/divider_codes.toml divider_codes --corner tt --out $(DIVIDER_CODES)
+
+# MODEL SWEEP
+# The model bench at the three corners, the model over load and through load steps from its
+# parameters, and a transistor load step at tt against the model, outside CI.
+.PHONY: model-sweep
+
+model-sweep: netlist merged model
+	$(PYTHON) tools/model_sweep.py --out $(MODEL_RUNS)
