@@ -36,8 +36,10 @@ XMn4 on on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * The keeper needs over 1 us to empty the 2 pF at every corner, and a step that long with the
 * switch on would pass the trip current. The set path needs demand, and empties it within a few
 * ns, because at ss_cold demand can fall 25 ns into a burst pulse. A fast keeper (W 0.42 L 4 on
-* 0.3 pF) let an 81 ns step at ff_hot start a pulse with demand low.
-XMp5 held_b ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.3 pF) let an 81 ns step at ff_hot start a pulse with demand low. The pull-up on ready is weak,
+* because ready's rise also starts each burst pulse and the set path then works against it. With
+* a W 2 pull-up a converter run at tt stopped at such an edge with a time step too small.
+XMp5 held_b ready vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMp5a held_b on vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMn5a held_b on s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMn5b s5 demand vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

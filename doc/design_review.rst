@@ -178,7 +178,7 @@ yet" means the run exists only as a plan.
        its reset input. A held made fast through on alone (because a burst pulse at ss_cold
        ended by demand) missed at tt (1.76%) and ff_hot, one time step setting on and held with
        demand low. On this version (extracted core, held set through on and demand): 20, 25 and
-       19 pulses, the same counts in the rerun, every peak within 0.16%, 0.17% and 0.49%, met.
+       19 pulses, the same counts in the rerun, every peak within 0.16%, 0.16% and 0.20%, met.
    * - R3-2
      - About 7 s of one core a pulse, 36 minutes for ``make`` at tt, and trim runs of 20 minutes,
        so the trim rows could not run in CI.

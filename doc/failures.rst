@@ -318,7 +318,17 @@ W 0.42 L 4 device. tt then agreed, but at ff_hot an 81 ns time step found on and
 demand low, because that keeper empties 0.3 pF in about 20 ns there. held_b is now 2 pF, set
 through on and demand (W 8 L 0.5 each, a few ns), kept by two W 0.42 L 20 devices in series
 (1.6 uA to 3.6 uA, so over 1 us to empty it at every corner, and a step that long with the switch
-on would pass the trip current), and emptied through a PMOS on ready while the off-time runs.
+on would pass the trip current), and pulled back to VIN through a PMOS on ready while the
+off-time runs.
 ``make reference`` then agreed at every corner (20, 25 and 19 pulses, the same counts in the
 rerun, every peak within 0.16%, 0.17% and 0.49%), and the five samples of the ss_cold, 6 V,
 100 uA trim run that had shown the 23 ns burst pulse regulated with every gate fall ended by trip.
+
+In CI that version stopped the converter run at tt 254 us after enable with a time step too
+small, on a divider clamp's node. One 19 ns step had taken the gate from 0 V to 3.55 V at the
+start of a burst pulse. Such a pulse starts as ready rises, and the W 2 pull-up on ready was then
+still turning off against the set path, which is the likely cause. The pull-up is now W 0.42 L 1
+(20 uA at ss_cold), which still charges the 2 pF back to VIN in about 0.3 us of the 1.6 us
+off-time. The same converter deck then ran past that point and to its end, ``make reference``
+agreed at every corner (every peak within 0.16%, 0.16% and 0.20%), and the ss_cold, 6 V trim
+samples regulated as before.

@@ -271,13 +271,11 @@ corners at once on this machine with other runs beside them, met at every corner
 
 | Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | Time points a pulse |
 |---|---|---|---|---|---|
-| tt | 20 (20) | 0.16% | 51.08 mA to 51.19 mA | 8.2 s | 705 |
-| ss_cold | 25 (25) | 0.17% | 50.13 mA to 51.35 mA | 8.1 s | 716 |
-| ff_hot | 19 (19) | 0.49% | 50.65 mA to 50.93 mA | 7.9 s | 626 |
+| tt | 20 (20) | 0.16% | 51.11 mA to 51.19 mA | 5.6 s | 696 |
+| ss_cold | 25 (25) | 0.16% | 50.13 mA to 51.35 mA | 5.6 s | 709 |
+| ff_hot | 19 (19) | 0.20% | 50.71 mA to 50.93 mA | 5.8 s | 629 |
 
-Every gate fall had its reset input. At ff_hot the same pulses come in the same order in both
-runs, and the project's options end each up to 3 ns early, 0.49% of the peak at most. Two earlier
-held designs failed here. A held that rose within a few ns through on alone let one 3 ns step at
+Every gate fall had its reset input. Two earlier held designs failed here. A held that rose within a few ns through on alone let one 3 ns step at
 tt, and a held kept by a W 0.42 L 4 device one 81 ns step at ff_hot, find on and held high with
 demand low and start a pulse (1.76% and 2.21%, doc/failures.rst), and a held that rose in 25 ns
 at ss_cold had let a burst pulse end by demand. The first pulse after enable used to differ as
