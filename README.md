@@ -154,6 +154,43 @@ diffusion contacts add about 64 mohm a side more. A scratch extraction with resi
 (parasitics "rc", not part of the sign-off) gave Ron of 1.32, 1.33 and 1.38 ohm and ratios of 940,
 961 and 925, still within the 900 to 1100 of the row.
 
+## Model
+
+model/budvib.sv is a real-number SystemVerilog model of the converter on its board, built by
+Verilator (`make model`). It integrates the inductor current and the output capacitor with a
+variable step (1 ns while the switch conducts or the inductor demagnetises), and takes the
+switch as Ron, the Schottky as its fitted forward law and its reverse current (the saturation
+current plus the model's shunt), the divider as a load, the comparator as VREF over the divider
+ratio with its hysteresis, the trip as the static trip current plus the sense delay, the off-time
+and the on-time limit, and the IP's own supply as a quiescent current, a charge a pulse and the
+VCCD and IBIAS power. It prints efficiency over whole pulse periods, as the transistor benches
+measure it, with the mean output, ripple, pulse rate and peak current. model/budvib_tb.sv checks
+the model against the pulse charge L·Ipk²/(2(VOUT+VD−VIN)), the pulse rate, the regulated output,
+a load step, the off-time and the on-time limit, and pytest runs it with and without the two
+deliberate test bugs in tests/faults/model_*.patch (peak doubled, off-time swapped with the
+on-time limit), each of which must fail it.
+
+The model bench (`model` in signoff/budvib.toml, tools/model_bench.py) takes the model's
+parameters at its corner from block runs (tools/model_params.py) and compares the model with a
+whole-IP transient in regulation at 9 V and 100 uA, started just below the setpoint.
+
+| Parameter | Block run |
+|---|---|
+| ron | power_switch bench, Ron at 50 mA |
+| ipk, tsense | sense_delay bench, static trip at code 8 and delay of a pulse after 100 us of idle |
+| toff | off_time bench, whole IP |
+| tonmax | monoflop bench, the on-time limit |
+| iq, p_aux | quiescent bench, vin pin current, and VCCD and IBIAS power |
+| qpulse | off_time bench, vin pin charge a pulse beyond iq |
+| clx | lx_cap bench, LX swept from VIN to 9 V with the switch off |
+| d_is, d_n, d_rs, d_ileak | schottky_forward bench (fit of 13 points), schottky bench (reverse current at 9 V) |
+| ratio, vhyst, rdiv | divider bench at code 8, comparator bench |
+
+`make model-sweep` runs the model bench at each corner, the model over load (1 uA to 300 uA)
+and through load steps between 10 uA and 100 uA, and one load step of the whole IP at tt
+(benches/load_step.spice) against the model. `make plots` draws the datasheet's curves and the
+drawn cells into doc/ from those runs and from a run folder of the converter bench.
+
 ## Use
 
     make             # netlists the top level and runs the converter at tt, printing its figures
@@ -165,10 +202,15 @@ diffusion contacts add about 64 mohm a side more. A scratch extraction with resi
     make trip-codes  # static trip current against trim_peak code at tt
     make review      # the design review's runs: two starting charges, a VCCD step, two high-LX cases
     make trim-tt     # one trim_vout search at tt (runs/long.toml)
+    make model       # the real-number model and its testbench, built by Verilator into build/model
+    make model-sweep # model bench at each corner, model over load and load steps, one load step on transistors
+    make plots       # the datasheet's PNGs in doc/ (needs matplotlib, and KLayout's module in PYTHON_EXE)
 
-Every target but `make test` runs outside CI, and its record is below or in
+Every target but `make test` and `make model`, which `make test` builds, runs outside CI, and
+its record is below or in
 doc/design_review.rst. The project needs these tools on PATH: `signoff` (the project's
-sign-off), ngspice, xschem, magic, python3 with numpy and pytest, and the sky130A kit under PDK_ROOT.
+sign-off), ngspice, xschem, magic, Verilator, python3 with numpy and pytest, and the sky130A kit
+under PDK_ROOT.
 `signoff` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which `make test` prints. .ci/run
 installs what is missing and calls `make test`.
@@ -227,7 +269,7 @@ far with their causes and fixes.
 ## Crossings
 
 `make crossings` ran each block's shortest bench once at four crossings of the specification's
-ranges (runs/crossings.toml), on the schematic. VCCD takes 1.62 V with the slow process and
+ranges (runs/crossings.toml), on the schematic and, for sense_delay, on the extracted core. VCCD takes 1.62 V with the slow process and
 1.98 V with the fast one. The start bench also runs a row of its own there, with the first pulse
 at each corner's own supplies. Figures are in the order of the corners in the header.
 
@@ -241,9 +283,9 @@ at each corner's own supplies. Figures are in the order of the corners in the he
 | comparator | comparator_hysteresis (at most 2 mV) | 0.70 mV | 1.66 mV | 0.70 mV | 1.65 mV |
 | monoflop | on_time_limit (1.3 us to 6 us) | 4.47 us | 3.30 us | 3.52 us | 2.93 us |
 | monoflop | monoflop_done_current (at most 20 nA) | 0.50 nA | 1.97 nA | 0.47 nA | 23.1 nA, missed |
-| start | start_low_vccd (at most 10 us) | 4.77 us | 3.97 us | 4.34 us | 4.43 us |
-| start | start_crossing, own supplies (at most 10 us) | 4.61 us | 4.00 us | 4.38 us | 4.44 us |
-| sense_delay | sense_delay (at most 40 ns) | 19.7 ns | 13.8 ns | not run | not run |
+| start | start_low_vccd (at most 10 us) | 5.16 us | 4.64 us | 5.02 us | 5.05 us |
+| start | start_crossing, own supplies (at most 10 us) | 5.05 us | 4.44 us | 5.02 us | 5.07 us |
+| sense_delay | sense_delay, extracted core (at most 40 ns) | 32.0 ns | 35.0 ns | 32.2 ns | 39.2 ns |
 
 Every row that ran is met but one. The monoflop draws 23.1 nA once done with the fast process,
 4.2 V, 85 C and high passives, against the 20 nA of its row, which CI holds at tt (0.68 nA). A
@@ -252,11 +294,13 @@ its full threshold 6.8 us after run rises, 0.2 us before the bench's window open
 catches the keeper's last charge; over the last 0.8 us of the window the timer draws 3.1 nA, and
 the off-time timer 3.1 nA throughout. A stack of two devices in place of the 8 um device that
 empties the ramp was tried and left the figure where it was, so that device is not the cause,
-as an earlier version of this page said. The case is listed in signoff/pending. The closest margin among the rows met is bias_ok_threshold at 0.232 uA with
-the fast process and high passives. The divider and monoflop rows ran on the final blocks. The
-level shifter, bias and comparator rows ran on blocks that have not changed since, and the start
-rows on the control and monoflop as they were before the ramp's discharge device and the divider
-changed. The sense_delay bench ran at two crossings only, in the sense path's own runs.
+as an earlier version of this page said. The case is listed in signoff/pending. The closest
+margins among the rows met are the sense delay and bias_ok_threshold (0.232 uA against 0.2 uA),
+both with the fast process, 4.2 V and high passives. The divider and monoflop rows ran on the final blocks, and the
+level shifter, bias and comparator rows on blocks that have not changed since. The start and
+sense_delay rows were rerun on this version (extracted core, the final control), and the sense
+delay at ff, 4.2 V, 85 C with high passives is 39.2 ns, 0.8 ns under the 40 ns that the
+specification sets at ss_cold.
 
 ## Soundness and cost of the whole-IP runs
 
