@@ -39,34 +39,39 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Figures are from simulations of the extracted power switch and sense amplifier (Magic,
-capacitance only, parallel devices merged) with every other block as a schematic, and none from a
-model. "CI" is the `signoff run` of `bash .ci/run` on a fresh clone of cad706a, whose later commits
-change only README, doc/ and signoff/pending (58 minutes on an 8-core machine). "sim" is `signoff sim signoff/budvib.toml BENCH --corner C` on the
-same sources.
-Converter figures are at 9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give
-the range over their five samples.
+Transistor figures are from simulations of the extracted power switch and sense amplifier
+(Magic, capacitance only, parallel devices merged) with every other block as a schematic; model
+figures are marked. signoff labels every whole-IP row "schematic", because the other blocks are
+not drawn (listed as layout_row_label). "CI" is the `signoff run` of `bash .ci/run` on a fresh
+clone of 51e6ac6, whose later commits change only docs, plots, the plot and sweep tools outside
+CI and their tests (32 minutes on an 8-core machine, SIGNOFF PASS for budvib). "sim" is
+`signoff sim signoff/budvib.toml BENCH --corner C` on the same sources. Converter figures are at
+9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give the range over their five
+samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| main_tt, main_corners (VOUT error) | within 6% | +0.114% | +0.321% | -0.158% | CI, converter |
-| eff_tt, eff_corners | 65% (tt), 55% | 87.9% | 86.8% | 78.4% | CI, converter |
+| main_tt, main_corners (VOUT error) | within 6% | +0.058% | +0.319% | -0.215% | CI, converter |
+| eff_tt, eff_corners | 65% (tt), 55% | 87.0% | 86.7% | 78.7% | CI, converter |
 | startup_time | at most 1.5 ms | 0.28 ms | 0.48 ms | 0.19 ms | CI, converter |
-| startup_overshoot | under 5% | 0.73% | 0.11% | 0.35% | CI, converter |
-| switch_drain (LX peak) | at most 10.5 V | 9.52 V | 9.58 V | 9.37 V | CI, converter |
+| startup_overshoot | under 5% | 0.20% | 0.10% | 0.23% | CI, converter |
+| switch_drain (LX peak) | at most 10.5 V | 9.46 V | 9.58 V | 9.36 V | CI, converter |
 | iq | at most 40 uA (tt) | 12.1 uA |  |  | CI, quiescent |
 | off_time | at least 1.6 us | 2.18 us | 2.35 us | 1.98 us | CI, off_time |
 | sense_delay (extracted core) | at most 40 ns (ss_cold) |  | 31.9 ns |  | CI, sense_delay |
-| ipk_trimmed (peak after trim, 5 samples, extracted core) | within 20% | -1.53% to +1.18% | -3.67% to -2.04% | +0.29% to +3.14% | CI, peak |
-| vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.11% to +0.93% | +0.07% to +0.91% | -0.52% to +1.20% | CI, trim |
-| vout_trimmed (same runs) | within 2% | -0.32% to +0.65% | -0.02% to +0.75% | -0.52% to +0.74% | CI, trim |
-| ripple (stretch) | under 50 mV | 41.8 mV | | | CI, converter |
-| model_agreement, eff_10u_model | | not built | | | |
+| ipk_trimmed (peak after trim, 5 samples, extracted core) | within 20% | -2.23% to -0.78% | -4.43% to -1.38% | +0.85% to +3.14% | CI, peak |
+| vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.09% to +0.74% | +0.19% to +1.04% | -0.38% to +0.45% | CI, trim |
+| vout_trimmed (same runs) | within 2% | -0.27% to +0.43% | +0.01% to +0.79% | -0.58% to +0.10% | CI, trim |
+| model_agreement (model minus transistors, 100 uA) | within 3 points | -0.71 | -1.36 | -0.48 | CI, model |
+| ripple (stretch) | under 50 mV | 23.0 mV | | | CI, converter |
+| eff_10u_model (stretch, model) | at least 35% | 59.1% | 62.9% | 32.8%, missed | CI, model |
 
-On the schematic core (CI of the previous release, 757b4e0) the converter pulsed at 10.4 kHz at
-tt, 12.1 kHz at ss_cold and 11.2 kHz at ff_hot, and the ground of the IP bounced by 9.7 mV,
-6.3 mV and 7.6 mV peak to peak behind its 50 mohm bond. In the CI run of this version every gate fall
-of every converter, trim and peak transient had its reset input.
+The model bench's transistor transients gave 86.97%, 86.73% and 78.61% at 100 uA, and the model
+86.26%, 85.37% and 78.14%. At 10 uA and 85 C the board Schottky's reverse current (21 uA) is twice
+the load, which is why the stretch row misses there; it gates nothing and is listed. The
+converter pulsed at 9.88 kHz at tt, 11.5 kHz at ss_cold and 10.5 kHz at ff_hot, and the ground of
+the IP bounced by 7.9 mV, 6.4 mV and 10.2 mV peak to peak behind its 50 mohm bond. Every gate fall
+of every converter, trim, peak and model transient had its reset input.
 
 Rows of the project's own, all met in the CI run of this version:
 
@@ -82,13 +87,17 @@ Rows of the project's own, all met in the CI run of this version:
 | comparator_divider_transitions_up, _down | exactly 1 | 1, 1 | tt |
 | on_time_limit | 1.3 us to 6 us | 1.84 us to 5.54 us | every corner |
 | monoflop_done_current | at most 20 nA | 0.68 nA | tt |
-| start_low_vccd (first pulse after en, VIN 4.2 V, VCCD 1.62 V) | at most 10 us | 5.46 us | ss_cold |
+| start_low_vccd (first pulse after en, VIN 4.2 V, VCCD 1.62 V) | at most 10 us | 5.22 us | ss_cold |
 | ibias_loss_gate (gate high after ibias is lost in an on-time) | at most 6 us | 0.55 us | tt, ss_cold |
 | ibias_loss_lx | at most 10.5 V | 5.05 V | tt, ss_cold |
 | divider_start_* (highest divider node at the start) | at most 12 V | 7.27 V | every whole-IP bench, corner and sample |
 
-The planted circuit fault (tests/faults/divider_bit0_range.patch, bit 0 of the 9 V trim ladder
-switched by the wrong range signal) is caught in CI by divider_step_ratio. The monoflop draws
+The planted faults are caught in CI. tests/faults/divider_bit0_range.patch (bit 0 of the 9 V
+trim ladder switched by the wrong range signal) fails divider_step_ratio.
+tests/faults/monoflop_ramp_quarter.patch (the timers' ramp capacitor drawn at a quarter of its
+area) moves the model's off-time to 0.70 us to 0.79 us and fails off_time at every corner
+(sim). tests/faults/sense_source_strap.patch, in the layout, fails LVS of the power switch.
+BUDVIB has no clocked logic, so it has no logic fault. The monoflop draws
 74 nA once done at ss_cold (sim), above the 20 nA that its row asks at tt, because the ramp takes
 longer there to reach the threshold where the timer switches off.
 
@@ -327,8 +336,9 @@ well (46.8 mA against 34.4 mA at tt), because it came while the sense amplifier'
 still settling; the reference diode is now four units on 6.25 uA, so the bias settles about 4 us
 after enable.
 
-The cost a pulse misses its 2.5 s target, and `make` at tt its 12 minutes. A nine-pulse run
-from 0.5% below 9 V at tt (scratch runs on this version) takes about 3,700 Newton iterations a
+The cost a pulse misses its 2.5 s target (5.6 s to 5.8 s in `make reference` on this version),
+and `make` at tt its 12 minutes. A nine-pulse run from 0.5% below 9 V at tt (scratch runs on an
+earlier version with the same blocks but the control) takes about 3,700 Newton iterations a
 pulse at 1.6 ms each, 70% of it in device evaluation: some 390 transistors, each of which the kit
 models with a body-resistance network and source and drain resistances, so up to five internal
 nodes a transistor. Half of a pulse's iterations fall within 30 ns of its rise and of its trip, at
@@ -343,41 +353,49 @@ five attempts are in doc/failures.rst.
 
 The searches therefore save pulses instead. Each untrimmed transient starts 0.6% below VREF over
 the divider's ratio, read at the operating point of the same circuit just before it, and each
-trimmed one 0.4% below the output that the untrimmed result and the code's ratio predict; a run
-that still starts at or above regulation is run once more from 1.5% lower. A trim run at tt,
+trimmed one half a ripple and 0.3% below the output that the untrimmed result and the code's
+ratio predict; a run that still starts at or above regulation is run once more from 1.5% lower,
+and one that double pulses leave short of its periods once more for twice the periods, after
+which the search's later transients at that setpoint start with the longer stop time. At code 8
+the untrimmed transient is the trimmed one, so the search runs no second transient. A trim run at tt,
 9 V, 100 uA (`make trim-tt`) now needs 16 pulses and 1.6 minutes on its own (0.058% before and
 0.052% after trim). Pausing each transient once its regulation periods were complete saved a few
 pulses more, but was dropped (doc/failures.rst).
 
 ## CI time
 
-The CI run of this version (`bash .ci/run` on a fresh clone of cad706a, whose later commits change
-only README, doc/ and signoff/pending, on an 8-core machine, eight simulations at a time with one
-ngspice thread each) took 58 minutes. The times a run below are
-from the file times of each run folder in that run, and the core-minutes add them up.
+The CI run of 51e6ac6 (`bash .ci/run` on a fresh clone, on an 8-core machine, eight simulations
+at a time with one ngspice thread each) took 32 minutes, and `time` counted 200 minutes of user
+CPU for the whole of `make test`. The times a run below are from the file times of each run
+folder in that run, and the core-minutes add them up.
 
 | Run | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| converter (133 to 219 pulses from enable) | 3 | 14.5 min (ff_hot), 19.1 min (tt), 30.3 min (ss_cold) | 64 |
-| trim (two or three transients, one more for a start above regulation or a short record) | 60 | 2.5 min to 8.8 min | 296 |
-| peak (three transients, two at tt) | 15 | 1.7 min to 5.8 min | 53 |
-| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.2 min to 0.9 min | 5 |
-| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) and the fault's divider runs | 13 | under 0.1 min to 0.7 min | 1 |
-| signoff/power_switch.toml and signoff/sense_amp.toml (DRC, LVS, extraction, their rows, the layout fault) | 2 | 0.3 min and 1.8 min | 2 |
-| all of `make test` | | | 422 |
+| converter (125 to 213 pulses from enable) | 3 | 8.4 min (ff_hot), 10.7 min (tt), 19.1 min (ss_cold) | 38 |
+| trim (one to three transients, 7 to 27 pulses in all) | 60 | 0.6 min to 3.2 min | 124 |
+| peak (one to three transients, 9 to 28 pulses) | 15 | 1.1 min to 3.4 min | 35 |
+| model (block runs, model, one transient of 8 or 9 pulses) | 3 | 2.8 min to 3.1 min | 9 |
+| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.2 min to 1.1 min | 5 |
+| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) | 13 | under 0.1 min to 0.6 min | 1 |
+| planted faults (divider, and off_time at three corners) | 4 | 0.1 min to 1.5 min | 4 |
+| signoff/power_switch.toml and signoff/sense_amp.toml (DRC, LVS, extraction, their rows, the layout fault) | 2 | under 0.5 min and 2.1 min | 3 |
+| pytest, netlist, layout, extraction and model build | | | 1 |
+| all of `make test` | | | 220 |
 
 This is more than the 150 core-minutes that `make test` is given, so a CI machine with two cores
-would need about three and a half hours. The trim rows take most of it: each of their 60 runs
-needs two or three transients of 6 to 12 switching pulses, at 6 s to 9 s of one core a pulse
-with eight simulations sharing the machine. The miss is listed in signoff/pending, with `make` at
-tt, whose converter run took 19.1 minutes in that run against 12. Before this version the CI
-took 333 and 353 core-minutes, and the run of f95d7a3 272. This run took more, because at 6 V the
-converter often fires two to four pulses in a period, and most 6 V searches ran a transient a
-second time for twice the periods; giving 6 V transients the longer stop time at once is the next
-step.
+would need about 110 minutes, close to the 120-minute cut. The trim rows take most of it: 1,130
+switching pulses at about 6.6 s of one core a pulse with eight simulations sharing the machine.
+The miss is listed in signoff/pending, with `make` at tt, whose converter run took 10.7 minutes
+in that run (19 minutes alone with three other runs beside it). Earlier full runs took 422
+core-minutes (cad706a, most 6 V searches ran a transient twice for double pulses), 333 and 353.
+This run took less, because a search at code 8 reuses its untrimmed transient as the trimmed one
+(24 of the 60 trim searches and 4 of the 15 peak searches), and no transient had to be run
+again (none started above regulation or ended short of its periods).
 
 ## Status
 
 signoff/pending lists every row and part that is not met or not built, with its reason. `make
-test` ends with SIGNOFF OPEN for budvib, whose only failing item is model_agreement (the model is
-not built yet), and SIGNOFF PASS for power_switch and sense_amp.
+test` ends with SIGNOFF PASS for budvib, power_switch and sense_amp. The items still open are
+the project's own: the cost of a pulse, of `make test` and of `make` at tt, the row labels of the
+extracted core, the open vout connection (a listed miss), the monoflop's done current at one
+crossing, and the stretch row eff_10u_model at ff_hot.
