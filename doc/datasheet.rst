@@ -331,12 +331,12 @@ Limits that are not protected
 -----------------------------
 
 - An open vout connection. The divider then reads no output, the switch pulses at its off-time,
-  and LX passes 10.5 V about 170 us after enable (dr8_open_vout, schematic, tt, 100 uA from
-  9 V). This release has no overvoltage detector, so the vout connection must be made.
+  and LX passes 10.5 V 160 us after enable (dr8_open_vout in ``make review`` on 51e6ac6,
+  transistors, tt, 100 uA from 9 V). This release has no overvoltage detector, so the vout connection must be made.
 - trim_vout on a part whose untrimmed output is high. The highest code that keeps LX under
   10.5 V on a part at the untrimmed limit (+6%) is 14, an estimate from the design review's run
-  of code 15 at ss_cold (dr8_trim_high, schematic): its highest sample regulated 5.53% high and
-  peaked LX at 10.05 V, 0.55 V above VOUT. With that margin a part at +6% reaches LX 10.5 V at
+  of code 15 at ss_cold (dr8_trim_high in ``make review`` on 51e6ac6, transistors): its highest
+  sample regulated 5.49% high and peaked LX at 10.04 V, 0.55 V above VOUT. With that margin a part at +6% reaches LX 10.5 V at
   6.4 codes above 8, and code 14 leaves it at about 10.47 V. The trim procedure never picks a
   high code for a high part, because it trims every part toward its setpoint.
 - Light load at high temperature. See the Schottky above.

@@ -80,7 +80,8 @@ yet" means the run exists only as a plan.
        both below the -2.44% that VREF 1.17 V gives: untrimmed -2.4334% and -2.4337%, which agree
        within 0.1%, and both pick code 12 and trim to +0.25%. A first run failed at its typical
        transient, which started at -1.5% whatever VREF was; the typical transient now starts
-       with the untrimmed one.
+       with the untrimmed one. Rerun on 51e6ac6 (final control, extracted core): untrimmed
+       -2.4276% and -2.4275%, both code 12, trimmed +0.2547%.
    * - DR-6
      - The board Schottky leaks at 85 C, which the model misses and which the quiescent bench
        would read as a negative current.
@@ -105,7 +106,9 @@ yet" means the run exists only as a plan.
        peaks at 9.45 V. With the res_xhigh_po ladders and the divider clamps, no pulse followed
        in the 122 us after VCCD returned, because VFB read 1.267 V at VOUT 8.96 V (a false
        solution of the kit's resistor model), and an earlier run was spoiled by a jump of VFB to
-       -893 V (doc/failures.rst).
+       -893 V (doc/failures.rst). Rerun on 51e6ac6 (final control, extracted core): the gate
+       falls 0.077 us after VCCD crosses half and stays below 7 uV, VOUT droops by 13 mV to
+       8.981 V, switching restarts 4.89 us after VCCD returns, and LX peaks at 9.47 V.
    * - DR-8
      - Only the feedback path bounds LX, so an open vout connection, or trim_vout 15 on a high
        sample, drives LX past 10.5 V.
@@ -121,6 +124,9 @@ yet" means the run exists only as a plan.
        schematic, final divider): VFB stays under 17 mV, the switch pulses at its off-time,
        VOUT climbs 6.5 V/ms, and LX peaks at 9.75 V, 10.08 V and 10.40 V at 50 us, 100 us and
        150 us and passes 10.5 V 166.8 us after enable. Listed miss, not protected in this release.
+       Rerun on 51e6ac6 (final control, extracted core): trim_vout 15 at ss_cold, seeds 1 to 5,
+       VOUT 4.84% to 5.49% high, LX peaks 9.98 V to 10.04 V; open vout, LX 9.77 V, 10.12 V and
+       10.44 V at 50 us, 100 us and 150 us, past 10.5 V 159.8 us after enable.
    * - DR-9
      - With ibias lost during an on-time, trip and the on-time limit both lose their currents,
        and the inductor current heads for 1 A.

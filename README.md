@@ -385,8 +385,9 @@ folder in that run, and the core-minutes add them up.
 This is more than the 150 core-minutes that `make test` is given, so a CI machine with two cores
 would need about 110 minutes, close to the 120-minute cut. The trim rows take most of it: 1,130
 switching pulses at about 6.6 s of one core a pulse with eight simulations sharing the machine.
-The miss is listed in signoff/pending, with `make` at tt, whose converter run took 10.7 minutes
-in that run (19 minutes alone with three other runs beside it). Earlier full runs took 422
+The miss is listed in signoff/pending, with `make` at tt, which took 15.0 minutes on this
+version with two review simulations beside it (its converter run took 10.7 minutes in the CI
+run, by the run folder's file times). Earlier full runs took 422
 core-minutes (cad706a, most 6 V searches ran a transient twice for double pulses), 333 and 353.
 This run took less, because a search at code 8 reuses its untrimmed transient as the trimmed one
 (24 of the 60 trim searches and 4 of the 15 peak searches), and no transient had to be run
