@@ -200,6 +200,22 @@ and through load steps between 10 uA and 100 uA, and one load step of the whole 
 (benches/load_step.spice) against the model. `make plots` draws the datasheet's curves and the
 drawn cells into doc/ from those runs and from a run folder of the converter bench.
 
+`make model-sweep` on 51e6ac6 (model, 9 V, efficiency in percent):
+
+| Load | 1 uA | 3 uA | 10 uA | 30 uA | 100 uA | 300 uA |
+|---|---|---|---|---|---|---|
+| tt | 14.2 | 32.5 | 59.1 | 77.1 | 86.3 | 89.3 |
+| ss_cold | 17.3 | 37.4 | 62.9 | 78.1 | 85.4 | 87.7 |
+| ff_hot | 4.8 | 13.1 | 32.8 | 57.6 | 78.1 | 87.0 |
+
+Through a load step from 10 uA to 100 uA or back, the model's output stays within 9 mV to 12 mV of
+its mean before the step at every corner, about half its ripple, with no dip beyond it. The
+transistor run of the step at tt fell to 8.993 V after it, 0.08% of 9 V below the model's lowest
+point (limit 0.2%, which covers the comparator offset and delay that the model leaves out), and
+its pulse rates before and after the step, 1106 Hz and 9881 Hz, were within 1.5% and 1.4% of the
+model's (limit 10%, for the peak of a first pulse after idle, which the model takes from the
+static trip). All three checks passed.
+
 ## Use
 
     make             # netlists the top level and runs the converter at tt, printing its figures
