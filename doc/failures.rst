@@ -249,6 +249,30 @@ kit MOS carries rbodymod 1 and source and drain resistances, so each of the 390 
 up to five internal nodes. No option found reaches the target, and a design with far fewer
 transistors would be needed to meet it; the miss stays listed.
 
+make test above its cost target (open)
+--------------------------------------
+
+``make test`` must stay within 150 core-minutes. Because the pulse can't be made cheap enough
+(above), the attempts went into the number of pulses, each measured in a full CI run:
+
+- Each search transient starts just below the output it is expected to regulate at, from the
+  divider's ratio read at the operating point of the same circuit, in place of 1.5% below the
+  setpoint, so the searches could run to their end in CI. Full runs of those versions took 272
+  to 353 core-minutes.
+- Pausing each transient as soon as its regulation periods were complete was dropped, because
+  ngspice did not pause the same way from run to run (below).
+- One rerun for a start above regulation and one for twice the periods when double pulses leave
+  a record short. In the CI run of cad706a most 6 V searches paid for a short transient before
+  the long one, and ``make test`` took 422 core-minutes.
+- A search whose typical measurement picks code 8 takes its untrimmed transient as the trimmed
+  one, because the circuit and conditions are the same, and a search that needed the longer run
+  at a setpoint starts its later transients there long. In the CI run of 51e6ac6, 24 of 60 trim
+  and 4 of 15 peak searches saved their trimmed transient, no transient ran twice, and
+  ``make test`` took 220 core-minutes (200 minutes of user CPU), 32 minutes on eight cores.
+
+The trim rows alone need 60 searches of 7 to 27 pulses at about 6.6 s of one core a pulse, so the
+target needs a cheaper pulse; the miss stays listed with its figure.
+
 First pulse after enable ended with blanking
 --------------------------------------------
 
