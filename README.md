@@ -43,8 +43,8 @@ Transistor figures are from simulations of the extracted power switch and sense 
 (Magic, capacitance only, parallel devices merged) with every other block as a schematic; model
 figures are marked. signoff labels every whole-IP row "schematic", because the other blocks are
 not drawn (listed as layout_row_label). "CI" is the `signoff run` of `bash .ci/run` on a fresh
-clone of 51e6ac6, whose later commits change only docs, plots, the plot and sweep tools outside
-CI and their tests (32 minutes on an 8-core machine, SIGNOFF PASS for budvib). "sim" is
+clone of 51e6ac6, whose later commits change only README, doc/ (text and PNGs) and
+signoff/pending (32 minutes on an 8-core machine, SIGNOFF PASS for budvib). "sim" is
 `signoff sim signoff/budvib.toml BENCH --corner C` on the same sources. Converter figures are at
 9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give the range over their five
 samples.
