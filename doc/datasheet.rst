@@ -19,16 +19,15 @@ the pulse rate follows the load (about 10 kHz at 100 uA).
 
 We built the loop without a latch. The gate is on while the off-time timer is ready, no reset is
 asserted (trip, the on-time limit or a low enable) and either the comparator asks for a pulse or
-the pulse has already started. The state lives on the timer ramps and on one slow node (held),
-and the whole-IP runs agree pulse by pulse with a rerun at reltol 1e-4 at every corner
-(``make reference``). An on-time
-limit of 1.8 us to 5.5 us ends a pulse whose trip never comes, for example when the bias current
-is lost.
+the pulse has already started (held). The state lives on the timer ramps and on held's 2 pF,
+which only the comparator's demand can set quickly, and the whole-IP runs agree pulse by pulse
+with a rerun at reltol 1e-4 at every corner (``make reference``). An on-time limit of 1.8 us to
+5.5 us ends a pulse whose trip never comes, for example when the bias current is lost.
 
 The controller runs from VIN on g5v0d10v5 devices. The pin logic (en, range, the trim codes) is
 at VCCD and crosses into the VIN domain through level shifters that hold their outputs low while
 VCCD is absent. The bias current (1 uA into ibias) sets the comparator, the sense amplifier and
-the off-time; bias_ok holds the converter off when it is lost.
+the off-time, and bias_ok holds the converter off when it is lost.
 
 The power switch and the sense amplifier are drawn in Magic (layout/), and every whole-IP figure
 below was simulated on their extracted netlists with the other blocks as schematics.
