@@ -398,8 +398,11 @@ folder in that run, and the core-minutes add them up.
 | pytest, netlist, layout, extraction and model build | | | 1 |
 | all of `make test` | | | 220 |
 
-This is more than the 150 core-minutes that `make test` is given, so a CI machine with two cores
-would need about 110 minutes, close to the 120-minute cut. The trim rows take most of it: 1,130
+A second CI run, of c392e5a (the same code with later docs), gave every figure identical but took
+37.5 minutes, 260 minutes of user CPU and 253 core-minutes by the run folders (converter 57, trim
+145, peak 38), so the same work varies by about 20% from run to run on this machine. Either is
+more than the 150 core-minutes that `make test` is given, and a CI machine with two cores would
+need 110 to 130 minutes, at or past the 120-minute cut. The trim rows take most of it: 1,130
 switching pulses at about 6.6 s of one core a pulse with eight simulations sharing the machine.
 The miss is listed in signoff/pending, with `make` at tt, which took 15.0 minutes on this
 version with two review simulations beside it (its converter run took 10.7 minutes in the CI
