@@ -21,7 +21,7 @@ from model_params import block_deck, check_log  # noqa: E402
 from waveform import MeasurementError, crossings, load_wrdata, pulses  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = model_sweep.CORNERS    # the corners whose model bench folders the sweep leaves
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 # IMAGES
