@@ -400,7 +400,9 @@ folder in that run, and the core-minutes add them up.
 
 A second CI run, of c392e5a (the same code with later docs), gave every figure identical but took
 37.5 minutes, 260 minutes of user CPU and 253 core-minutes by the run folders (converter 57, trim
-145, peak 38), so the same work varies by about 20% from run to run on this machine. Either is
+145, peak 38), so the same work varies by about 20% from run to run on this machine. A third,
+of 84baa26 (the plots script's corner list taken from the sweep's, outside CI), passed in 38.3
+minutes with 263 minutes of user CPU and 256 core-minutes by the run folders. Either is
 more than the 150 core-minutes that `make test` is given, and a CI machine with two cores would
 need 110 to 130 minutes, at or past the 120-minute cut. The trim rows take most of it: 1,130
 switching pulses at about 6.6 s of one core a pulse with eight simulations sharing the machine.
