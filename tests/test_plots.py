@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
@@ -253,3 +254,19 @@ def test_burst_periods_no_pulse():
         return {"pulse_hz": 0.0, "pulses": 0.0, "vout_mean_v": 9.0, "ripple_mv": 0.0}
     with pytest.raises(MeasurementError):
         plots.burst_periods(PARAMETERS, 10e-6, 100e-6, 3.5e-3, 3.8e-3, "unused", run=run)
+
+
+# RUN NOTE
+def test_run_note_names_bench_corner_and_commit():
+    note = plots.run_note("converter bench (make converter-runs)", ["tt", "ss_cold"])
+    assert note.startswith("Run: converter bench (make converter-runs), tt, ss_cold, commit ")
+    assert re.search(r"commit [0-9a-f]{7}", note)
+    assert "/" not in note.split("commit")[1]
+
+
+def test_run_note_without_git_fails(monkeypatch):
+    def no_git(*args, **kwargs):
+        raise OSError("git: not found")
+    monkeypatch.setattr(plots.subprocess, "run", no_git)
+    with pytest.raises(plots.PlotError):
+        plots.run_note("converter bench", ["tt"])

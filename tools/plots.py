@@ -370,6 +370,25 @@ def figure(plt, rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, **options)
 
 
+def source_commit():
+    """Short hash of the sources the plots are drawn from, marked when the work tree differs."""
+    try:
+        commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short=7", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PlotError(f"no commit for the run note: {error}") from None
+    if not re.fullmatch(r"[0-9a-f]{7,}", commit):
+        raise PlotError(f"no commit for the run note: git said {commit!r}")
+    return f"{commit} with local changes" if changed else commit
+
+
+def run_note(bench, corners):
+    """Footer naming the run by bench, corner and commit, never by a folder of this machine."""
+    return f"Run: {bench}, {', '.join(corners)}, commit {source_commit()}"
+
+
 def save(plt, fig, out, name, run_note):
     fig.text(0.01, 0.005, run_note, fontsize=6, color="0.35", va="bottom")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
@@ -407,7 +426,7 @@ def draw_efficiency(plt, folder, out):
     axes.grid(True, which="both", color="0.9")
     axes.legend(ncol=2, fontsize=7)
     print(f"plots: efficiency from the model bench runs in {folder}")
-    return save(plt, fig, out, "efficiency.png", f"Run: {folder} (signoff sim model)")
+    return save(plt, fig, out, "efficiency.png", run_note("model bench (make model-sweep)", CORNERS))
 
 
 def draw_startup(plt, folder, out):
@@ -428,7 +447,7 @@ def draw_startup(plt, folder, out):
     axes.set_title(f"Start-up at 9 V and 100 uA, converter bench\nnetlists: {same_source(cells)}")
     axes.grid(True, color="0.9")
     axes.legend()
-    return save(plt, fig, out, "startup.png", f"Run: {folder} (converter bench)")
+    return save(plt, fig, out, "startup.png", run_note("converter bench (make converter-runs)", CORNERS))
 
 
 def draw_pulse(plt, folder, out):
@@ -451,7 +470,7 @@ def draw_pulse(plt, folder, out):
         axis.grid(True, color="0.9")
     axes[0].set_title(f"One regulation pulse at tt, 9 V and 100 uA, converter bench\nnetlists: {source}")
     print(f"plots: pulse at {rise * 1e3:.4f} ms, {1e9 * (fall - rise):.0f} ns gate high, from {records['tt']}")
-    return save(plt, fig, out, "pulse.png", f"Run: {records['tt']}")
+    return save(plt, fig, out, "pulse.png", run_note("converter bench (make converter-runs)", ["tt"]))
 
 
 def draw_trip_codes(plt, folder, out):
@@ -467,7 +486,7 @@ def draw_trip_codes(plt, folder, out):
     axes.grid(True, color="0.9")
     axes.legend()
     print(f"plots: {len(codes)} trip codes from {folder}, {slope:.4f} mA a code, worst {worst:.4f} mA from the line")
-    return save(plt, fig, out, "trip_codes.png", f"Run: {folder} (make trip-codes)")
+    return save(plt, fig, out, "trip_codes.png", run_note("sense_delay bench at codes 0 to 15 (make trip-codes)", ["tt"]))
 
 
 def draw_divider_codes(plt, folder, out):
@@ -482,7 +501,7 @@ def draw_divider_codes(plt, folder, out):
     axes.grid(True, color="0.9")
     axes.legend()
     print(f"plots: divider codes from {folder}")
-    return save(plt, fig, out, "divider_codes.png", f"Run: {folder} (make divider-codes)")
+    return save(plt, fig, out, "divider_codes.png", run_note("divider bench at every trim_vout code (make divider-codes)", ["tt"]))
 
 
 def draw_load_step(plt, folder, out):
@@ -513,7 +532,7 @@ def draw_load_step(plt, folder, out):
     axes[0][0].set_ylabel("mean VOUT (V)")
     axes[1][0].set_ylabel("pulse rate (kHz)")
     fig.suptitle("Load steps in the model at tt, 9 V: each burst period's mean VOUT and pulse rate", fontsize=9)
-    return save(plt, fig, out, "load_step.png", f"Run: model with parameters from {folder}/spec/model/tt")
+    return save(plt, fig, out, "load_step.png", run_note("model with the model bench's parameters (make model-sweep)", ["tt"]))
 
 
 # COMMANDS
