@@ -6,9 +6,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := power_switch sense_amp
 
-.PHONY: all netlist layout merged converter test pytest signoff pending trim-tt peak-tt dr1 crossings reference clean
+.PHONY: all netlist layout merged regulation converter test pytest signoff pending trim-tt peak-tt dr1 crossings reference clean
 
-all: converter
+all: regulation
 
 netlist: $(NETLIST)
 
@@ -33,7 +33,11 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml blocks/%.spice tools/mer
 	mkdir -p build/merged
 	$(PYTHON) tools/merge_parallel.py build/extracted/$*.spice $@
 
-# converter at tt, with its figures
+# whole IP in regulation at tt, from just above the setpoint, in a few minutes
+regulation: netlist merged
+	signoff sim runs/regulation.toml regulation --corner tt
+
+# start-up from enable and regulation at tt, with the figures of the converter rows
 converter: netlist merged
 	signoff sim signoff/budvib.toml converter --corner tt
 

@@ -70,4 +70,44 @@ def test_no_gate_pulses_fails():
 
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert converter_post.main() == 1
+    assert converter_post.main([]) == 1
+
+
+# REGULATION BENCH
+def with_inductor(signals, peak=50e-3):
+    """Each pulse's inductor current rises to peak 0.8 us after the gate rise and falls back by 1.6 us."""
+    phase = np.mod(signals["time"] - 20e-6, 100e-6)
+    current = np.where(phase <= 0.8e-6, peak * phase / 0.8e-6, np.clip(peak * (1.6e-6 - phase) / 0.8e-6, 0.0, None))
+    return {**signals, "i_ind": np.where(signals["time"] >= 20e-6, current, 0.0)}
+
+
+def test_known_regulation():
+    result = converter_post.regulation_figures(with_inductor(record()))
+    assert result["vout_err_pct"] == pytest.approx(1.0, abs=0.01)
+    assert result["eff_pct"] == pytest.approx(100 * 100e-6 * 9.09 / 1.2e-3, rel=1e-3)
+    assert result["ipk_ma"] == pytest.approx(50.0, rel=1e-3)
+    assert result["pulse_hz"] == pytest.approx(10e3, rel=1e-3)
+    assert result["ripple_mv"] == pytest.approx(20.0, rel=1e-2)
+
+
+def test_regulation_peak_scales():
+    result = converter_post.regulation_figures(with_inductor(record(), peak=25e-3))
+    assert result["ipk_ma"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_regulation_gate_fall_with_no_reset_fails():
+    with pytest.raises(MeasurementError, match="no reset input"):
+        converter_post.regulation_figures(with_inductor(record(with_trip=False)))
+
+
+def test_regulation_too_few_periods_fails():
+    signals = with_inductor(record())
+    short = signals["time"] < 0.3e-3
+    with pytest.raises(MeasurementError):
+        converter_post.regulation_figures({name: values[short] for name, values in signals.items()})
+
+
+def test_regulation_missing_record_or_bench_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter_post.main(["regulation"]) == 1
+    assert converter_post.main(["nobench"]) == 1

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from waveform import (MeasurementError, average, crossings, efficiency, extremes,  # noqa: E402
-                      first_time_above, integral, load_wrdata, pulses, reset_falls, whole_periods)
+                      first_time_above, integral, load_wrdata, pulse_peaks, pulses, reset_falls, whole_periods)
 
 VECTORS = ["vout_cap", "vout", "lx", "gate", "cell", "i_cell", "ibias", "vccd", "i_vccd", "i_ind",
            "en", "vset", "iload", "vss", "trip", "limit", "en_v", "bias_ok"]
@@ -17,6 +17,9 @@ COUT = 470e-9          # board output capacitor
 IBIAS = 1e-6           # board bias current source
 STARTUP_WINDOW = 1.5e-3
 REGULATION_PERIODS = 5
+BURST_SKIP = 20e-6     # a run started below the threshold bursts after enable
+SHORT_PERIODS = 4      # regulation bench
+PEAK_MARGIN = 50e-9
 
 
 def energies(signals, iload, start, stop):
@@ -38,10 +41,7 @@ def figures(signals):
     vdd = float(signals["cell"][0])
     falls = reset_falls(signals, vdd)
 
-    enable = crossings(time, signals["en"], 0.5 * float(signals["vccd"][0]), "rise")
-    if not len(enable):
-        raise MeasurementError("en never rises")
-    t_enable = float(enable[0])
+    t_enable = enable_time(signals)
 
     edges = [rise for rise, _ in pulses(time, signals["gate"], 0.5 * vdd)]
     start, stop = whole_periods(edges, t_enable + STARTUP_WINDOW, REGULATION_PERIODS)
@@ -66,11 +66,49 @@ def figures(signals):
     }
 
 
-def main():
+def enable_time(signals):
+    enable = crossings(signals["time"], signals["en"], 0.5 * float(signals["vccd"][0]), "rise")
+    if not len(enable):
+        raise MeasurementError("en never rises")
+    return float(enable[0])
+
+
+def regulation_figures(signals):
+    """Output error, efficiency, peak current and pulse rate over the last whole regulation periods
+    of a run started near regulation."""
+    time = signals["time"]
+    vset = float(signals["vset"][0])
+    iload = float(signals["iload"][0])
+    vdd = float(signals["cell"][0])
+    falls = reset_falls(signals, vdd)
+
+    pairs = pulses(time, signals["gate"], 0.5 * vdd)
+    start, stop = whole_periods([rise for rise, _ in pairs], enable_time(signals) + BURST_SKIP, SHORT_PERIODS)
+    peaks = pulse_peaks(time, signals["i_ind"], [pair for pair in pairs if start <= pair[0] < stop], PEAK_MARGIN)
+    low, high = extremes(time, signals["vout"], start, stop)
+    return {
+        "vout_err_pct": 100.0 * (average(time, signals["vout"], start, stop) - vset) / vset,
+        "eff_pct": efficiency(*energies(signals, iload, start, stop)),
+        "ipk_ma": 1e3 * float(np.mean(peaks)),
+        "pulse_hz": SHORT_PERIODS / (stop - start),
+        "ripple_mv": 1e3 * (high - low),
+        "gate_falls": falls,
+    }
+
+
+BENCHES = {"converter": figures, "regulation": regulation_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "converter"
+    if bench not in BENCHES:
+        print(f"converter_post: no bench {bench!r}, one of {', '.join(BENCHES)}", file=sys.stderr)
+        return 1
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        signals = load_wrdata(os.path.join(folder, "converter.txt"), VECTORS)
-        result = figures(signals)
+        signals = load_wrdata(os.path.join(folder, f"{bench}.txt"), VECTORS)
+        result = BENCHES[bench](signals)
     except MeasurementError as error:
         print(f"converter_post: {error}", file=sys.stderr)
         return 1
