@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := power_switch sense_amp
 
-.PHONY: all netlist layout merged regulation converter test pytest signoff pending trim-tt peak-tt dr1 crossings reference clean
+.PHONY: all netlist layout merged regulation converter test pytest signoff pulses pending trim-tt peak-tt dr1 crossings reference clean
 
 all: regulation
 
@@ -100,10 +100,14 @@ signoff: netlist layout merged model
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
+# switching pulses of the whole-IP runs of the last signoff run, by bench
+pulses:
+	@echo "== switching pulses"; $(PYTHON) tools/pulse_count.py build/signoff/budvib
+
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: netlist pytest signoff pending
+test: netlist pytest signoff pulses pending
 
 clean:
 	rm -rf build

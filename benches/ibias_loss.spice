@@ -24,6 +24,11 @@ bcut ibias 0 i = v(mem) > 0.5 ? 1u : 0
 .control
 run
 let half = v(xboard.cell)[0]/2
+* gate pulses of the run, for the count of switching pulses
+let gate_high = v(xdut.gate) gt half
+let gate_points = length(gate_high)
+let gate_pulses = floor(0.5 + mean(gate_high[1,gate_points-1] gt gate_high[0,gate_points-2])*(gate_points-1))
+echo "gate_pulses = $&gate_pulses"
 meas tran t_cut when v(mem)=0.5 rise=1
 meas tran t_rise find time when v(xdut.gate)=$&half rise=1 from=12u
 meas tran t_fall when v(xdut.gate)=$&half fall=1 from=12u

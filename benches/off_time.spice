@@ -16,6 +16,11 @@ xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 bu
 .control
 run
 let half = v(xboard.cell)[0]/2
+* gate pulses of the run, for the count of switching pulses
+let gate_high = v(xdut.gate) gt half
+let gate_points = length(gate_high)
+let gate_pulses = floor(0.5 + mean(gate_high[1,gate_points-1] gt gate_high[0,gate_points-2])*(gate_points-1))
+echo "gate_pulses = $&gate_pulses"
 meas tran toff2 trig v(xdut.gate) val=$&half fall=2 targ v(xdut.gate) val=$&half rise=3
 meas tran toff3 trig v(xdut.gate) val=$&half fall=3 targ v(xdut.gate) val=$&half rise=4
 let toff_us = 1e6*toff2

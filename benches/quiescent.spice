@@ -15,6 +15,12 @@ xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 bu
 .save v(xboard.cell) i(v.xboard.vvin_pin) i(l.xboard.lmain) v(xdut.gate) v(xboard.vout_cap)
 .control
 run
+let half = v(xboard.cell)[0]/2
+* gate pulses of the run, for the count of switching pulses
+let gate_high = v(xdut.gate) gt half
+let gate_points = length(gate_high)
+let gate_pulses = floor(0.5 + mean(gate_high[1,gate_points-1] gt gate_high[0,gate_points-2])*(gate_points-1))
+echo "gate_pulses = $&gate_pulses"
 meas tran ivin avg i(v.xboard.vvin_pin) from=200u to=300u
 meas tran iind avg i(l.xboard.lmain) from=200u to=300u
 meas tran gate_max max v(xdut.gate) from=20u to=300u

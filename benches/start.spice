@@ -15,6 +15,11 @@ xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 bu
 .control
 run
 let half = v(xboard.cell)[0]/2
+* gate pulses of the run, for the count of switching pulses
+let gate_high = v(xdut.gate) gt half
+let gate_points = length(gate_high)
+let gate_pulses = floor(0.5 + mean(gate_high[1,gate_points-1] gt gate_high[0,gate_points-2])*(gate_points-1))
+echo "gate_pulses = $&gate_pulses"
 let en_half = v(xboard.vccd_b)[0]/2
 meas tran t_enable when v(en)=$&en_half rise=1
 meas tran t_first when v(xdut.gate)=$&half rise=1
