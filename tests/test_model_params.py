@@ -63,6 +63,20 @@ def test_block_deck_includes_after_the_title(tmp_path):
     assert lines[3] == f".include {model_params.ROOT}/benches/board.spice"
 
 
+def test_parameter_is_set_on_its_own_param_line():
+    deck = "title\n.param vset=9 iload=100u\n.param vsetx=3\nv1 a 0 {vset}\n.end\n"
+    lines = model_params.with_parameters(deck, {"vset": 6.0}).splitlines()
+    assert lines[1] == ".param vset=6 iload=100u"
+    assert lines[2] == ".param vsetx=3" and lines[3] == "v1 a 0 {vset}"
+
+
+def test_parameter_missing_or_set_twice_fails():
+    with pytest.raises(MeasurementError, match="vset"):
+        model_params.with_parameters("title\nv1 a 0 {vset}\n.end\n", {"vset": 6.0})
+    with pytest.raises(MeasurementError, match="vset"):
+        model_params.with_parameters("title\n.param vset=9\n.param vset=6\n.end\n", {"vset": 6.0})
+
+
 def test_record_is_written_after_the_control_block_runs():
     deck = "title\nv1 a 0 1\n.control\nrun\necho \"x = 1\"\n.endc\n.end\n"
     lines = model_params.with_record(deck, "out.txt", "v(a)").splitlines()
@@ -102,6 +116,65 @@ def test_charge_per_pulse_needs_whole_periods():
         model_params.gate_rises(record)
     with pytest.raises(MeasurementError):
         model_params.charge_per_pulse(record["time"], record["i_vin"], [13e-6], 11e-6)
+
+
+# TRIP TO GATE FALL
+def trip_record(delays, period=3e-6, first=10e-6, width=600e-9, vin=3.6, stop=40e-6):
+    """Gate pulses every period from first, each with a trip rise delays[i] before its gate fall."""
+    time = np.arange(0.0, stop, 0.5e-9)
+    gate = np.zeros_like(time)
+    trip = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        rise = first + index * period
+        fall = rise + width
+        gate += vin * np.clip((time - rise) / 2e-9 + 0.5, 0, 1) * np.clip((fall - time) / 2e-9 + 0.5, 0, 1)
+        trip += vin * np.clip((time - fall + delay) / 1e-9 + 0.5, 0, 1) * np.clip((fall + 200e-9 - time) / 1e-9, 0, 1)
+    return {"time": time, "gate": gate, "trip": trip, "cell": np.full_like(time, vin)}
+
+
+def test_trip_to_gate_fall_known_answer():
+    # the first pulse, after enable, is slower and left out
+    delays = [40e-9] + [8e-9, 12e-9] * 4
+    assert model_params.trip_to_gate_fall(trip_record(delays)) == pytest.approx(10e-9, abs=0.1e-9)
+
+
+def test_trip_to_gate_fall_needs_a_trip_before_each_fall():
+    record = trip_record([8e-9] * 6)
+    assert model_params.trip_to_gate_fall(record) == pytest.approx(8e-9, abs=0.1e-9)
+    late = dict(record, trip=np.roll(record["trip"], int(20e-9 / 0.5e-9)))
+    with pytest.raises(MeasurementError, match="no trip rise"):
+        model_params.trip_to_gate_fall(late)
+    early = dict(record, trip=np.roll(record["trip"], -int(150e-9 / 0.5e-9)))
+    with pytest.raises(MeasurementError, match="no trip rise"):
+        model_params.trip_to_gate_fall(early)
+    with pytest.raises(MeasurementError):
+        model_params.trip_to_gate_fall(trip_record([8e-9] * 3))
+
+
+# PLAUSIBLE RANGES
+PLAUSIBLE = {"ron": 1.04, "ipk": 48.8e-3, "tsense": 33.8e-9, "tgate": 1.95e-9, "clx": 7.04e-12, "iq": 12.1e-6,
+             "toff": 2.18e-6}
+
+
+def test_parameters_in_range_pass():
+    model_params.check_ranges(PLAUSIBLE)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("ron", 0.4), ("ron", 3.0), ("ipk", 25e-3), ("ipk", 97.6e-3), ("ipk", 48.8),
+    ("tsense", 2e-9), ("tsense", 80e-9), ("tsense", 33.8), ("tgate", 0.1e-9), ("tgate", 30e-9),
+    ("clx", 1e-12), ("clx", 40e-12), ("clx", 7.04), ("iq", 1e-6), ("iq", 100e-6), ("iq", 12.1),
+    ("iq", float("nan")),
+])
+def test_parameter_out_of_range_fails(name, value):
+    with pytest.raises(MeasurementError, match=f"{name} = .* outside its plausible range"):
+        model_params.check_ranges({**PLAUSIBLE, name: value})
+
+
+@pytest.mark.parametrize("name", ["ron", "ipk", "tsense", "tgate", "clx", "iq"])
+def test_missing_parameter_fails(name):
+    with pytest.raises(MeasurementError, match=f"no {name}"):
+        model_params.check_ranges({key: value for key, value in PLAUSIBLE.items() if key != name})
 
 
 # DIODE

@@ -24,7 +24,7 @@ EFFICIENCY_SAVES = "v(xboard.vout_cap) i(v.xboard.vcell) v(xboard.ibias_b) v(xbo
 
 
 # the model's parameters as printed: name, unit and scale
-PRINTED = {"ron": ("ohm", 1.0), "ipk": ("ma", 1e3), "tsense": ("ns", 1e9), "toff": ("us", 1e6),
+PRINTED = {"ron": ("ohm", 1.0), "ipk": ("ma", 1e3), "tsense": ("ns", 1e9), "tgate": ("ns", 1e9), "toff": ("us", 1e6),
            "tonmax": ("us", 1e6), "iq": ("ua", 1e6), "p_aux": ("uw", 1e6), "qpulse": ("pc", 1e12),
            "clx": ("pf", 1e12), "d_ileak": ("ua", 1e6), "ratio": ("", 1.0), "vhyst": ("mv", 1e3),
            "rdiv": ("mohm", 1e-6)}

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -30,10 +31,23 @@ DECK_TIMEOUT = 600
 QUIESCENT_WINDOW = (200e-6, 300e-6)
 QUIESCENT_VECTORS = ["vccd", "i_vccd", "ibias", "i_vin"]
 QUIESCENT_SAVES = "v(xboard.vccd_b) i(v.xboard.vvccd) v(xboard.ibias_b) i(v.xboard.vvin_pin)"
-PULSE_VECTORS = ["gate", "cell", "i_vin"]
-PULSE_SAVES = "v(xdut.gate) v(xboard.cell) i(v.xboard.vvin_pin)"
+PULSE_VECTORS = ["gate", "trip", "cell", "i_vin"]
+PULSE_SAVES = "v(xdut.gate) v(xdut.trip) v(xboard.cell) i(v.xboard.vvin_pin)"
 SKIPPED_PULSES = 1
 MIN_PERIODS = 3
+TRIP_WINDOW = 100e-9          # a gate fall takes the last trip rise within this as its own
+LEAK_VOLTAGE_TOLERANCE = 1e-3
+
+# PLAUSIBLE RANGES
+# Wide enough for every corner and trim code, narrow enough to stop a unit or scale slip.
+RANGES = {
+    "ron": (0.5, 2.5, "ohm", 1.0),
+    "ipk": (30e-3, 70e-3, "mA", 1e3),
+    "tsense": (5e-9, 60e-9, "ns", 1e9),
+    "tgate": (0.3e-9, 20e-9, "ns", 1e9),
+    "clx": (2e-12, 25e-12, "pF", 1e12),
+    "iq": (2e-6, 60e-6, "uA", 1e6),
+}
 
 # DIODE FIT
 # forward points of benches/schottky_forward.spice, figure label and current
@@ -84,6 +98,19 @@ def block_deck(path, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', ROOT)}"
 
 
+def with_parameters(text, values):
+    """The deck with each named .param set to its given value; the deck must set each one once."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s=]+", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines)
+                 if line.strip().lower().startswith(".param") and pattern.search(line)]
+        if len(found) != 1:
+            raise MeasurementError(f"the deck sets {name} in {len(found)} .param lines, not one")
+        lines[found[0]] = pattern.sub(f"{name}={value:.9g}", lines[found[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
 def with_record(text, record, saves):
     """The deck with saves written to record once its control block has run."""
     lines = text.splitlines()
@@ -102,9 +129,11 @@ class Runner:
         self.header = header
         self.netlist = netlist
 
-    def run(self, bench, names, saves=None, vectors=None):
+    def run(self, bench, names, saves=None, vectors=None, parameters=None):
         """Figures of one bench run in the run folder, and its record when saves are given."""
         text = block_deck(os.path.join(ROOT, "benches", f"{bench}.spice"), self.header, self.netlist)
+        if parameters:
+            text = with_parameters(text, parameters)
         record = os.path.join(self.folder, f"{bench}.txt")
         if saves:
             text = with_record(text, record, saves)
@@ -151,6 +180,24 @@ def charge_per_pulse(time_axis, current, rises, idle_current):
         raise MeasurementError("no whole pulse period")
     start, stop = rises[0], rises[-1]
     return (integral(time_axis, current, start, stop) - idle_current * (stop - start)) / (len(rises) - 1)
+
+
+def trip_to_gate_fall(record):
+    """Mean delay from a trip rise to the gate fall that follows it, both at half of VIN, over
+    the pulses after the first SKIPPED_PULSES. Every gate fall must have its trip rise."""
+    vin = float(record["cell"][0])
+    trips = crossings(record["time"], record["trip"], 0.5 * vin, "rise")
+    falls = crossings(record["time"], record["gate"], 0.5 * vin, "fall")[SKIPPED_PULSES:]
+    if len(falls) < MIN_PERIODS:
+        raise MeasurementError(f"{len(falls)} gate falls after the first, need {MIN_PERIODS}")
+    delays = []
+    for fall in falls:
+        before = trips[(trips <= fall) & (trips > fall - TRIP_WINDOW)]
+        if len(before) == 0:
+            raise MeasurementError(f"gate fall at {fall:.9g} s with no trip rise in the "
+                                   f"{TRIP_WINDOW * 1e9:g} ns before it")
+        delays.append(fall - before[-1])
+    return float(np.mean(delays))
 
 
 # DIODE
@@ -216,6 +263,18 @@ def fit_diode(currents, voltages, temp):
 
 
 # PARAMETERS
+def check_ranges(parameters, ranges=RANGES):
+    """Fails on a parameter that is missing or lies outside its plausible range."""
+    missing = [name for name in ranges if name not in parameters]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} among the parameters")
+    for name, (low, high, unit, scale) in ranges.items():
+        value = parameters[name]
+        if not low <= value <= high:
+            raise MeasurementError(f"{name} = {value * scale:.4g} {unit} lies outside its plausible range "
+                                   f"{low * scale:g} {unit} to {high * scale:g} {unit}")
+
+
 def corner_parameters(folder, header, netlist, conditions):
     runner = Runner(folder, header, netlist)
 
@@ -244,17 +303,24 @@ def corner_parameters(folder, header, netlist, conditions):
     # whole IP, pulses at the off-time
     off_time, pulsing = runner.run("off_time", ["toff_us"], PULSE_SAVES, PULSE_VECTORS)
     qpulse = charge_per_pulse(pulsing["time"], pulsing["i_vin"], gate_rises(pulsing), idle_vin)
+    tgate = trip_to_gate_fall(pulsing)
 
     # board Schottky
     forward = runner.run("schottky_forward", [f"vd_{label}_v" for label, _ in FORWARD_POINTS])
     diode = fit_diode([current for _, current in FORWARD_POINTS],
                       [forward[f"vd_{label}_v"] for label, _ in FORWARD_POINTS], conditions["temp"])
-    d_ileak = runner.run("schottky", ["ileak_9v_ua"])["ileak_9v_ua"] * 1e-6
+
+    # The model takes the reverse current beyond is as a resistance, so it is read at the
+    # range's own output.
+    leak = runner.run("schottky", ["ileak_ua", "vleak_v"], parameters={"vset": conditions["vset"]})
+    if abs(leak["vleak_v"] - conditions["vset"]) > LEAK_VOLTAGE_TOLERANCE:
+        raise MeasurementError(f"schottky: leakage read at {leak['vleak_v']:g} V, not at {conditions['vset']:g} V")
 
     parameters = {
         "ron": ron,
         "ipk": sense["itrip_static_ma"] * 1e-3,
         "tsense": sense["delay_idle_ns"] * 1e-9,
+        "tgate": tgate,
         "toff": off_time["toff_us"] * 1e-6,
         "tonmax": tonmax,
         "iq": idle_vin,
@@ -262,7 +328,7 @@ def corner_parameters(folder, header, netlist, conditions):
         "qpulse": qpulse,
         "clx": clx,
         **diode,
-        "d_ileak": d_ileak,
+        "d_ileak": leak["ileak_ua"] * 1e-6,
         "vref": conditions["vref"],
         "ratio": ratio,
         "vhyst": vhyst,
@@ -273,6 +339,7 @@ def corner_parameters(folder, header, netlist, conditions):
     bad = [name for name, value in parameters.items() if not math.isfinite(value)]
     if bad:
         raise MeasurementError(f"non-finite {', '.join(bad)}")
+    check_ranges(parameters)
     return parameters
 
 
