@@ -13,7 +13,7 @@ package budvib_pkg;
     real vin, rin, l, dcr, rpar, cout, esr;
     real iload, iload_step, t_step;
     real vset, vref, ratio, vhyst, rdiv;
-    real ron, ipk, tsense, toff, tonmax;
+    real ron, ipk, tsense, tgate, toff, tonmax;
     real iq, qpulse, p_aux, clx;
     real d_is, d_n, d_rs, d_ileak, temp;
     real vout_start, t_settle, periods, t_stop;
@@ -21,6 +21,7 @@ package budvib_pkg;
 
   typedef struct {
     real eff_pct, vout_mean_v, ripple_mv, pulse_hz, ipk_mean_a, ton_mean_s, pulses;
+    real energy_in_j, energy_out_j, window_s;
     real vd_mean_v, charge_mean_c, load_mean_a;
     real vout_step_min_v, vout_step_max_v;
   } budvib_figures;
@@ -64,6 +65,7 @@ package budvib_pkg;
     p.ron = plusarg("ron", bad);
     p.ipk = plusarg("ipk", bad);
     p.tsense = plusarg("tsense", bad);
+    p.tgate = plusarg("tgate", bad);
     p.toff = plusarg("toff", bad);
     p.tonmax = plusarg("tonmax", bad);
     p.iq = plusarg("iq", bad);
@@ -129,6 +131,7 @@ package budvib_pkg;
     // PULSE UNDER WAY
     bit pulse_counted;
     real pulse_peak, pulse_charge, pulse_drop_integral, pulse_demag_time;
+    real lx_charge;    // taken from the cell at turn-off, returned by the ring
 
     function new(budvib_parameters p);
       this.p = p;
@@ -141,9 +144,9 @@ package budvib_pkg;
       if (!(p.l > 0 && p.cout > 0 && p.rpar > 0 && p.rdiv > 0 && p.ratio > 0 && p.vset > 0
             && p.d_is > 0 && p.d_n > 0 && p.vin > 0 && p.ipk > 0 && p.tonmax > 0 && p.toff > 0))
         return "l, cout, rpar, rdiv, ratio, vset, d_is, d_n, vin, ipk, tonmax and toff must be positive";
-      if (p.rin < 0 || p.dcr < 0 || p.esr < 0 || p.ron < 0 || p.tsense < 0 || p.iq < 0 || p.qpulse < 0
-          || p.p_aux < 0 || p.clx < 0 || p.d_rs < 0 || p.d_ileak < 0 || p.iload < 0 || p.iload_step < 0
-          || p.t_step < 0 || p.t_settle < 0 || p.vhyst < 0)
+      if (p.rin < 0 || p.dcr < 0 || p.esr < 0 || p.ron < 0 || p.tsense < 0 || p.tgate < 0 || p.iq < 0
+          || p.qpulse < 0 || p.p_aux < 0 || p.clx < 0 || p.d_rs < 0 || p.d_ileak < 0 || p.iload < 0
+          || p.iload_step < 0 || p.t_step < 0 || p.t_settle < 0 || p.vhyst < 0)
         return "a resistance, current, charge, power, capacitance or time is negative";
       if (p.periods < 1 || real'(periods) != p.periods)
         return $sformatf("periods = %g is not a whole number of at least 1", p.periods);
@@ -167,9 +170,14 @@ package budvib_pkg;
       return p.d_is * (1.0 - $exp(-reverse / (p.d_n * thermal_voltage))) + shunt * reverse;
     endfunction
 
+    // Cell terminal with only the IP's own current drawn, which is LX while idle.
+    function real cell_voltage();
+      return p.vin - p.rin * p.iq;
+    endfunction
+
     // Voltage across L and rpar with no diode current, while the switch is off.
     function real open_voltage(real cap, real out_load);
-      return p.vin - p.rin * p.iq - cap + p.esr * out_load;
+      return cell_voltage() - cap + p.esr * out_load;
     endfunction
 
     // Newton steps on the current through dcr, which is the inductor current plus the rpar
@@ -196,7 +204,7 @@ package budvib_pkg;
       real series = p.rin + p.dcr + p.ron;
 
       if (switch_on) begin
-        v_l = (p.vin - p.rin * p.iq - series * current) / (1.0 + series / p.rpar);
+        v_l = (cell_voltage() - series * current) / (1.0 + series / p.rpar);
         i_branch = current + v_l / p.rpar;
         v_lx = p.ron * i_branch;
         leak = reverse_current(cap - v_lx);
@@ -217,7 +225,7 @@ package budvib_pkg;
         i_branch = 0.0;
         i_diode = 0.0;
         v_drop = 0.0;
-        v_lx = p.vin - p.rin * p.iq;
+        v_lx = cell_voltage();
         leak = reverse_current(cap - v_lx);
         load = iload_now + cap / p.rdiv + leak;
         i_cell = p.iq - leak;
@@ -294,14 +302,19 @@ package budvib_pkg;
       solve_nodes(i_l, v_cap);
     endfunction
 
-    // Charging LX to VOUT+VD at turn-off takes 0.5*clx*(VOUT+VD)^2 from the inductor. That
-    // energy rings down after demagnetisation and is dumped by the switch at the next turn-on,
-    // so it is taken here once a pulse and never returned.
+    // LX is charged to VOUT+VD at turn-off with the cell in series, so the cell gives
+    // clx*(VOUT+VD) at VIN and the inductor only the rest of the energy that LX takes. LX rings
+    // down to VIN after demagnetisation and returns all of that charge but clx*VIN to the cell,
+    // and the switch dumps what is left at the next turn-on. A pulse that starts while the
+    // diode still conducts gets nothing back.
     function void turn_off();
-      real lx_energy = 0.5 * p.clx * (v_cap + forward_drop(i_l)) ** 2;
+      real v_edge = v_cap + forward_drop(i_l);
+      real from_inductor = 0.5 * p.clx * v_edge ** 2 - cell_voltage() * p.clx * v_edge;
 
       pulse_peak = i_l;
-      i_l = $sqrt(max2(i_l * i_l - 2.0 * lx_energy / p.l, 0.0));
+      i_l = $sqrt(max2(i_l * i_l - 2.0 * from_inductor / p.l, 0.0));
+      lx_charge = p.clx * v_edge;
+      if (pulse_counted) cell_charge += lx_charge;
       switch_on = 0;
       conducting = 1;
       t_fall = t;
@@ -315,6 +328,7 @@ package budvib_pkg;
 
     // The inductor keeps under a milliampere when the diode stops, and that is dropped.
     function void end_demagnetisation();
+      if (pulse_counted) cell_charge -= lx_charge - p.clx * cell_voltage();
       conducting = 0;
       i_l = 0.0;
       finish_pulse();
@@ -330,7 +344,7 @@ package budvib_pkg;
       if (p.t_step > 0 && !stepped) dt = min2(dt, p.t_step - t);
       if (switch_on) begin
         if (!tripped) dt = min2(dt, time_to(p.ipk - sensed_current(), slope));
-        else dt = min2(dt, t_trip + p.tsense - t);
+        else dt = min2(dt, t_trip + p.tsense + p.tgate - t);
         dt = min2(dt, t_rise + p.tonmax - t);
       end else begin
         if (request) dt = min2(dt, off_end - t);
@@ -405,7 +419,7 @@ package budvib_pkg;
             tripped = 1;
             t_trip = t;
           end
-          if ((tripped && t >= t_trip + p.tsense - TIME_TOLERANCE)
+          if ((tripped && t >= t_trip + p.tsense + p.tgate - TIME_TOLERANCE)
               || t >= t_rise + p.tonmax - TIME_TOLERANCE)
             turn_off();
         end else if (conducting && i_l <= demag_end_current()) begin
@@ -444,6 +458,9 @@ package budvib_pkg;
       f.vd_mean_v = drop_sum / measured_pulses;
       f.charge_mean_c = charge_sum / measured_pulses;
       f.load_mean_a = load_charge / duration;
+      f.energy_in_j = energy_in;
+      f.energy_out_j = energy_out;
+      f.window_s = duration;
       f.vout_step_min_v = step_min;
       f.vout_step_max_v = step_max;
 
@@ -466,6 +483,9 @@ package budvib_pkg;
       $display("vd_mean_v = %.9g", f.vd_mean_v);
       $display("charge_mean_c = %.9g", f.charge_mean_c);
       $display("load_mean_a = %.9g", f.load_mean_a);
+      $display("energy_in_j = %.9g", f.energy_in_j);
+      $display("energy_out_j = %.9g", f.energy_out_j);
+      $display("window_s = %.9g", f.window_s);
       if (p.t_step > 0) begin
         $display("vout_step_min_v = %.9g", f.vout_step_min_v);
         $display("vout_step_max_v = %.9g", f.vout_step_max_v);

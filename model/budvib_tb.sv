@@ -5,6 +5,9 @@ module budvib_tb;
 
   localparam real PEAK_TOLERANCE = 0.02;
   localparam real CHARGE_TOLERANCE = 0.03;
+  localparam real ENERGY_TOLERANCE = 0.003;
+  localparam real EFFICIENCY_TOLERANCE = 0.3;   // points
+  localparam int LOSS_STEPS = 400;
   localparam real TIME_ACCURACY = 1e-9;
   localparam real STEP_DROOP = 10e-3;      // below the setpoint after the load step
   localparam real STEP_RISE = 100e-3;      // above the setpoint after the load step
@@ -37,12 +40,13 @@ module budvib_tb;
   endfunction
 
   // Peak current, charge a pulse and pulse rate against the textbook DCM figures. The charge
-  // takes the LX capacitance and rpar off the peak as the model does, so what is left is the
-  // series resistance and the curvature of the diode drop, both under 2% of the charge.
+  // takes the LX edge and rpar off the peak as the model does, so what is left is the series
+  // resistance and the curvature of the diode drop, both under 2% of the charge.
   function automatic void check_pulses(string name, budvib_parameters p, budvib_figures f);
-    real peak = p.ipk + p.tsense * (p.vin - (p.rin + p.dcr + p.ron) * p.ipk) / p.l;
-    real demag = f.vout_mean_v + f.vd_mean_v - p.vin;
-    real peak_squared = f.ipk_mean_a ** 2 - p.clx * (f.vout_mean_v + f.vd_mean_v) ** 2 / p.l;
+    real peak = p.ipk + (p.tsense + p.tgate) * (p.vin - (p.rin + p.dcr + p.ron) * p.ipk) / p.l;
+    real lx_peak = f.vout_mean_v + f.vd_mean_v;
+    real demag = lx_peak - p.vin;
+    real peak_squared = f.ipk_mean_a ** 2 - p.clx * (lx_peak ** 2 - 2.0 * p.vin * lx_peak) / p.l;
     real charge = p.l * peak_squared / (2.0 * demag) - p.l * $sqrt(peak_squared) / p.rpar;
     real rate = f.load_mean_a / charge;
 
@@ -50,6 +54,61 @@ module budvib_tb;
     check({name, " charge_c"}, f.charge_mean_c, (1 - CHARGE_TOLERANCE) * charge,
           (1 + CHARGE_TOLERANCE) * charge);
     check({name, " pulse_hz"}, f.pulse_hz, (1 - CHARGE_TOLERANCE) * rate, (1 + CHARGE_TOLERANCE) * rate);
+  endfunction
+
+  // ENERGY BALANCE
+  // The window's input energy rebuilt from the parameters: the load and the output capacitor,
+  // and every loss over the window's pulses and duration. The model's own integrals are not
+  // used, only its pulse count, mean output, peak, window and the capacitor voltage at either
+  // end of it. The diode law is written out again here for the same reason.
+  function automatic real diode_drop(budvib_parameters p, real current);
+    real thermal = BOLTZMANN * (p.temp + 273.15) / CHARGE;
+    return p.d_n * thermal * $ln(1.0 + current / p.d_is) + p.d_rs * current;
+  endfunction
+
+  function automatic real reverse_leak(budvib_parameters p, real reverse);
+    real thermal = BOLTZMANN * (p.temp + 273.15) / CHARGE;
+    real shunt = p.d_ileak > p.d_is ? (p.d_ileak - p.d_is) / p.vset : 0.0;
+    return p.d_is * (1.0 - $exp(-reverse / (p.d_n * thermal))) + shunt * reverse;
+  endfunction
+
+  // Loss of the rise from zero to peak and of the fall from the current left after the LX edge, each
+  // integrated over current, since dt = L di / v_L.
+  function automatic real pulse_loss(budvib_parameters p, real peak, real vout);
+    real on_series = p.rin + p.dcr + p.ron;
+    real off_series = p.rin + p.dcr + p.esr;
+    real lx_peak = vout + diode_drop(p, peak);
+    real left = $sqrt(max2(peak ** 2 - p.clx * (lx_peak ** 2 - 2.0 * p.vin * lx_peak) / p.l, 0.0));
+    real lx = 0.5 * p.clx * ((lx_peak - p.vin) ** 2 + p.vin ** 2);
+    real rise = 0.0, fall = 0.0;
+    real i, v_l;
+
+    for (int k = 0; k < LOSS_STEPS; k++) begin
+      i = (k + 0.5) * peak / LOSS_STEPS;
+      v_l = p.vin - on_series * i;
+      rise += (on_series * i ** 2 + v_l ** 2 / p.rpar) * p.l / v_l * peak / LOSS_STEPS;
+
+      i = (k + 0.5) * left / LOSS_STEPS;
+      v_l = vout + diode_drop(p, i) + off_series * i - p.vin;
+      fall += (i * diode_drop(p, i) + off_series * i ** 2 + v_l ** 2 / p.rpar) * p.l / v_l * left / LOSS_STEPS;
+    end
+    return rise + lx + fall;
+  endfunction
+
+  function automatic void check_energy(string name, budvib_parameters p, budvib_model model, real iload);
+    budvib_figures f = model.f;
+    real vout = f.vout_mean_v;
+    real window = f.window_s;
+    real reverse = vout - p.vin;
+    real energy_out = iload * vout * window + 0.5 * p.cout * (model.vcap_close ** 2 - model.vcap_open ** 2);
+    real pulses = f.pulses * (pulse_loss(p, f.ipk_mean_a, vout) + p.vin * p.qpulse);
+    real steady = (vout ** 2 / p.rdiv + reverse_leak(p, reverse) * reverse + p.vin * p.iq + p.p_aux) * window;
+    real energy_in = energy_out + pulses + steady;
+    real efficiency = 100.0 * energy_out / energy_in;
+
+    check({name, " energy_in_j"}, f.energy_in_j, (1 - ENERGY_TOLERANCE) * energy_in,
+          (1 + ENERGY_TOLERANCE) * energy_in);
+    check({name, " eff_pct"}, f.eff_pct, efficiency - EFFICIENCY_TOLERANCE, efficiency + EFFICIENCY_TOLERANCE);
   endfunction
 
   function automatic void check_regulation(string name, real setpoint, budvib_figures f);
@@ -60,7 +119,7 @@ module budvib_tb;
   initial begin
     budvib_parameters typical, p;
     budvib_model model;
-    string error;
+    string error, name;
     real setpoint, pulse_rise, burst_rise, period_light, period_heavy;
 
     error = read_parameters(typical);
@@ -79,6 +138,7 @@ module budvib_tb;
       model.print();
       check_pulses("regulation", typical, model.f);
       check_regulation("regulation", setpoint, model.f);
+      check_energy("regulation", typical, model, typical.iload);
     end
 
     // LOAD STEP 10 UA TO 100 UA
@@ -97,6 +157,30 @@ module budvib_tb;
       check("load step load_mean_a", model.f.load_mean_a, p.iload_step, p.iload_step + 2.0 * setpoint / p.rdiv);
       check_pulses("load step", p, model.f);
       check_regulation("load step", setpoint, model.f);
+      check_energy("load step", p, model, p.iload_step);
+    end
+
+    // ENERGY BALANCE AT 10 UA
+    // The IP's own supply weighs most at light load. The second run takes the board diode at
+    // 85 C, whose reverse current is over twice the load.
+    for (int hot = 0; hot < 2; hot++) begin
+      name = hot == 1 ? "light load hot" : "light load";
+      p = typical;
+      p.iload = 10e-6;
+      if (hot == 1) begin
+        p.temp = 85.0;
+        p.d_is = 100.0 * typical.d_is;
+        p.d_ileak = 1.2 * p.d_is;
+      end
+      p.vout_start = setpoint + 0.5 * burst_rise;
+      p.t_settle = 1.5 * period_light;
+      p.periods = 4;
+      p.t_stop = p.t_settle + 15.0 * period_light;
+      model = simulate(name, p, 1);
+      if (model != null) begin
+        check_regulation(name, setpoint, model.f);
+        check_energy(name, p, model, p.iload);
+      end
     end
 
     // OFF-TIME

@@ -15,7 +15,7 @@ TYPICAL = {
     **model_run.typical_parameters(),
     "vin": 3.6, "vset": 9.0, "vref": 1.2, "ratio": 7.5, "vhyst": 5e-3, "rdiv": 9e6,
     "iload": 100e-6, "iload_step": 0.0, "t_step": 0.0,
-    "ron": 1.0, "ipk": 50e-3, "tsense": 35e-9, "toff": 2e-6, "tonmax": 6e-6,
+    "ron": 1.0, "ipk": 50e-3, "tsense": 35e-9, "tgate": 2e-9, "toff": 2e-6, "tonmax": 6e-6,
     "iq": 12e-6, "qpulse": 2e-9, "p_aux": 2e-6, "clx": 20e-12,
     "d_is": 2.1e-7, "d_n": 1.016, "d_rs": 2.64, "d_ileak": 1e-7, "temp": 27.0,
     "vout_start": 9.02, "t_settle": 0.3e-3, "periods": 5, "t_stop": 3e-3,
@@ -24,7 +24,7 @@ TYPICAL = {
 # lossless board and IP, the diode an exponential with no series resistance
 IDEAL = {
     **TYPICAL,
-    "rin": 0.0, "dcr": 0.0, "rpar": 1e15, "esr": 0.0, "rdiv": 1e18, "ron": 0.0, "tsense": 0.0,
+    "rin": 0.0, "dcr": 0.0, "rpar": 1e15, "esr": 0.0, "rdiv": 1e18, "ron": 0.0, "tsense": 0.0, "tgate": 0.0,
     "iq": 0.0, "qpulse": 0.0, "p_aux": 0.0, "clx": 0.0, "d_rs": 0.0, "d_ileak": 0.0,
 }
 
@@ -52,6 +52,8 @@ def test_testbench_passes(binaries, tmp_path):
 @pytest.mark.parametrize("fault, failing_checks", [
     ("model_peak_doubled", ["FAIL regulation peak_a", "FAIL load step peak_a"]),
     ("model_off_time_swapped", ["FAIL off-time gate_low_min_s", "FAIL on-time limit ton_max_s"]),
+    ("model_qpulse_dropped", ["FAIL regulation energy_in_j", "FAIL regulation eff_pct",
+                              "FAIL light load energy_in_j", "FAIL light load hot energy_in_j"]),
 ])
 def test_fault_fails_the_testbench(fault, failing_checks, tmp_path):
     patch = os.path.join(FAULTS, f"{fault}.patch")
