@@ -154,22 +154,23 @@ module budvib_tb;
     if (model != null) begin
       check("load step vout_step_min_v", model.f.vout_step_min_v, setpoint - STEP_DROOP, setpoint + 1.0);
       check("load step vout_step_max_v", model.f.vout_step_max_v, setpoint, setpoint + STEP_RISE);
-      check("load step load_mean_a", model.f.load_mean_a, p.iload_step, p.iload_step + 2.0 * setpoint / p.rdiv);
+      check("load step load_mean_a", model.f.load_mean_a, p.iload_step,
+            p.iload_step + 2.0 * (setpoint / p.rdiv + reverse_leak(p, setpoint)));
       check_pulses("load step", p, model.f);
       check_regulation("load step", setpoint, model.f);
       check_energy("load step", p, model, p.iload_step);
     end
 
     // ENERGY BALANCE AT 10 UA
-    // The IP's own supply weighs most at light load. The second run takes the board diode at
-    // 85 C, whose reverse current is over twice the load.
+    // The IP's own supply weighs most at light load. The second run takes the diode at 85 C
+    // with a saturation current of twice the load, about what the board diode has there.
     for (int hot = 0; hot < 2; hot++) begin
       name = hot == 1 ? "light load hot" : "light load";
       p = typical;
       p.iload = 10e-6;
       if (hot == 1) begin
         p.temp = 85.0;
-        p.d_is = 100.0 * typical.d_is;
+        p.d_is = 2.0 * p.iload;
         p.d_ileak = 1.2 * p.d_is;
       end
       p.vout_start = setpoint + 0.5 * burst_rise;

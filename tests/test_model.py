@@ -43,9 +43,14 @@ def fake_model(folder, lines, code=0):
     return str(script)
 
 
+# the board diode at 85 C, whose reverse current is twice the light load
+HOT = {**TYPICAL, "vin": 4.2, "temp": 85.0, "d_is": 2.1e-5, "d_ileak": 2.13e-5, "vout_start": 9.01}
+
+
 # TESTBENCH
-def test_testbench_passes(binaries, tmp_path):
-    text = model_run.check(TYPICAL, tmp_path, binaries["budvib_tb"])
+@pytest.mark.parametrize("parameters", [TYPICAL, HOT], ids=["typical", "hot"])
+def test_testbench_passes(binaries, tmp_path, parameters):
+    text = model_run.check(parameters, tmp_path, binaries["budvib_tb"])
     assert "FAIL" not in text
 
 
