@@ -259,3 +259,60 @@ yet" means the run exists only as a plan.
        1.551 uA a unit (bias bench, sim, this version; 1.557, 1.564 and 1.551 uA with the one-unit
        mirror). sense_delay at tt: 50.0 mA at trip with code 8 (one-unit diode). The peak bench at tt (CI, five samples, regulation pulses from idle,
        code 8): 49.6 mA to 52.0 mA before trim.
+   * - R4-2
+     - The model took 0.5·clx·(VOUT+VD)² from the inductor at every turn-off and gave none of it
+       back. LX is charged with the cell in series, and the ring after demagnetisation returns
+       all of that charge but clx·VIN to the cell, so the loss is about
+       0.5·clx·((VOUT+VD−VIN)² + VIN²), half as large at 9 V and VIN 3.6 V. The on-time also
+       ended at the sense amplifier's trip, without the delay through the control and the gate
+       driver, and the Schottky's reverse shunt was its leakage at 9 V over the range's voltage,
+       1.5 times too large at 6 V.
+     - Low
+     - At turn-off the cell gives clx·(VOUT+VD) and the inductor only the rest of the energy
+       that LX takes. At the end of demagnetisation the charge less clx·VIN goes back to the
+       cell, and a pulse that starts while the diode still conducts gets nothing back. A new
+       parameter tgate (0.3 ns to 20 ns) is the mean delay from the trip's rise to the gate's
+       fall, both at half of VIN, over the off-time run's pulses after the first, and every gate
+       fall there must have its trip within 100 ns before it. The switch turns off at
+       tsense + tgate after the trip. The Schottky deck reads the leakage at the range's own
+       vset, and the parameter run checks the voltage it was read at.
+     - The testbench's pulse checks (charge after the LX edge, peak with tgate) and its energy
+       balance (R4-3). Model bench (``signoff sim signoff/budvib.toml model``) at tt, ss_cold
+       and ff_hot on c13ad63. The model of f4c8415 run alone on the parameters of the ss_cold
+       and ff_hot runs.
+     - model_agreement -0.58, -1.23 and -0.35 points at tt, ss_cold and ff_hot (sim, c13ad63),
+       against -0.71, -1.36 and -0.48 in the CI run of 51e6ac6, met. Model 86.39%, 85.50% and
+       78.26%, transistors 86.97%, 86.73% and 78.61% (9 V, 100 uA, extracted core). On the same
+       parameters the model of f4c8415 gave 85.37% at ss_cold and 78.14% at ff_hot, so the LX
+       account adds 0.13 and 0.12 points. tgate is 1.95 ns, 2.48 ns and 1.85 ns, which raises
+       the peak by 0.14 mA to 0.16 mA and the efficiency by under 0.01 points. eff_10u_model
+       59.13%, 63.00% and 32.89% (stretch, still missed at ff_hot). The Schottky deck gives
+       0.378 uA at 6 V and 0.462 uA at 9 V at 27 C (ngspice, board diode alone), where the old
+       shunt gave 0.462 uA at 6 V.
+   * - R4-3
+     - The testbench built its expected pulse figures from the same parameters that the model
+       reads and checked no energy term. A copy of the model with iq, qpulse and the VCCD and
+       IBIAS power left out of its input energy passed, its efficiency 89.8% against 80.6%. No
+       parameter from the block runs was checked for plausibility.
+     - Medium
+     - An energy balance rebuilt from the parameters alone: load and output capacitor, Ron,
+       DCR, the cell's and the capacitor's series resistance, rpar, the diode drop by its own
+       copy of the diode law, the LX edge, the divider, the diode's reverse current, iq, qpulse
+       and the VCCD and IBIAS power. Each pulse's rise and fall are integrated over current, and
+       only the model's pulse count, mean output, peak and window are taken from the run. It is
+       checked against the model's input energy (within 0.3%) and efficiency (within 0.3
+       points) at 100 uA, after the load step, and at 10 uA with the diode at 27 C and at 85 C.
+       ron, ipk, tsense, tgate, clx and iq have plausible ranges in tools/model_params.py, and
+       a value that is missing or outside its range stops the parameter run. The planted fault
+       tests/faults/model_qpulse_dropped.patch leaves qpulse out of the input energy.
+     - ``python3 -m pytest -q tests`` (the testbench on a typical and a hot parameter set,
+       each planted fault against the checks it must fail, the ranges in and out of range and
+       missing). The testbench run alone on the parameters of the ss_cold and ff_hot model
+       bench runs.
+     - The balance agrees within 0.1% of the input energy on the typical set. The qpulse fault
+       fails all eight energy checks (86.3% against 81.0% at 100 uA). A copy without iq, qpulse
+       and the VCCD and IBIAS power fails them too (90.2%), and one without the VCCD and IBIAS
+       power alone fails in both 10 uA runs. On the
+       ff_hot parameters the load step's mean-load check failed, because its bound left out the
+       diode's 21 uA reverse current. The bound now counts it, and the testbench passes on the
+       ss_cold and ff_hot parameters.
