@@ -316,3 +316,12 @@ yet" means the run exists only as a plan.
        ff_hot parameters the load step's mean-load check failed, because its bound left out the
        diode's 21 uA reverse current. The bound now counts it, and the testbench passes on the
        ss_cold and ff_hot parameters.
+   * - R4-4
+     - The project's copy of the locked limits held model_agreement to at most 3 points with no
+       lower bound, so a model 10 points below the transistors would have passed, although the
+       model must agree within 3 points either way.
+     - Medium
+     - The limits file is copied again from the lock, where model_agreement has a minimum of -3
+       beside its maximum of 3.
+     - ``signoff run signoff/budvib.toml`` in CI, row model_agreement at tt, ss_cold and ff_hot.
+     - See the README's results for the CI run of this version.
