@@ -20,11 +20,12 @@ rref refsrc inp 10k
 cref inp vss 100p
 
 * ENABLE, RANGE AND CODE 8
+* en is the VIN-domain enable, and the range and trim pins swing to VCCD.
 ven ensrc vss pwl(0 0 1u 0 1.005u {vdd})
 ren ensrc en 1k
-vhigh high vss {vdd}
-rrange high range 1k
-rtrim3 high trim3 1k
+vvccd vccd vss {vccd}
+rrange vccd range 1k
+rtrim3 vccd trim3 1k
 rtrim2 vss trim2 1k
 rtrim1 vss trim1 1k
 rtrim0 vss trim0 1k
@@ -36,12 +37,12 @@ cwtrim1 trim1 vss 20f
 cwtrim0 trim0 vss 20f
 
 * DEVICES UNDER TEST
-xdiv vout vdd vss range trim3 trim2 trim1 trim0 vfb divider
+xdiv vout vdd vccd vss en range trim3 trim2 trim1 trim0 vfb divider
 cwfb vfb vss 50f
 xdut vin_dut vss inp vfb ib en out comparator
 
 * Same divider with no comparator on its tap, the undisturbed VFB for the kick
-xref vout vdd vss range trim3 trim2 trim1 trim0 vfb_ref divider
+xref vout vdd vccd vss en range trim3 trim2 trim1 trim0 vfb_ref divider
 cwref vfb_ref vss 50f
 
 * NEXT STAGE, THE CONTROL LATCH'S DEMAND INPUT

@@ -2,17 +2,19 @@ divider trim steps in both ranges
 
 * SUPPLIES
 vvin vin 0 {vdd}
+vvccd vccd 0 {vccd}
 vvout vsrc 0 pulse(9 6 320u 1u 1u 320u 640u)
 rvout vsrc vout 100
 
 * LOGIC INPUTS
 * A binary counter of pulse sources steps trim_vout through codes 0 to 15 every 20 us, first
-* with range high, then with range low.
-vrange rsrc 0 pulse({vdd} 0 320u 5n 5n 320u 640u)
-vtrim0 t0src 0 pulse(0 {vdd} 20u 5n 5n 20u 40u)
-vtrim1 t1src 0 pulse(0 {vdd} 40u 5n 5n 40u 80u)
-vtrim2 t2src 0 pulse(0 {vdd} 80u 5n 5n 80u 160u)
-vtrim3 t3src 0 pulse(0 {vdd} 160u 5n 5n 160u 320u)
+* with range high, then with range low. The pins swing to VCCD, and en to VIN.
+ven en 0 {vdd}
+vrange rsrc 0 pulse({vccd} 0 320u 5n 5n 320u 640u)
+vtrim0 t0src 0 pulse(0 {vccd} 20u 5n 5n 20u 40u)
+vtrim1 t1src 0 pulse(0 {vccd} 40u 5n 5n 40u 80u)
+vtrim2 t2src 0 pulse(0 {vccd} 80u 5n 5n 80u 160u)
+vtrim3 t3src 0 pulse(0 {vccd} 160u 5n 5n 160u 320u)
 rrange rsrc range 1k
 rtrim0 t0src trim0 1k
 rtrim1 t1src trim1 1k
@@ -20,7 +22,7 @@ rtrim2 t2src trim2 1k
 rtrim3 t3src trim3 1k
 
 * DEVICE UNDER TEST
-xdut vout vin 0 range trim3 trim2 trim1 trim0 vfb divider
+xdut vout vin vccd 0 en range trim3 trim2 trim1 trim0 vfb divider
 cfb vfb 0 20f
 
 .save v(vout) v(vfb) i(vvout) v(xdut.mid) v(xdut.t1) v(xdut.n9_3) v(xdut.n6_3)

@@ -94,6 +94,51 @@ def test_expected_output_from_the_divider_ratio():
             trim.expected_from_ratio(*garbled)
 
 
+def ratio_record(vfb_end, step, vout=9.27, stop=7e-6, gate_high=()):
+    """A ratio read: VFB starts step above vfb_end at enable (1 us) and settles with a 1 us time
+    constant, VOUT and VREF hold, and the gate is high over the given spans."""
+    time = np.linspace(0.0, stop, 701)
+    vfb = vfb_end + step * np.exp(-np.maximum(time - 1e-6, 0.0) / 1e-6)
+    gate = np.zeros_like(time)
+    for start, end in gate_high:
+        gate[(time >= start) & (time < end)] = 3.6
+    return {"time": time, "vout": np.full_like(time, vout), "vfb": vfb, "vref": np.full_like(time, 1.2),
+            "gate": gate}
+
+
+def test_ratio_read_takes_the_settled_divider():
+    # 9.27 V over 1.236 V settled: the comparator trips at 9.0 V
+    assert trim.settled_ratio_output(ratio_record(1.236, 0.0), 3.6) == pytest.approx(9.0, rel=1e-9)
+    # 1% low on VFB gives 1% more output
+    assert trim.settled_ratio_output(ratio_record(1.2236, 0.0), 3.6) == pytest.approx(9.0909, rel=1e-4)
+    # 72.5 mV at enable leaves 0.025% of change over the last 1 us, half the bound, from either side
+    for step in (0.0725, -0.0725):
+        assert trim.settled_ratio_output(ratio_record(1.236, step), 3.6) == pytest.approx(9.0, rel=5e-4)
+
+
+def test_ratio_read_fails_while_the_divider_settles_or_a_pulse_runs():
+    # 290 mV at enable leaves 0.1% of change over the last 1 us, twice the bound, from either side
+    for step in (0.29, -0.29):
+        with pytest.raises(MeasurementError):
+            trim.settled_ratio_output(ratio_record(1.236, step), 3.6)
+    with pytest.raises(MeasurementError):
+        trim.settled_ratio_output(ratio_record(1.236, 0.0, gate_high=[(5e-6, 5.5e-6)]), 3.6)
+    # a gate at 1 V is no pulse at VIN 3.6 V
+    low_gate = ratio_record(1.236, 0.0)
+    low_gate["gate"][:] = 1.0
+    assert trim.settled_ratio_output(low_gate, 3.6) == pytest.approx(9.0, rel=1e-9)
+
+
+def test_ratio_read_fails_on_a_short_or_garbled_record():
+    with pytest.raises(MeasurementError):
+        trim.settled_ratio_output(ratio_record(1.236, 0.0, stop=0.5e-6), 3.6)
+    with pytest.raises(MeasurementError):
+        trim.settled_ratio_output(ratio_record(-1.0, 0.0), 3.6)
+    with pytest.raises(KeyError):
+        trim.settled_ratio_output({key: value for key, value in ratio_record(1.236, 0.0).items()
+                                   if key != "vfb"}, 3.6)
+
+
 def test_expected_start_below_and_above_in_both_ranges():
     # expected 9.09 V at the 9 V setpoint, 0.6% below: 9.03546 V, +0.394%
     assert trim.expected_start_pct(9.0, 9.09, 0.6) == pytest.approx(0.394, abs=1e-3)

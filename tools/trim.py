@@ -62,8 +62,20 @@ VECTORS = ["vout", "gate", "cell", "i_ind", "divider_max"] + [name for name, _ i
 SAVES = ("v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) v(divider_max) "
          + " ".join(f"v(xdut.{name})" for name, _ in RESET_INPUTS))
 
+# DIVIDER RATIO
+# The divider is open while en is low, so its ratio is read after enable, once the divider has
+# closed and the comparator's start has left VFB (about 4 us after enable at every corner). VOUT
+# starts RATIO_START_PCT above the setpoint, so that no pulse starts. The read fails unless the
+# ratio holds within RATIO_SETTLED_PCT over the last RATIO_CHECK of its transient.
+RATIO_START_PCT = 3.0
+RATIO_TIME = T_EN + 6e-6
+RATIO_CHECK = 1e-6
+RATIO_SETTLED_PCT = 0.05
+RATIO_VECTORS = ["vout", "vfb", "vref", "diode", "shunt", "gate"]
+
 # VOUT at the pin, VFB and VREF at the comparator, for the divider's ratio
-RATIO_SAVES = "v(xboard.vout_b) v(xdut.vfb) v(vref) @d.xboard.xdiode.dmain[id] @r.xboard.xdiode.rshunt[i]"
+RATIO_SAVES = ("v(xboard.vout_b) v(xdut.vfb) v(vref) @d.xboard.xdiode.dmain[id] @r.xboard.xdiode.rshunt[i] "
+               "v(xdut.gate)")
 
 DECK = """{title}
 .include {header}
@@ -181,6 +193,24 @@ def expected_from_ratio(vout, vfb, vref):
     return vref * vout / vfb
 
 
+def settled_ratio_output(record, vdd, check=RATIO_CHECK, settled_pct=RATIO_SETTLED_PCT):
+    """VOUT at which VFB reaches VREF, from the last point of a ratio read. Fails when a pulse
+    started in the read, or when the output that the ratio gives moved by more than settled_pct
+    over the last check seconds, as while the divider still settles from open."""
+    time = record["time"]
+    if float(np.max(record["gate"])) > 0.5 * vdd:
+        raise MeasurementError("a pulse started during the divider's ratio read")
+    earlier = int(np.searchsorted(time, time[-1] - check))
+    if earlier >= len(time) - 1 or time[-1] - time[0] < check:
+        raise MeasurementError(f"the ratio read holds no point {check:g} s before its end")
+    late = expected_from_ratio(float(record["vout"][-1]), float(record["vfb"][-1]), float(record["vref"][-1]))
+    before = expected_from_ratio(float(record["vout"][earlier]), float(record["vfb"][earlier]),
+                                 float(record["vref"][earlier]))
+    if abs(late - before) > settled_pct / 100 * late:
+        raise MeasurementError(f"the divider's ratio still moves: {before:.6g} V then {late:.6g} V")
+    return late
+
+
 def pct_from(vset, vout):
     return 100.0 * (vout - vset) / vset
 
@@ -220,19 +250,19 @@ class Search:
                                        + ["reset", f"option temp={conditions['temp']}"]))
 
     def expected_vout(self, conditions, codes):
-        """VREF at the comparator over the divider's ratio, from the first point of a 2 ns transient
-        started at the setpoint: the output at which the comparator trips, offset aside. The board
-        Schottky's reverse current at that point is kept for the stop time."""
+        """VREF at the comparator over the divider's ratio, read after enable with VOUT above the
+        setpoint: the output at which the comparator trips, offset aside. The board Schottky's
+        reverse current at the first point is kept for the stop time."""
         key = (*leakage_key(conditions), conditions["vref"], codes["vout"], codes["peak"])
         if key in self.expected:
             return self.expected[key]
-        self.settle(conditions, codes, 0.0)
+        self.settle(conditions, codes, RATIO_START_PCT)
         path = os.path.join(self.folder, f"ratio{self.runs + 1}.txt")
-        self.session.command("\n".join(["tran 1n 2n", f"wrdata {path} {RATIO_SAVES}", "destroy all"]))
-        record = load_wrdata(path, ["vout", "vfb", "vref", "diode", "shunt"])
+        self.session.command("\n".join([f"tran 20n {RATIO_TIME:g} 0 {MAX_STEP:g}", f"wrdata {path} {RATIO_SAVES}",
+                                        "destroy all"]))
+        record = load_wrdata(path, RATIO_VECTORS)
         self.leakage[leakage_key(conditions)] = -float(record["diode"][0] + record["shunt"][0])
-        self.expected[key] = expected_from_ratio(float(record["vout"][0]), float(record["vfb"][0]),
-                                                 float(record["vref"][0]))
+        self.expected[key] = settled_ratio_output(record, conditions["vdd"])
         return self.expected[key]
 
     def regulated(self, conditions, codes, start_pct, high_pct):

@@ -29,12 +29,6 @@ C {lab_pin.sym} 100 -1220 0 0 {name=l23 lab=vin}
 C {lab_pin.sym} 100 -1200 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 100 -1180 0 0 {name=l25 lab=en}
 C {lab_pin.sym} 300 -1240 0 1 {name=l26 lab=en_v}
-C {level_shifter.sym} 200 -1040 0 0 {name=xls_range}
-C {lab_pin.sym} 100 -1080 0 0 {name=l28 lab=vccd}
-C {lab_pin.sym} 100 -1060 0 0 {name=l29 lab=vin}
-C {lab_pin.sym} 100 -1040 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 100 -1020 0 0 {name=l31 lab=range}
-C {lab_pin.sym} 300 -1080 0 1 {name=l32 lab=range_v}
 C {level_shifter.sym} 200 -880 0 0 {name=xls_trim_peak3}
 C {lab_pin.sym} 100 -920 0 0 {name=l34 lab=vccd}
 C {lab_pin.sym} 100 -900 0 0 {name=l35 lab=vin}
@@ -59,30 +53,6 @@ C {lab_pin.sym} 100 -420 0 0 {name=l53 lab=vin}
 C {lab_pin.sym} 100 -400 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 100 -380 0 0 {name=l55 lab=trim_peak0}
 C {lab_pin.sym} 300 -440 0 1 {name=l56 lab=tp_v0}
-C {level_shifter.sym} 200 -240 0 0 {name=xls_trim_vout3}
-C {lab_pin.sym} 100 -280 0 0 {name=l58 lab=vccd}
-C {lab_pin.sym} 100 -260 0 0 {name=l59 lab=vin}
-C {lab_pin.sym} 100 -240 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 100 -220 0 0 {name=l61 lab=trim_vout3}
-C {lab_pin.sym} 300 -280 0 1 {name=l62 lab=tv_v3}
-C {level_shifter.sym} 200 -80 0 0 {name=xls_trim_vout2}
-C {lab_pin.sym} 100 -120 0 0 {name=l64 lab=vccd}
-C {lab_pin.sym} 100 -100 0 0 {name=l65 lab=vin}
-C {lab_pin.sym} 100 -80 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 100 -60 0 0 {name=l67 lab=trim_vout2}
-C {lab_pin.sym} 300 -120 0 1 {name=l68 lab=tv_v2}
-C {level_shifter.sym} 200 80 0 0 {name=xls_trim_vout1}
-C {lab_pin.sym} 100 40 0 0 {name=l70 lab=vccd}
-C {lab_pin.sym} 100 60 0 0 {name=l71 lab=vin}
-C {lab_pin.sym} 100 80 0 0 {name=l72 lab=vss}
-C {lab_pin.sym} 100 100 0 0 {name=l73 lab=trim_vout1}
-C {lab_pin.sym} 300 40 0 1 {name=l74 lab=tv_v1}
-C {level_shifter.sym} 200 240 0 0 {name=xls_trim_vout0}
-C {lab_pin.sym} 100 200 0 0 {name=l76 lab=vccd}
-C {lab_pin.sym} 100 220 0 0 {name=l77 lab=vin}
-C {lab_pin.sym} 100 240 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 100 260 0 0 {name=l79 lab=trim_vout0}
-C {lab_pin.sym} 300 200 0 1 {name=l80 lab=tv_v0}
 C {bias.sym} 800 -1200 0 0 {name=xbias}
 C {lab_pin.sym} 700 -1240 0 0 {name=l82 lab=vin}
 C {lab_pin.sym} 700 -1220 0 0 {name=l83 lab=vss}
@@ -95,12 +65,14 @@ C {lab_pin.sym} 900 -1180 0 1 {name=l89 lab=bias_ok}
 C {divider.sym} 800 -900 0 0 {name=xdivider}
 C {lab_pin.sym} 700 -980 0 0 {name=l91 lab=vout}
 C {lab_pin.sym} 700 -960 0 0 {name=l92 lab=vin}
-C {lab_pin.sym} 700 -940 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 700 -920 0 0 {name=l94 lab=range_v}
-C {lab_pin.sym} 700 -900 0 0 {name=l95 lab=tv_v3}
-C {lab_pin.sym} 700 -880 0 0 {name=l96 lab=tv_v2}
-C {lab_pin.sym} 700 -860 0 0 {name=l97 lab=tv_v1}
-C {lab_pin.sym} 700 -840 0 0 {name=l98 lab=tv_v0}
+C {lab_pin.sym} 700 -940 0 0 {name=l92a lab=vccd}
+C {lab_pin.sym} 700 -920 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 700 -900 0 0 {name=l93a lab=en_v}
+C {lab_pin.sym} 700 -880 0 0 {name=l94 lab=range}
+C {lab_pin.sym} 700 -860 0 0 {name=l95 lab=trim_vout3}
+C {lab_pin.sym} 700 -840 0 0 {name=l96 lab=trim_vout2}
+C {lab_pin.sym} 700 -820 0 0 {name=l97 lab=trim_vout1}
+C {lab_pin.sym} 700 -800 0 0 {name=l98 lab=trim_vout0}
 C {lab_pin.sym} 900 -980 0 1 {name=l99 lab=vfb}
 C {comparator.sym} 800 -600 0 0 {name=xcomparator}
 C {lab_pin.sym} 700 -660 0 0 {name=l101 lab=vin}
@@ -172,11 +144,6 @@ m=1
 value=20f}
 C {lab_pin.sym} 1900 -1230 0 0 {name=l161 lab=en_v}
 C {lab_pin.sym} 1900 -1170 0 0 {name=l162 lab=vss}
-C {capa.sym} 2020 -1200 0 0 {name=Cw_range_v
-m=1
-value=20f}
-C {lab_pin.sym} 2020 -1230 0 0 {name=l164 lab=range_v}
-C {lab_pin.sym} 2020 -1170 0 0 {name=l165 lab=vss}
 C {capa.sym} 2140 -1200 0 0 {name=Cw_tp_v3
 m=1
 value=20f}
@@ -197,26 +164,6 @@ m=1
 value=20f}
 C {lab_pin.sym} 2500 -1230 0 0 {name=l176 lab=tp_v0}
 C {lab_pin.sym} 2500 -1170 0 0 {name=l177 lab=vss}
-C {capa.sym} 1900 -1080 0 0 {name=Cw_tv_v3
-m=1
-value=20f}
-C {lab_pin.sym} 1900 -1110 0 0 {name=l179 lab=tv_v3}
-C {lab_pin.sym} 1900 -1050 0 0 {name=l180 lab=vss}
-C {capa.sym} 2020 -1080 0 0 {name=Cw_tv_v2
-m=1
-value=20f}
-C {lab_pin.sym} 2020 -1110 0 0 {name=l182 lab=tv_v2}
-C {lab_pin.sym} 2020 -1050 0 0 {name=l183 lab=vss}
-C {capa.sym} 2140 -1080 0 0 {name=Cw_tv_v1
-m=1
-value=20f}
-C {lab_pin.sym} 2140 -1110 0 0 {name=l185 lab=tv_v1}
-C {lab_pin.sym} 2140 -1050 0 0 {name=l186 lab=vss}
-C {capa.sym} 2260 -1080 0 0 {name=Cw_tv_v0
-m=1
-value=20f}
-C {lab_pin.sym} 2260 -1110 0 0 {name=l188 lab=tv_v0}
-C {lab_pin.sym} 2260 -1050 0 0 {name=l189 lab=vss}
 C {capa.sym} 2380 -1080 0 0 {name=Cw_demand
 m=1
 value=20f}
