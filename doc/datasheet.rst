@@ -24,9 +24,10 @@ which only the comparator's demand can set quickly, and the whole-IP runs agree 
 with a rerun at reltol 1e-4 at every corner (``make reference``). An on-time limit of 1.8 us to
 5.5 us ends a pulse whose trip never comes, for example when the bias current is lost.
 
-The controller runs from VIN on g5v0d10v5 devices. The pin logic (en, range, the trim codes) is
-at VCCD and crosses into the VIN domain through level shifters that hold their outputs low while
-VCCD is absent. The bias current (1 uA into ibias) sets the comparator, the sense amplifier and
+The controller runs from VIN on g5v0d10v5 devices. The pin logic is at VCCD. en and trim_peak
+cross into the VIN domain through level shifters that hold their outputs low while VCCD is
+absent, and range and trim_vout drive the divider's switches directly, all of which sit below
+0.12 V. While en is low the divider is open and draws no current. The bias current (1 uA into ibias) sets the comparator, the sense amplifier and
 the off-time, and bias_ok holds the converter off when it is lost.
 
 The power switch and the sense amplifier are drawn in Magic (layout/), and every whole-IP figure
@@ -50,7 +51,7 @@ Pins
    * - vccd
      - supply
      - 1.62 V to 1.98 V
-     - Chip logic supply, feeds only the level shifters' inputs
+     - Chip logic supply, feeds the level shifters' inputs and the divider's range inverter
    * - vss
      - ground
      - 0 V
@@ -207,6 +208,12 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - 12.1 uA
      -
      - transistors, CI quiescent (limit 40 uA)
+   * - Shutdown current from the cell
+     - en low, no load, VOUT settled near VIN
+     - 3.7 nA
+     - 8.1 nA
+     - 145 nA
+     - transistors, sim shutdown on 6dcfa0c (limit 0.1 uA, missed at ff_hot)
    * - Start-up to 90% of 9 V
      - from enable
      - 0.19 ms

@@ -356,3 +356,27 @@ still turning off against the set path, which is the likely cause. The pull-up i
 off-time. The same converter deck then ran past that point and to its end, ``make reference``
 agreed at every corner (every peak within 0.16%, 0.16% and 0.20%), and the ss_cold, 6 V trim
 samples regulated as before.
+
+9 V ladder left in the 6 V range
+--------------------------------
+
+The first divider with its switches on VCCD held the 9 V ladder fully in circuit in the 6 V
+range, so that it needed no inverse of range. That put 74 kohm more res_high_po into the 6 V lower
+string, and because the two resistor types drift apart with temperature in the kit (res_xhigh_po
+loses its coefficient in ngspice), the 6 V output at code 8 moved from +0.39% to +0.56% at
+ss_cold and from -0.39% to -0.55% at ff_hot (divider bench), a shift that trim at 27 C cannot
+take out. The 9 V ladder now sits at the ground end of both ranges and is held at code 8 in the
+6 V range by range_b, now from an inverter on VCCD. Every closed switch then lies below
+0.12 V, and the 6 V output at code 8 is +0.40% at ss_cold and -0.40% at ff_hot.
+
+Shutdown current at ff_hot (open)
+---------------------------------
+
+With en low the divider used to stay across VOUT and draw about VOUT over 9 Mohm from the cell
+through the inductor and the Schottky: 0.40 uA at tt, 0.25 uA at ss_cold and 0.72 uA at ff_hot
+(shutdown bench). A switch at its ground end, driven by en_v, now opens the string, and the cell
+current is 8.1 nA at tt and 3.7 nA at ss_cold. At ff_hot it is still 0.145 uA against 0.1 uA:
+113 nA is the subthreshold leakage of the off power switch, whose drain sits at VIN 4.2 V through
+the inductor at 85 C with the fast process, 27 nA comes in at the vin pin (12 nA of it the VCCD
+sense of the trim_peak3 shifter, whose output is high at code 8), and the divider's enable
+switch leaks 0.7 nA. No change to the power switch was made, and the miss is listed.
