@@ -16,7 +16,8 @@ xrext mid n6_3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=200.976
 * range select
 * The 9 V range shorts the extension and the whole 6 V ladder, which leaves the 9 V ladder at the
 * ground end in both ranges. Every closed switch then sits below 0.12 V, where VCCD drives it well.
-xmrange mid range n9_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 ohm, in series at every 9 V code
+* Over VCCD 1.62 V to 1.98 V the output moves by at most 0.04% at any code, a sixteenth of a step.
+xmrange mid range n9_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ in series at every 9 V code, moves 70 ohm over VCCD
 xmrp range_b range vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrn range_b range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -31,7 +32,7 @@ xr63 n6_3 n6_2 vss sky130_fd_pr__res_high_po w=0.69 l=277.705
 xr62 n6_2 n6_1 vss sky130_fd_pr__res_high_po w=0.69 l=138.937
 xr61 n6_1 n6_0 vss sky130_fd_pr__res_high_po w=0.69 l=69.321
 xr60 n6_0 n9_3 vss sky130_fd_pr__res_high_po w=0.69 l=34.515
-xm63 n6_3 trim3 n6_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moves 30 ohm over VCCD, 0.2% of an LSB
+xm63 n6_3 trim3 n6_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ moves 160 ohm over VCCD, 1% of an LSB
 xm62 n6_2 trim2 n6_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm61 n6_1 trim1 n6_0 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm60 n6_0 trim0 n9_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
