@@ -17,6 +17,12 @@ xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 bu
 + v(xboard.vout_cap) v(xdut.gate) v(divider_max)
 .control
 run
+let half = v(xboard.cell)[0]/2
+* gate pulses of the run, for the count of switching pulses
+let gate_high = v(xdut.gate) gt half
+let gate_points = length(gate_high)
+let gate_pulses = floor(0.5 + mean(gate_high[1,gate_points-1] gt gate_high[0,gate_points-2])*(gate_points-1))
+echo "gate_pulses = $&gate_pulses"
 meas tran icell avg i(v.xboard.vcell) from=100u to=300u
 meas tran ivin avg i(v.xboard.vvin_pin) from=100u to=300u
 meas tran ivccd avg i(v.xboard.vvccd) from=100u to=300u
