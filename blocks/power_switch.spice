@@ -1,11 +1,12 @@
 .subckt power_switch lx sns gate vss
 
 * power fingers
-* Two halves of 50 fingers at 20 um: the model's bin stops at 1010 um a device, and 2000 um keeps
-* Ron near 1 ohm because the drift region, not the channel, sets it.
-XMpwra lx gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=290 as=290 pd=60 ps=60
-XMpwrb lx gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=290 as=290 pd=60 ps=60
+* Two halves of 50 fingers at 20 um: the model's bin stops at 1010 um a device. L 0.65 rather than
+* 0.5 cuts the off switch's leakage from LX at 85 C with the fast process from 113 nA to about
+* 50 nA, within the shutdown budget, for 0.25 ohm more Ron (1.29 ohm at tt).
+XMpwra lx gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.65 nf=50 ad=290 as=290 pd=60 ps=60
+XMpwrb lx gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.65 nf=50 ad=290 as=290 pd=60 ps=60
 
 * sense finger at the centroid, 1:1000
-XMsense sns gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsense sns gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.65 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends power_switch

@@ -5,11 +5,15 @@ snap internal
 
 # PLACEMENT
 # One row: a half of 50 fingers, the sense finger, the other half. The offsets are the
-# generator's own at W 20 and L 0.5 (0.54 um from the sense gate to its diffusion edge, 0.145 um
-# from an outer column to the diffusion edge).
-set pitch 0.79                  ;# finger pitch
+# generator's own at W 20 (L/2 + 0.29 um from the sense gate's centre to its diffusion edge,
+# 0.145 um from an outer column to the diffusion edge).
+# L 0.65 rather than the minimum 0.5, because at L 0.5 the off switch leaks 113 nA from LX at
+# VIN 4.2 V and 85 C with the fast process, more than the whole shutdown budget.
+set length 0.65
+set pitch [expr {$length + 0.29}]  ;# finger pitch
+set sense_x [expr {$pitch / 2}]    ;# sense finger's drain and source columns
 set gap 1.5                     ;# diffusion gap on each side of the sense finger
-set half_x [expr {0.54 + $gap + 25 * $pitch + 0.145}]
+set half_x [expr {$length / 2 + 0.29 + $gap + 25 * $pitch + 0.145}]
 set far 1000
 
 proc um {args} {
@@ -29,7 +33,9 @@ proc place {params x} {
     global far
     box values 0 0 0 0
     sky130::sky130_fd_pr__nfet_g5v0d10v5_draw $params
-    box values {*}[um -21 -12 21 12]
+    global pitch
+    set reach [expr {25 * $pitch + 1}]
+    box values {*}[um -$reach -12 $reach 12]
     select area
     move e [format %.3fum [expr {$x + $far}]]
     select clear
@@ -37,7 +43,7 @@ proc place {params x} {
 
 set half [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults]
 dict set half w 20
-dict set half l 0.5
+dict set half l $length
 dict set half nf 50
 dict set half guard 0
 set sense [dict replace $half w 2 nf 1]
@@ -45,7 +51,7 @@ set sense [dict replace $half w 2 nf 1]
 place $half [expr {-$half_x}]
 place $half $half_x
 place $sense 0
-box values {*}[um [expr {$far - 60}] -30 [expr {$far + 60}] 30]
+box values {*}[um [expr {$far - 70}] -30 [expr {$far + 70}] 30]
 select area
 move w [format %.3fum $far]
 select clear
@@ -123,23 +129,23 @@ rect m1 -0.15 -10.16 0.15 -1.16
 # SENSE FINGER
 # The drain leaves on metal 2 under the lx bar. The source reaches the vss bar on its own
 # metal 3 stripe, which meets the bar at the vss pin, so no switch current flows in it.
-foreach x {-0.395 0.395} {
+foreach x [list -$sense_x $sense_x] {
     rect m1 [expr {$x - 0.18}] -0.8 [expr {$x + 0.18}] 0.8
     rect via1 [expr {$x - 0.13}] -0.8 [expr {$x + 0.13}] 0.8
 }
-rect m2 -0.645 -0.85 -0.145 [expr {$bar_out + 2}]
-rect m2 0.145 -0.85 0.645 0.85
-rect via2 0.255 -0.75 0.535 0.75
-rect m3 0.155 -$bar_in 0.635 0.8
+rect m2 [expr {-$sense_x - 0.25}] -0.85 [expr {0.25 - $sense_x}] [expr {$bar_out + 2}]
+rect m2 [expr {$sense_x - 0.25}] -0.85 [expr {$sense_x + 0.25}] 0.85
+rect via2 [expr {$sense_x - 0.14}] -0.75 [expr {$sense_x + 0.14}] 0.75
+rect m3 [expr {$sense_x - 0.24}] -$bar_in [expr {$sense_x + 0.24}] 0.8
 
 # PORTS
-box values {*}[um -0.645 [expr {$bar_out + 1}] -0.145 [expr {$bar_out + 2}]]
+box values {*}[um [expr {-$sense_x - 0.25}] [expr {$bar_out + 1}] [expr {0.25 - $sense_x}] [expr {$bar_out + 2}]]
 label sns c metal2
 box values {*}[um [expr {-$ring_x - 2}] -0.5 [expr {-$ring_x - 1}] 0.5]
 label gate c metal2
 box values {*}[um -1 [expr {$bar_out - 1}] 1 $bar_out]
 label lx c metal5
-box values {*}[um 0.155 [expr {-$bar_in - 1}] 0.635 -$bar_in]
+box values {*}[um [expr {$sense_x - 0.24}] [expr {-$bar_in - 1}] [expr {$sense_x + 0.24}] -$bar_in]
 label vss c metal3
 
 # Written from inside build/layout, because a path given to save becomes the cell's name.
