@@ -369,14 +369,20 @@ take out. The 9 V ladder now sits at the ground end of both ranges and is held a
 6 V range by range_b, now from an inverter on VCCD. Every closed switch then lies below
 0.12 V, and the 6 V output at code 8 is +0.40% at ss_cold and -0.40% at ff_hot.
 
-Shutdown current at ff_hot (open)
----------------------------------
+Shutdown current at ff_hot
+--------------------------
 
 With en low the divider used to stay across VOUT and draw about VOUT over 9 Mohm from the cell
 through the inductor and the Schottky: 0.40 uA at tt, 0.25 uA at ss_cold and 0.72 uA at ff_hot
 (shutdown bench). A switch at its ground end, driven by en_v, now opens the string, and the cell
-current is 8.1 nA at tt and 3.7 nA at ss_cold. At ff_hot it is still 0.145 uA against 0.1 uA:
-113 nA is the subthreshold leakage of the off power switch, whose drain sits at VIN 4.2 V through
-the inductor at 85 C with the fast process, 27 nA comes in at the vin pin (12 nA of it the VCCD
+current is 8.1 nA at tt and 3.7 nA at ss_cold. At ff_hot it was still 0.145 uA against 0.1 uA:
+113 nA was the subthreshold leakage of the off power switch, whose drain sits at VIN 4.2 V through
+the inductor at 85 C with the fast process, 27 nA came in at the vin pin (12 nA of it the VCCD
 sense of the trim_peak3 shifter, whose output is high at code 8), and the divider's enable
-switch leaks 0.7 nA. No change to the power switch was made, and the miss is listed.
+switch leaked 0.7 nA.
+
+The switch is now drawn at L 0.65. Schematic runs of the switch alone gave 0.104 uA from the cell
+at L 0.6 (Ron 1.20 ohm to 1.26 ohm), 0.082 uA at L 0.65 (1.29 ohm to 1.36 ohm) and 0.053 uA at
+L 0.8, where Ron reached 1.56 ohm to 1.67 ohm against the 1.5 ohm row. With the drawn switch at
+L 0.65 the shutdown bench gives 0.083 uA at ff_hot (sim, dcf373b), and the regulation run at tt
+lost 0.12 points of efficiency (86.88% against 87.00%).
