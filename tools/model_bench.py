@@ -43,11 +43,11 @@ def regulation_efficiency(record, regulated, iload):
 
 
 def transistor_efficiency(folder, header, netlist, conditions):
-    """Efficiency and mean output of the whole IP in regulation, from a transient started just
-    below the output that the divider's ratio predicts."""
+    """Efficiency and mean output of the whole IP in regulation, from a transient started at the
+    output that the divider's ratio predicts."""
     search = EfficiencySearch(folder, header, netlist, conditions)
     try:
-        record, regulated = search.regulated(conditions, NOMINAL, *trim.untrimmed_span(search, conditions, None))
+        record, regulated = search.regulated(conditions, NOMINAL)
         figures = {"eff_transistor_pct": regulation_efficiency(record, regulated, conditions["iload"]),
                    "vout_transistor_v": regulated["vout"],
                    "transistor_pulses": search.pulses}

@@ -7,6 +7,7 @@ import argparse
 import math
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -26,44 +27,60 @@ NOMINAL_CODE = 8
 VREF = 1.2
 TYPICAL = {"vdd": 3.6, "temp": 27.0, "vccd": 1.8, "vset": 9.0, "iload": 100e-6, "vref": VREF}
 
-# START POINTS
-# Each transient starts just below the output it is expected to regulate at. Before an untrimmed
-# transient, the operating point of the same circuit gives the divider's ratio, and the start lies
-# EXPECTED_MARGIN_PCT below VREF over that ratio, the output at which a pulse starts, which covers
-# three sigma of the comparator offset (0.36% of VOUT) and its hysteresis. A trimmed transient
-# starts below the untrimmed mean output moved by the ratio that the code gives, by half of the
-# largest ripple (the mean lies that far above the output at which a pulse starts, 0.6% at 6 V and
-# VIN 4.2 V) and TRIMMED_MARGIN_PCT more. A transient that still starts at or above regulation is
-# run once more from RESTART_DROP_PCT lower, the spread before trim taken as three times the
-# 3 sigma of the comparator offset and the corner shift together.
-EXPECTED_MARGIN_PCT = 0.6
-TRIMMED_MARGIN_PCT = 0.3
-RESTART_DROP_PCT = 1.5
+# TRIP LEVEL
+# A regulation pulse starts where VOUT falls to the trip level, VREF over the divider's ratio moved
+# by the comparator's offset and hysteresis. Before a sample has run, the level is taken to lie
+# within TRIP_SPREAD_PCT of VREF over the ratio read at the operating point of the same circuit
+# (three sigma of the offset is 0.36% of VOUT, and the offset drifts by up to 0.15% between -40 C
+# and 85 C), and the transient starts at that ratio's output, so that it either decays to the level
+# or gives a short burst. Once a transient of the sample has regulated, its level over VREF and the
+# ratio places the band of the next: SAME_SPREAD_PCT wide at the same conditions, CARRIED_SPREAD_PCT
+# at others. Such a transient starts above its band by the comparator's hysteresis and the fall of
+# VOUT in START_CLEARANCE, so that its first pulse already comes from a threshold crossing. Note that
+# the comparator can come up asserted at enable, so a start within the hysteresis above the trip
+# level gives a start-up pulse.
+TRIP_SPREAD_PCT = 0.5
+CARRIED_SPREAD_PCT = 0.15
+SAME_SPREAD_PCT = 0.03
+HYSTERESIS_PCT = 0.17        # 2 mV at VFB, the most that comparator_hysteresis allows
+START_CLEARANCE = 25e-6
 
 # STOP TIME
 BOARD_L = 47e-6
 BOARD_COUT = 470e-9
 DIODE_DROP = 0.4
 PEAK_SPREAD = 0.10            # peak current before trim
+CARRIED_PEAK_SPREAD = 0.05    # peak measured at other conditions (VIN, temperature)
+SAME_PEAK_SPREAD = 0.02       # peak measured at the same conditions
+PEAK_STEP_SPREAD = 0.005      # one trim_peak code, as a fraction of the peak
 OFF_TIME_MAX = 2.5e-6
 T_EN = 1e-6
 FIRST_PULSE_MAX = 10e-6       # enable to the first gate rise
-SPARE_PERIODS = 0.25
-DIVIDER_LIMIT = 1.5             # highest divider node over vset
-MAX_STEP = 5e-6                # the idle wait between regulation pulses needs no finer step
+SPARE_TIME = 5e-6             # the last pulse, its peak margin and the rest of its on-time
+DIVIDER_LIMIT = 1.5           # highest divider node over vset
+MAX_STEP = 5e-6               # the idle wait between regulation pulses needs no finer step
 
 # REGULATION RECORD
+# In DCM every regulation period starts at the same threshold crossing with the inductor empty, so
+# the state repeats from the first such pulse. WINDOW_PERIODS whole periods that agree on VOUT at
+# their starts, on their mean VOUT and on their peaks are enough. Periods that do not agree, as
+# with a mix of single and double pulses, need MIN_PERIODS.
 BURST_GAP = 15e-6             # pulses closer than this belong to one burst
+WINDOW_PERIODS = 2
 MIN_PERIODS = 3
-SHORT_PERIODS = MIN_PERIODS + 1 + SPARE_PERIODS
-LONG_PERIODS = 2 * (MIN_PERIODS + 1) + SPARE_PERIODS   # every period a double pulse
+LONG_PERIODS = 2 * (MIN_PERIODS + 1)     # every period a double pulse
+CROSSING_AGREE_PCT = 0.05     # VOUT at the period starts, of the setpoint
+MEAN_AGREE_PCT = 0.01         # mean VOUT of each period, of the setpoint
+PEAK_AGREE_PCT = 0.5          # peak of each period's first pulse
 PEAK_MARGIN = 50e-9
 VECTORS = ["vout", "gate", "cell", "i_ind", "divider_max"] + [name for name, _ in RESET_INPUTS]
 SAVES = ("v(xboard.vout_b) v(xdut.gate) v(xboard.cell) i(l.xboard.lmain) v(divider_max) "
          + " ".join(f"v(xdut.{name})" for name, _ in RESET_INPUTS))
 
-# VOUT at the pin, VFB and VREF at the comparator, for the divider's ratio
-RATIO_SAVES = "v(xboard.vout_b) v(xdut.vfb) v(vref) @d.xboard.xdiode.dmain[id] @r.xboard.xdiode.rshunt[i]"
+# VOUT at the pin, VFB and VREF at the comparator for the divider's ratio, and the currents that
+# drain Cout besides the load: the board Schottky's reverse current and the vout pin
+RATIO_SAVES = ("v(xboard.vout_b) v(xdut.vfb) v(vref) @d.xboard.xdiode.dmain[id] @r.xboard.xdiode.rshunt[i] "
+               "@r.xboard.xpad_vout.rbond[i]")
 
 DECK = """{title}
 .include {header}
@@ -80,35 +97,102 @@ xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 bu
 """
 
 
+class ShortRecord(MeasurementError):
+    """The transient ended before its regulation periods were complete and steady."""
+
+    def __init__(self, message, double_pulses=False):
+        super().__init__(message)
+        self.double_pulses = double_pulses
+
+
+@dataclass
+class Plan:
+    """Start and expected regulation of one transient, in volts and amperes."""
+    start: float
+    trip_low: float
+    trip_high: float
+    ipk_low: float
+    ipk_high: float
+    charge: float = 1.0        # pulse charge measured over the one that pulse_charge gives
+    periods: float = WINDOW_PERIODS
+
+
+@dataclass
+class Known:
+    """Regulation of a transient of the sample: trip level over VREF and the ratio, mean peak at
+    its trim_peak code, and the charge factor of Plan."""
+    offset: float
+    peak: float
+    peak_code: int
+    charge: float
+
+
 def bursts(pairs):
     """Pulses that start a burst, each more than BURST_GAP after the previous rise."""
     return [pair for k, pair in enumerate(pairs) if k == 0 or pair[0] - pairs[k - 1][0] > BURST_GAP]
 
 
-def regulation_pulses(time, gate, vdd):
-    """First pulse of each regulation period after the start-up burst.
+def burst_sizes(pairs):
+    """Number of pulses in each burst of bursts(pairs)."""
+    sizes = []
+    for k, pair in enumerate(pairs):
+        if k == 0 or pair[0] - pairs[k - 1][0] > BURST_GAP:
+            sizes.append(0)
+        sizes[-1] += 1
+    return sizes
 
-    Fails when the start-up burst does not follow enable, since the transient then started above
-    regulation, or when fewer than MIN_PERIODS whole regulation periods follow it.
+
+def spread(values):
+    return max(values) - min(values)
+
+
+def steady(periods, vset):
+    """True when periods, each (VOUT at its start, mean VOUT, peak) with the start of the next
+    appended, agree within the CROSSING, MEAN and PEAK tolerances."""
+    crossings_v = [period[0] for period in periods]
+    means = [period[1] for period in periods[:-1]]
+    peaks = [period[2] for period in periods]
+    return (spread(crossings_v) <= CROSSING_AGREE_PCT / 100 * vset
+            and spread(means) <= MEAN_AGREE_PCT / 100 * vset
+            and spread(peaks) <= PEAK_AGREE_PCT / 100 * float(np.mean(peaks)))
+
+
+def regulation_window(record, vset):
+    """First pulses of the regulation periods used, after any start-up burst.
+
+    Bursts that begin within FIRST_PULSE_MAX of enable are start-up, the rest start at a threshold
+    crossing. The window is the latest run of at least WINDOW_PERIODS steady periods that reaches
+    the end of the record, or else at least MIN_PERIODS periods whose starts agree on VOUT.
     """
-    starts = bursts(pulses(time, gate, 0.5 * vdd))
-    if not starts or starts[0][0] > T_EN + FIRST_PULSE_MAX:
-        raise StartedHigh("no start-up burst after enable")
-    regulation = starts[1:]
-    if len(regulation) < MIN_PERIODS + 1:
-        raise ShortRecord(f"{max(len(regulation) - 1, 0)} whole regulation periods, need {MIN_PERIODS}")
-    return regulation
-
-
-def regulation(record):
-    """Mean VOUT over the regulation window and the pulses that start its periods from idle."""
     time, vout = record["time"], record["vout"]
-    isolated = regulation_pulses(time, record["gate"], float(record["cell"][0]))
+    pairs = pulses(time, record["gate"], 0.5 * float(record["cell"][0]))
+    groups = [(pair, size) for pair, size in zip(bursts(pairs), burst_sizes(pairs)) if pair[0] > T_EN + FIRST_PULSE_MAX]
+    starts = [pair for pair, _ in groups]
+    peaks = pulse_peaks(time, record["i_ind"], starts, PEAK_MARGIN)
+    periods = [(float(np.interp(rise, time, vout)),
+                average(time, vout, rise, starts[k + 1][0]) if k + 1 < len(starts) else None, peak)
+               for k, ((rise, _), peak) in enumerate(zip(starts, peaks))]
+    whole = len(starts) - 1
+    for first in range(whole - WINDOW_PERIODS + 1):
+        if steady(periods[first:], vset):
+            return starts[first:]
+    for first in range(whole - MIN_PERIODS + 1):
+        if spread([period[0] for period in periods[first:]]) <= CROSSING_AGREE_PCT / 100 * vset:
+            return starts[first:]
+    raise ShortRecord(f"{max(whole, 0)} whole regulation periods, not {WINDOW_PERIODS} steady ones nor "
+                      f"{MIN_PERIODS} from one trip level", double_pulses=any(size > 1 for _, size in groups))
+
+
+def regulation(record, vset):
+    """Mean VOUT over the regulation window and the pulses that start its periods, with the trip
+    level, mean peak and mean period that place the next transient."""
+    time, vout = record["time"], record["vout"]
+    isolated = regulation_window(record, vset)
     start, stop = isolated[0][0], isolated[-1][0]
-    vout_low = float(vout[(time >= start) & (time <= stop)].min())
-    if vout[0] >= vout_low:
-        raise StartedHigh(f"started at {vout[0]:.4g} V, not below regulation ({vout_low:.4g} V)")
-    return {"vout": average(time, vout, start, stop), "isolated": isolated}
+    return {"vout": average(time, vout, start, stop), "isolated": isolated,
+            "trip": float(np.mean(np.interp([rise for rise, _ in isolated], time, vout))),
+            "peak": float(np.mean(pulse_peaks(time, record["i_ind"], isolated, PEAK_MARGIN))),
+            "period": (stop - start) / (len(isolated) - 1)}
 
 
 def pick_code(error_pct, step_pct):
@@ -134,24 +218,26 @@ def start_vout(vset, start_pct):
     return vset * (1 + start_pct / 100)
 
 
-def stop_time(conditions, start_pct, high_pct, leakage=0.0, periods=SHORT_PERIODS):
-    """Enable, a start-up burst from start_pct to as high as high_pct, the wait for the first
-    regulation pulse, MIN_PERIODS regulation periods and a spare, with the peak current at either
-    end of its spread before trim. leakage adds to the load (the board Schottky's reverse current,
-    which is twice the 10 uA load at 85 C)."""
-    vdd, vset = conditions["vdd"], conditions["vset"]
-    iload = conditions["iload"] + leakage
-    v_start, v_high = start_vout(vset, start_pct), start_vout(vset, high_pct)
-    ipk_low, ipk_high = PEAK_SETTING * (1 - PEAK_SPREAD), PEAK_SETTING * (1 + PEAK_SPREAD)
+def stop_time(conditions, plan, drain=0.0):
+    """Enable, then the longer of a burst from the start to the highest trip level followed by the
+    fall of one pulse step (when the start lies below that level and the hysteresis), and the decay
+    from the start to the lowest trip level, then plan.periods
+    periods at the top of the peak's band, and SPARE_TIME. drain adds to the load (the board
+    Schottky's reverse current, twice the 10 uA load at 85 C, and the vout pin)."""
+    vdd = conditions["vdd"]
+    iload = conditions["iload"] + drain
+    period = plan.charge * pulse_charge(vdd, plan.trip_low, plan.ipk_high) / iload
 
-    spacing = BOARD_L * ipk_high / vdd + BOARD_L * ipk_high / (v_start + DIODE_DROP - vdd) + OFF_TIME_MAX
-    net_charge = pulse_charge(vdd, v_high, ipk_low) - iload * spacing
-    if net_charge <= 0:
-        raise MeasurementError(f"{iload} A of load outruns the pulses of a burst")
-    burst = math.ceil(BOARD_COUT * (v_high - v_start) / net_charge) * spacing
-
-    period = pulse_charge(vdd, v_start, ipk_high) / iload
-    return T_EN + FIRST_PULSE_MAX + burst + periods * period
+    wait = BOARD_COUT * max(0.0, plan.start - plan.trip_low) / iload
+    if plan.start < plan.trip_high * (1 + HYSTERESIS_PCT / 100):
+        spacing = (BOARD_L * plan.ipk_high / vdd + BOARD_L * plan.ipk_high / (plan.start + DIODE_DROP - vdd)
+                   + OFF_TIME_MAX)
+        net_charge = plan.charge * pulse_charge(vdd, plan.trip_high, plan.ipk_low) - iload * spacing
+        if net_charge <= 0:
+            raise MeasurementError(f"{iload} A of load outruns the pulses of a burst")
+        burst = max(1, math.ceil(BOARD_COUT * (plan.trip_high - plan.start) / net_charge)) * spacing
+        wait = max(wait, burst + period)
+    return T_EN + FIRST_PULSE_MAX + wait + plan.periods * period + SPARE_TIME
 
 
 def check_divider(record, vset):
@@ -162,16 +248,12 @@ def check_divider(record, vset):
         raise MeasurementError(f"a divider node reached {highest:.4g} V during the transient")
 
 
-class StartedHigh(MeasurementError):
-    """The transient started at or above regulation, so it holds no start-up burst to skip."""
-
-
-class ShortRecord(MeasurementError):
-    """The transient ended before MIN_PERIODS whole regulation periods, as after double pulses."""
-
-
 def leakage_key(conditions):
     return conditions["vdd"], conditions["temp"], conditions["vset"]
+
+
+def condition_key(conditions):
+    return tuple(sorted(conditions.items()))
 
 
 def expected_from_ratio(vout, vfb, vref):
@@ -181,13 +263,42 @@ def expected_from_ratio(vout, vfb, vref):
     return vref * vout / vfb
 
 
-def pct_from(vset, vout):
-    return 100.0 * (vout - vset) / vset
+def peak_at_code(known, code):
+    """Peak expected at a trim_peak code, from one measured at known.peak_code."""
+    return known.peak * (1 + (code - known.peak_code) * PEAK_STEP_PCT / 100)
 
 
-def expected_start_pct(vset, expected, margin_pct):
-    """Start in percent from the setpoint, margin_pct below the expected output."""
-    return pct_from(vset, expected * (1 - margin_pct / 100))
+def plan_for(conditions, codes, expected, known=None, carried=None, drain=0.0, forced_pct=None,
+             periods=WINDOW_PERIODS):
+    """Plan of a transient whose trip level is near expected: from a known regulation at the same
+    conditions, one carried from other conditions of the sample, or the spread before trim. A
+    forced start (in percent from the setpoint) replaces the planned one."""
+    source = known or carried
+    if source is None:
+        trip, trip_spread, peak, peak_spread, charge = expected, TRIP_SPREAD_PCT, PEAK_SETTING, PEAK_SPREAD, 1.0
+    else:
+        steps = abs(codes["peak"] - source.peak_code)
+        trip, peak, charge = expected * source.offset, peak_at_code(source, codes["peak"]), source.charge
+        trip_spread = SAME_SPREAD_PCT if known else CARRIED_SPREAD_PCT
+        peak_spread = (SAME_PEAK_SPREAD if known else CARRIED_PEAK_SPREAD) + steps * PEAK_STEP_SPREAD
+    low, high = trip * (1 - trip_spread / 100), trip * (1 + trip_spread / 100)
+
+    if forced_pct is not None:
+        start = start_vout(conditions["vset"], forced_pct)
+    elif source is None:
+        start = trip
+    else:
+        start = high * (1 + HYSTERESIS_PCT / 100) + (conditions["iload"] + drain) * START_CLEARANCE / BOARD_COUT
+    return Plan(start, low, high, peak * (1 - peak_spread), peak * (1 + peak_spread), charge, periods)
+
+
+def fallback_plan(plan, double_pulses):
+    """Plan of the one rerun of a transient that fell short: the same start, the trip band widened by
+    TRIP_SPREAD_PCT either side, the peak band by PEAK_SPREAD, and MIN_PERIODS, or LONG_PERIODS
+    after double pulses."""
+    return Plan(plan.start, plan.trip_low * (1 - TRIP_SPREAD_PCT / 100), plan.trip_high * (1 + TRIP_SPREAD_PCT / 100),
+                plan.ipk_low * (1 - PEAK_SPREAD), plan.ipk_high * (1 + PEAK_SPREAD), max(plan.charge, 1.0),
+                LONG_PERIODS if double_pulses else max(plan.periods, MIN_PERIODS))
 
 
 class Search:
@@ -205,68 +316,79 @@ class Search:
         self.session = Session(deck, os.path.join(folder, "ngspice.log"))
         self.runs = 0
         self.restarts = 0
-        self.leakage = {}
+        self.drain = {}
         self.expected = {}
+        self.known = {}
+        self.carried = None
         self.periods = {}
         self.pulses = 0
         self.divider_start_max = 0.0
 
-    def settle(self, conditions, codes, start_pct):
+    def settle(self, conditions, codes, vout_start):
         """Set the conditions, codes and starting VOUT, and reset the circuit."""
         settings = [("vdd", conditions["vdd"]), ("vccd", conditions["vccd"]), ("vset", conditions["vset"]),
                     ("iload", conditions["iload"]), ("vref", conditions["vref"]), ("code_vout", codes["vout"]),
-                    ("code_peak", codes["peak"]), ("vout_start", start_vout(conditions["vset"], start_pct))]
-        self.session.command("\n".join([f"alterparam {name}={value:.6g}" for name, value in settings]
+                    ("code_peak", codes["peak"]), ("vout_start", vout_start)]
+        self.session.command("\n".join([f"alterparam {name}={value:.8g}" for name, value in settings]
                                        + ["reset", f"option temp={conditions['temp']}"]))
 
     def expected_vout(self, conditions, codes):
         """VREF at the comparator over the divider's ratio, from the first point of a 2 ns transient
-        started at the setpoint: the output at which the comparator trips, offset aside. The board
-        Schottky's reverse current at that point is kept for the stop time."""
+        started at the setpoint: the output at which the comparator trips, offset aside. The
+        Schottky's reverse current and the vout pin current at that point are kept for the stop
+        time."""
         key = (*leakage_key(conditions), conditions["vref"], codes["vout"], codes["peak"])
         if key in self.expected:
             return self.expected[key]
-        self.settle(conditions, codes, 0.0)
-        path = os.path.join(self.folder, f"ratio{self.runs + 1}.txt")
+        self.settle(conditions, codes, conditions["vset"])
+        path = os.path.join(self.folder, f"ratio{len(self.expected) + 1}.txt")
         self.session.command("\n".join(["tran 1n 2n", f"wrdata {path} {RATIO_SAVES}", "destroy all"]))
-        record = load_wrdata(path, ["vout", "vfb", "vref", "diode", "shunt"])
-        self.leakage[leakage_key(conditions)] = -float(record["diode"][0] + record["shunt"][0])
+        record = load_wrdata(path, ["vout", "vfb", "vref", "diode", "shunt", "pin"])
+        drain = -float(record["diode"][0] + record["shunt"][0]) + float(record["pin"][0])
+        self.drain[leakage_key(conditions)] = max(0.0, drain)
         self.expected[key] = expected_from_ratio(float(record["vout"][0]), float(record["vfb"][0]),
                                                  float(record["vref"][0]))
         return self.expected[key]
 
-    def regulated(self, conditions, codes, start_pct, high_pct):
-        """A transient started at start_pct and its regulation, which may lie as high as high_pct.
-        A run that started at or above regulation is run once more from RESTART_DROP_PCT lower, and
-        one that ended too soon, because double pulses stretched its periods, once more for
-        LONG_PERIODS. Later transients of the search at the same setpoint then start with
-        LONG_PERIODS, so that a sample with double pulses pays for one short run, not three."""
-        periods = self.periods.get(conditions["vset"], SHORT_PERIODS)
-        lowered = False
-        while True:
-            record = self.run(conditions, codes, start_pct, high_pct, periods)
-            try:
-                return record, regulation(record)
-            except StartedHigh:
-                if lowered:
-                    raise
-                lowered = True
-                self.restarts += 1
-                start_pct -= RESTART_DROP_PCT
-            except ShortRecord:
-                if periods == LONG_PERIODS:
-                    raise
-                self.restarts += 1
-                periods = self.periods[conditions["vset"]] = LONG_PERIODS
+    def plan(self, conditions, codes, forced_pct=None):
+        expected = self.expected_vout(conditions, codes)
+        return plan_for(conditions, codes, expected, self.known.get(condition_key(conditions)), self.carried,
+                        self.drain[leakage_key(conditions)], forced_pct,
+                        self.periods.get(conditions["vset"], WINDOW_PERIODS))
 
-    def run(self, conditions, codes, start_pct, high_pct, periods=SHORT_PERIODS):
-        """One transient with VOUT started start_pct from the setpoint, long enough for periods
-        regulation periods, with the reset check; returns the record."""
+    def learn(self, conditions, codes, regulated):
+        """Keep the trip level, peak and charge factor of a regulated transient for the next plans."""
+        expected = self.expected_vout(conditions, codes)
+        iload = conditions["iload"] + self.drain[leakage_key(conditions)]
+        charge = regulated["period"] * iload / pulse_charge(conditions["vdd"], regulated["trip"], regulated["peak"])
+        known = Known(regulated["trip"] / expected, regulated["peak"], codes["peak"], charge)
+        self.known[condition_key(conditions)] = self.carried = known
+
+    def regulated(self, conditions, codes, forced_pct=None):
+        """A transient and its regulation. One that ends short of steady periods is run once more
+        from its fallback plan, and after double pulses the later transients of the search at the
+        same setpoint are planned for LONG_PERIODS, so that a sample with double pulses pays for
+        one short run, not three."""
+        plan = self.plan(conditions, codes, forced_pct)
+        record = self.run(conditions, codes, plan)
+        try:
+            result = regulation(record, conditions["vset"])
+        except ShortRecord as short:
+            self.restarts += 1
+            if short.double_pulses:
+                self.periods[conditions["vset"]] = LONG_PERIODS
+            record = self.run(conditions, codes, fallback_plan(plan, short.double_pulses))
+            result = regulation(record, conditions["vset"])
+        self.learn(conditions, codes, result)
+        return record, result
+
+    def run(self, conditions, codes, plan):
+        """One transient from plan.start, long enough for its plan, with the reset check; returns
+        the record."""
         self.runs += 1
         path = os.path.join(self.folder, f"run{self.runs}.txt")
-        leakage = max(0.0, self.leakage.get(leakage_key(conditions), 0.0))
-        tstop = stop_time(conditions, start_pct, high_pct, leakage, periods)
-        self.settle(conditions, codes, start_pct)
+        tstop = stop_time(conditions, plan, self.drain.get(leakage_key(conditions), 0.0))
+        self.settle(conditions, codes, plan.start)
         self.session.command("\n".join([f"tran 20n {tstop:.6g} 0 {MAX_STEP:g}", f"wrdata {path} {self.saves}",
                                         "destroy all"]))
         record = load_wrdata(path, self.vectors)
@@ -324,48 +446,15 @@ def typical_for(corner):
     return None if typical == corner else typical
 
 
-def untrimmed_span(search, conditions, forced_pct):
-    """Start of an untrimmed transient and the highest output it may regulate at, in percent from
-    the setpoint: EXPECTED_MARGIN_PCT either side of the output that the divider's ratio predicts,
-    or forced_pct and the spread before trim when a start is forced."""
-    if forced_pct is not None:
-        return forced_pct, RESTART_DROP_PCT
-    expected = search.expected_vout(conditions, {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE})
-    return (expected_start_pct(conditions["vset"], expected, EXPECTED_MARGIN_PCT),
-            expected_start_pct(conditions["vset"], expected, -EXPECTED_MARGIN_PCT))
-
-
 def measurements(search, corner, forced_pct=None):
     """Untrimmed record at the corner and typical record, each with its regulation; at the typical
     corner one transient serves as both."""
     nominal = {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE}
-    untrimmed = search.regulated(corner, nominal, *untrimmed_span(search, corner, forced_pct))
+    untrimmed = search.regulated(corner, nominal, forced_pct)
     typical = typical_for(corner)
     if typical is None:
         return untrimmed, untrimmed
-    return untrimmed, search.regulated(typical, nominal, *untrimmed_span(search, typical, forced_pct))
-
-
-def ripple_pct(conditions):
-    """VOUT step of one pulse at the top of the peak current's spread, in percent of the setpoint."""
-    vset = conditions["vset"]
-    step = pulse_charge(conditions["vdd"], vset, PEAK_SETTING * (1 + PEAK_SPREAD)) / BOARD_COUT
-    return 100.0 * step / vset
-
-
-def trimmed_span(conditions, expected):
-    """Start and highest output of a trimmed transient whose mean output is expected: half a ripple
-    and TRIMMED_MARGIN_PCT below it, and TRIMMED_MARGIN_PCT above it."""
-    vset = conditions["vset"]
-    return (expected_start_pct(vset, expected, ripple_pct(conditions) / 2 + TRIMMED_MARGIN_PCT),
-            expected_start_pct(vset, expected, -TRIMMED_MARGIN_PCT))
-
-
-def trimmed_vout(search, corner, untrimmed_vout, code):
-    """Output expected with the code: the untrimmed output moved by the ratio that the code gives."""
-    nominal = {"vout": NOMINAL_CODE, "peak": NOMINAL_CODE}
-    moved = search.expected_vout(corner, {**nominal, "vout": code}) / search.expected_vout(corner, nominal)
-    return untrimmed_vout * moved
+    return untrimmed, search.regulated(typical, nominal, forced_pct)
 
 
 def trim_vout(search, corner, forced_pct=None):
@@ -377,9 +466,7 @@ def trim_vout(search, corner, forced_pct=None):
     # at the nominal code the trimmed part is the untrimmed one, already run at the corner
     trimmed_regulation = untrimmed_regulation
     if code != NOMINAL_CODE:
-        expected = trimmed_vout(search, corner, untrimmed_regulation["vout"], code)
-        _, trimmed_regulation = search.regulated(corner, {"vout": code, "peak": NOMINAL_CODE},
-                                                 *trimmed_span(corner, expected))
+        _, trimmed_regulation = search.regulated(corner, {"vout": code, "peak": NOMINAL_CODE})
     trimmed = vout_error_pct(trimmed_regulation, corner["vset"])
     return {"vout_untrim_err_pct": untrimmed, "vout_typical_err_pct": typical, "trim_vout_code": code,
             "vout_trim_err_pct": trimmed}
@@ -394,8 +481,7 @@ def trim_peak(search, corner, forced_pct=None):
     # trim_peak leaves the output where it was
     record, regulated = untrimmed_run
     if code != NOMINAL_CODE:
-        record, regulated = search.regulated(corner, {"vout": NOMINAL_CODE, "peak": code},
-                                             *trimmed_span(corner, untrimmed_run[1]["vout"]))
+        record, regulated = search.regulated(corner, {"vout": NOMINAL_CODE, "peak": code})
     _, trimmed = peak_errors(record, regulated, PEAK_SETTING)
     return {"ipk_untrim_err_pct": untrimmed, "ipk_typical_err_pct": typical, "trim_peak_code": code,
             "ipk_trim_err_pct": trimmed}
