@@ -70,18 +70,22 @@ yet" means the run exists only as a plan.
      - A trim transient that starts at the setpoint reads its starting charge, biased by the sign
        of the error.
      - Medium
-     - Cout starts below the lowest output that the spread before trim allows (1.5% below the
-       setpoint), VOUT is averaged over at least three whole regulation periods after the
-       start-up burst, and the search fails when it sees fewer or when no burst comes first.
-     - tools/trim.py with pytest cases (a record with no gate edge and one with too few periods
-       must fail), and the trim bench at tt, 9 V, 10 uA with VREF at 1.17 V from two starting
-       charges.
+     - VOUT is averaged from the first pulse that comes from a threshold crossing. Pulses that
+       begin within 10 us of enable are start-up and skipped, and the window holds at least two
+       whole regulation periods that agree on VOUT at their starts (0.05%), on their mean VOUT
+       (0.01%) and on their first pulses' peaks (0.5%), or at least three that start at one trip
+       level. The search fails when it sees fewer.
+     - tools/trim.py with pytest cases (a record with no gate edge, one with a single period and
+       one whose periods disagree must fail), and the trim bench at tt, 9 V, 10 uA with VREF at
+       1.17 V from two starting charges.
      - pytest cases pass. Two-charge run (``make review``, schematic), started at -4% and -8%,
        both below the -2.44% that VREF 1.17 V gives: untrimmed -2.4334% and -2.4337%, which agree
        within 0.1%, and both pick code 12 and trim to +0.25%. A first run failed at its typical
        transient, which started at -1.5% whatever VREF was; the typical transient now starts
        with the untrimmed one. Rerun on 51e6ac6 (final control, extracted core): untrimmed
-       -2.4276% and -2.4275%, both code 12, trimmed +0.2547%.
+       -2.4276% and -2.4275%, both code 12, trimmed +0.2547%. Rerun on df78863 (windows of two
+       agreeing periods, sim, extracted core): untrimmed -2.42756% and -2.42752%, both code 12,
+       trimmed +0.2547%, with 23 and 53 pulses in three transients each.
    * - DR-6
      - The board Schottky leaks at 85 C, which the model misses and which the quiescent bench
        would read as a negative current.
@@ -191,10 +195,11 @@ yet" means the run exists only as a plan.
      - High
      - Default truncation-error factor once the control was sound (about 2.5 times fewer time
        points a pulse), a 5 us maximum step while idle, and the typical measurement reused at tt,
-       9 V, 100 uA. Each untrimmed search transient starts 0.6% below VREF over the divider
-       ratio read at its own operating point, each trimmed one half a ripple and 0.3% below the
-       output its code predicts, with one restart from 1.5% lower, and its stop time counts the
-       board Schottky's leakage read at the same point. The trapezoidal rule (22% fewer
+       9 V, 100 uA. The first search transient of a sample starts at VREF over the divider
+       ratio read at its own operating point, and the later ones just above the trip level that
+       an earlier one measured, so that none needs a start-up burst. A window needs two whole
+       regulation periods that agree, and the stop time counts the board Schottky's leakage and
+       the vout pin current read at the same point. The trapezoidal rule (22% fewer
        iterations) and device bypass (24% less time) failed the reference comparison, and a
        dozen further options and circuit changes moved the iterations by 10% or less
        (doc/failures.rst). Pausing each transient once complete was dropped, because ngspice's

@@ -270,8 +270,19 @@ make test above its cost target (open)
   and 4 of 15 peak searches saved their trimmed transient, no transient ran twice, and
   ``make test`` took 220 core-minutes (200 minutes of user CPU), 32 minutes on eight cores.
 
-The trim rows alone need 60 searches of 7 to 27 pulses at about 6.6 s of one core a pulse, so the
-target needs a cheaper pulse; the miss stays listed with its figure.
+- No transient needs a start-up burst. The first transient of a sample starts at VREF over the
+  divider's ratio, and the later ones just above the trip level that an earlier transient of the
+  sample measured, so that their first pulse comes from a threshold crossing. The window
+  needs two whole regulation periods that agree, in place of three after a start-up burst, and
+  the stop time uses the measured pulse charge. Run side by side on df78863 against f4c8415
+  (sim, extracted core, two samples each): trim at ss_cold, 6 V, 10 uA from 35 pulses in five
+  transients to 17, trim at ff_hot, 9 V, 100 uA from 38 to 19, peak at tt from 32 pulses in four
+  transients to 16. Every code was the same, every VOUT error within 0.0003% and the mean peak
+  errors within 0.04%. The worst peak errors moved by up to 0.19%, because peaks of one record
+  differ by up to 0.3% from pulse to pulse and the window now holds fewer of them.
+
+The trim rows alone need 60 searches at about 6.6 s of one core a pulse, so the target needs a
+cheaper pulse; the miss stays listed with its figure.
 
 First pulse after enable ended with blanking
 --------------------------------------------
@@ -299,6 +310,19 @@ run to run can't carry sign-off figures, so the pauses were taken out, and each 
 to its computed stop time. The starts just below the expected output, which saved most of the
 pulses, are kept.
 
+
+Start-up pulse from a start within the hysteresis
+-------------------------------------------------
+
+In the first run of the searches that start above the trip level (ss_cold, 6 V, 10 uA, sample 2),
+the trimmed transient started 2.8 mV above the trip level that its untrimmed transient had
+measured and still gave a pulse 5.3 us after enable. The comparator can come up asserted at
+enable, and its hysteresis is about 5.7 mV at VOUT on the 6 V range, so that pulse came from
+enable and not from a threshold crossing. The record then held one whole regulation period, and
+the rerun with wider bands cost 14 pulses. A transient planned from a measured trip level now
+starts above its band by 0.17% of VOUT (2 mV at VFB, the most that comparator_hysteresis allows)
+and by the fall of VOUT in 25 us, and the stop time counts a start-up pulse for any start within
+the hysteresis. The same search then ran its three transients in 10 pulses with no rerun.
 
 Sense delay of the drawn sense amplifier
 ----------------------------------------
