@@ -17,7 +17,8 @@ VIN.
                 sense_amp  gate_driver ◀── on ──── control ◀── ready, limit ── monoflop x2
                    │ trip                          ▲
                    └───────────────────────────────┘
- pins:  en, range, trim[8] ── level_shifter x10 ──▶ (VIN domain)
+ pins:  en, trim_peak[4] ── level_shifter x5 ──▶ (VIN domain)
+        range, trim_vout[4] ──▶ divider switches (VCCD levels)
         ibias ──▶ bias ──▶ mirrors, bias_ok
 ```
 
@@ -172,12 +173,18 @@ switch as Ron, the Schottky as its fitted forward law and its reverse current (t
 current plus the model's shunt), the divider as a load, the comparator as VREF over the divider
 ratio with its hysteresis, the trip as the static trip current plus the sense delay, the off-time
 and the on-time limit, and the IP's own supply as a quiescent current, a charge a pulse and the
-VCCD and IBIAS power. It prints efficiency over whole pulse periods, as the transistor benches
-measure it, with the mean output, ripple, pulse rate and peak current. model/budvib_tb.sv checks
-the model against the pulse charge L·Ipk²/(2(VOUT+VD−VIN)), the pulse rate, the regulated output,
-a load step, the off-time and the on-time limit, and pytest runs it with and without the two
-deliberate test bugs in tests/faults/model_*.patch (peak doubled, off-time swapped with the
-on-time limit), each of which must fail it.
+VCCD and IBIAS power. LX is charged through the cell at turn-off, and the ring gives that charge
+less clx·VIN back to the cell at the end of demagnetisation. The switch turns off the sense delay
+and the control's and gate driver's delay (tgate) after the trip. It prints efficiency over whole
+pulse periods, as the transistor benches measure it, with the mean output, ripple, pulse rate and
+peak current. model/budvib_tb.sv checks the model against the pulse charge
+L·Ipk²/(2(VOUT+VD−VIN)), the pulse rate, the regulated output, a load step, the off-time and the
+on-time limit, and against an energy balance rebuilt from the parameters alone (load, Ron, DCR,
+diode, LX, divider, reverse current, iq, charge a pulse, VCCD and IBIAS power). pytest runs it on a
+typical and a hot parameter set, with and without the three deliberate test bugs in
+tests/faults/model_*.patch (peak doubled, off-time swapped with the on-time limit, the charge a
+pulse left out of the input energy), each of which must fail it. tools/model_params.py stops on a
+parameter outside its plausible range (ron, ipk, tsense, tgate, clx, iq).
 
 The model bench (`model` in signoff/budvib.toml, tools/model_bench.py) takes the model's
 parameters at its corner from block runs (tools/model_params.py) and compares the model with a
@@ -187,12 +194,12 @@ whole-IP transient in regulation at 9 V and 100 uA, started just below the setpo
 |---|---|
 | ron | power_switch bench, Ron at 50 mA |
 | ipk, tsense | sense_delay bench, static trip at code 8 and delay of a pulse after 100 us of idle |
-| toff | off_time bench, whole IP |
+| toff, tgate | off_time bench, whole IP (tgate from trip to the gate's fall) |
 | tonmax | monoflop bench, the on-time limit |
 | iq, p_aux | quiescent bench, vin pin current, and VCCD and IBIAS power |
 | qpulse | off_time bench, vin pin charge a pulse beyond iq |
 | clx | lx_cap bench, LX swept from VIN to 9 V with the switch off |
-| d_is, d_n, d_rs, d_ileak | schottky_forward bench (fit of 13 points), schottky bench (reverse current at 9 V) |
+| d_is, d_n, d_rs, d_ileak | schottky_forward bench (fit of 13 points), schottky bench (reverse current at the range's own voltage) |
 | ratio, vhyst, rdiv | divider bench at code 8, comparator bench |
 
 `make model-sweep` runs the model bench at each corner, the model over load (1 uA to 300 uA)
@@ -218,9 +225,10 @@ static trip). All three checks passed.
 
 ## Use
 
-    make             # netlists the top level and runs the converter at tt, printing its figures
+    make             # a short whole-IP run in regulation at tt: output error, efficiency, peak, pulse rate
+    make converter   # start-up from enable and regulation at tt, with the converter rows' figures
     make layout      # the drawn core into build/layout, and make merged for its extracted netlists
-    make test        # pytest, then signoff run on each configuration in signoff/, then signoff/pending
+    make test        # pytest, signoff run on each configuration, the switching pulses by bench, signoff/pending
     make reference   # whole IP near regulation against a reltol 1e-4 rerun, at each corner
     make crossings   # each block's shortest bench at the four crossing corners
     make dr1         # trip current and comparator threshold over 20 mismatch samples
@@ -245,16 +253,16 @@ installs what is missing and calls `make test`.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vin | supply | 2.7 V to 4.2 V | Controller, gate driver and level-shifter outputs |
-| vccd | supply | 1.62 V to 1.98 V | Chip logic supply, feeds only the level-shifter inputs |
+| vccd | supply | 1.62 V to 1.98 V | Chip logic supply, feeds the level-shifter inputs and the divider's range inverter |
 | vss | ground | 0 | Switch source, controller and substrate |
 | lx | inout | up to 10.5 V | Switch drain, to the inductor and the Schottky anode |
 | vout | input | 6 V or 9 V | Top of the on-chip divider |
 | vref | input | 1.2 V | Reference from outside the IP |
 | ibias | input | 1 uA into the pin | Bias current from outside the IP |
 | en | input | VCCD logic | High runs the converter |
-| range | input | VCCD logic | High selects 9 V, low 6 V |
+| range | input | VCCD logic | High selects 9 V, low 6 V; drives the divider's switches directly |
 | trim_peak3..0 | input | VCCD logic | Peak current, code 8 is 50 mA, 1.6 mA a code |
-| trim_vout3..0 | input | VCCD logic | Output voltage, code 8 is nominal, about 0.67% a code |
+| trim_vout3..0 | input | VCCD logic | Output voltage, code 8 is nominal, about 0.67% a code; drives the divider's switches directly |
 
 ## Blocks
 
@@ -266,25 +274,30 @@ ground even as a subcircuit port.
 
 | Block | Ports | Content |
 |---|---|---|
-| power_switch | lx sns gate vss | 100 fingers of 20 um (two instances of 1000 um, the model's width limit) and a 2 um sense finger |
+| power_switch | lx sns gate vss | 100 fingers of W 20 L 0.65 (two instances of 1000 um, the model's width limit) and a W 2 sense finger |
 | sense_amp | vin vss lx sns gate en ib trim3..0 trip armed | Isolation pair, common-gate pair of W 72 L 3, reference diode of four units on 6.25 uA, two trimmed legs of 1.5625 uA units (W 2.5 L 7.5, m with mult), charge dummies on the leg bias, diode current detector, low-threshold and hysteretic inverters, 60 ns blanking (armed) |
 | comparator | vin vss inp inn ib en out | NMOS pair with cascodes, clamped first stage, steered hysteresis, output stage |
 | monoflop | vin vss run ib vref done | MIM ramp on a mirror of ib, emptied within 1 ns while run is low; done is the ramp above vref (comparator) and above an empty threshold; the ramp is held at VIN once full, with no current |
 | gate_driver | vin vss in gate | Four inverters with a taper of 4 |
-| divider | vout vin vss range trim3..0 vfb | 9 Mohm res_xhigh_po string, one binary res_high_po trim ladder for each range, range by a ground-end switch, off-transistor clamps on the tap and the upper nodes |
+| divider | vout vin vccd vss en range trim3..0 vfb | 9 Mohm res_xhigh_po string, one binary res_high_po trim ladder for each range with its switches on the VCCD pins, the 9 V ladder at the ground end of both ranges, an en switch that opens the string in shutdown, off-transistor clamps on the res_xhigh_po nodes |
 | control | vin vss en demand trip ready limit on run_off | Static CMOS without a latch: run_off is no trip, limit or low en; on is ready, run_off and (demand or held), held set by on and demand, kept by on through a slow keeper, emptied while ready is low |
 | bias | vin vss ibias en ib_cmp ib_sns ib_off bias_ok | NMOS diode, strong-inversion mirrors, bias_ok current comparison |
-| level_shifter | vccd vin vss a y | Cross-coupled shifter whose output is held low while VCCD is absent |
+| level_shifter | vccd vin vss a y | Cross-coupled shifter whose output is held low while VCCD is absent (en and trim_peak3..0) |
 
 The design departs from the architecture's block table in these places:
 - The control is not a set-reset latch. The latch was flipped by retried simulator time steps
   even with level-held set and reset, so the state now lives on the timer ramps and on held.
   The on-time limit timer runs from the switch gate, and the off-time timer from run_off.
-- The divider has a vin port, which supplies its range inverter and its tap clamp. Its trim
+- The divider has vin, vccd and en ports. VCCD drives its trim and range switches straight from
+  the pins, which sit below 0.12 V, so five level shifters are saved, and with VCCD absent the
+  pins read as code 0 in the 6 V range. en (the VIN-domain enable) opens the string at its ground
+  end, so the divider draws no current in shutdown. vin feeds the clamps of the tap. Its trim
   ladders are res_high_po, whose kit model is linear, because short res_xhigh_po segments led
   ngspice to false solutions.
 - The power switch is two instances of 1000 um because the kit's nfet_g5v0d10v5 model has no bin
-  above 1010 um. Ron is 1.05 ohm, set by the drift region rather than the gate drive.
+  above 1010 um. It is drawn at L 0.65, because at L 0.5 its leakage from LX at 85 C with the
+  fast process took the shutdown current past 0.1 uA. Ron is 1.29 ohm to 1.36 ohm (schematic and
+  extracted alike, signoff run of signoff/power_switch.toml).
 - ib_sns is 6.25 uA, four units of the sense amplifier's trip legs, into a reference diode of
   four units. One unit took 8 us to settle the legs' bias after enable, longer than the first
   off-time, so the first pulse ended with blanking. It costs 4.7 uA of quiescent current.
