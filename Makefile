@@ -79,7 +79,7 @@ review: netlist merged
 
 # each block's shortest bench at the crossing corners of runs/crossings.toml, outside CI
 CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_low_vin,ss_cold_rc_low,ff_hot_rc_high
-CROSSING_BENCHES := level_shifter bias divider comparator monoflop sense_delay start
+CROSSING_BENCHES := level_shifter bias divider comparator monoflop limit_timer sense_delay start
 
 crossings: netlist merged
 	@status=0; for bench in $(CROSSING_BENCHES); do \

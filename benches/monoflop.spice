@@ -1,16 +1,13 @@
-* monoflop: off-time on the bias sink, on-time limit on the resistor
+* monoflop: off-time on the bias sink
 
 * SUPPLY AND BIAS SINK
 vvdd vdd 0 {vdd}
 vsupa vin_off vdd 0
-vsupb vin_max vdd 0
 iref vdd nbias 1u
 xmbias nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsink ib_off nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrmax ib_max 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=420
-* wire loads of the ib nets at the top level
+* wire load of the ib net at the top level
 cwoff ib_off 0 50f
-cwmax ib_max 0 50f
 
 * VREF
 vref refsrc 0 1.2
@@ -22,11 +19,9 @@ vrun runsrc 0 pulse(0 {vdd} 2u 5n 5n 9u 12u)
 rrun runsrc run 1k
 
 xoff vin_off 0 run ib_off vref done_off monoflop
-xmax vin_max 0 run ib_max vref done_max monoflop
 cdoneoff done_off 0 10f
-cdonemax done_max 0 10f
 
-.save v(run) v(done_off) v(done_max) v(vdd) i(vsupa) i(vsupb) i(xrmax.r0) v(ib_max)
+.save v(run) v(done_off) v(vdd) i(vsupa)
 .options method=gear
 .tran 5n 38u 0 20n
 
@@ -37,11 +32,8 @@ let vhalf = v(vdd)[0] / 2
 * third pulse, run rises at 26 us
 meas tran trun when v(run)=$&vhalf rise=3
 meas tran tdoff when v(done_off)=$&vhalf rise=3
-meas tran tdmax when v(done_max)=$&vhalf rise=3
 let toff = (tdoff - trun) * 1e6
-let tmax = (tdmax - trun) * 1e6
 echo "toff_us = $&toff"
-echo "tmax_us = $&tmax"
 
 * first pulse
 meas tran trun1 when v(run)=$&vhalf rise=1
@@ -58,11 +50,9 @@ echo "done_fall_ns = $&tdonefall"
 
 * supply current, done and idle
 meas tran ioffd avg i(vsupa) from=33u to=34.8u
-meas tran imaxd avg i(vsupb) from=33u to=34.8u
 meas tran ioffi avg i(vsupa) from=36u to=37.8u
-meas tran imaxi avg i(vsupb) from=36u to=37.8u
-let idone = -1e9 * ((ioffd lt imaxd) * ioffd + (ioffd ge imaxd) * imaxd)
-let iidle = -1e9 * ((ioffi lt imaxi) * ioffi + (ioffi ge imaxi) * imaxi)
+let idone = -1e9 * ioffd
+let iidle = -1e9 * ioffi
 echo "idone_na = $&idone"
 echo "iidle_na = $&iidle"
 .endc

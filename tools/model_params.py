@@ -284,7 +284,7 @@ def corner_parameters(folder, header, netlist, conditions):
     clx = runner.run("lx_cap", ["clx_pf"])["clx_pf"] * 1e-12
 
     # timers
-    tonmax = runner.run("monoflop", ["tmax_us"])["tmax_us"] * 1e-6
+    tonmax = runner.run("limit_timer", ["tmax_us"])["tmax_us"] * 1e-6
     vhyst = runner.run("comparator", ["hyst_mv"])["hyst_mv"] * 1e-3
 
     # divider

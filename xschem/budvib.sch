@@ -127,12 +127,11 @@ C {lab_pin.sym} 700 0 0 0 {name=l122 lab=run_off}
 C {lab_pin.sym} 700 20 0 0 {name=l123 lab=ib_off}
 C {lab_pin.sym} 700 40 0 0 {name=l124 lab=vref}
 C {lab_pin.sym} 900 -40 0 1 {name=l125 lab=ready}
-C {monoflop.sym} 800 200 0 0 {name=xmax}
+C {limit_timer.sym} 800 200 0 0 {name=xmax}
 C {lab_pin.sym} 700 160 0 0 {name=l127 lab=vin}
 C {lab_pin.sym} 700 180 0 0 {name=l128 lab=vss}
 C {lab_pin.sym} 700 200 0 0 {name=l129 lab=gate}
 C {lab_pin.sym} 700 220 0 0 {name=l130 lab=ib_max}
-C {lab_pin.sym} 700 240 0 0 {name=l131 lab=vref}
 C {lab_pin.sym} 900 160 0 1 {name=l132 lab=limit}
 C {gate_driver.sym} 1400 -1200 0 0 {name=xdriver}
 C {lab_pin.sym} 1300 -1220 0 0 {name=l134 lab=vin}
