@@ -21,8 +21,9 @@ We built the loop without a latch. The gate is on while the off-time timer is re
 asserted (trip, the on-time limit or a low enable) and either the comparator asks for a pulse or
 the pulse has already started (held). The state lives on the timer ramps and on held's 2 pF,
 which only the comparator's demand can set quickly, and the whole-IP runs agree pulse by pulse
-with a rerun at reltol 1e-4 at every corner (``make reference``). An on-time limit of 1.8 us to
-5.5 us ends a pulse whose trip never comes, for example when the bias current is lost.
+with a rerun at reltol 1e-4 at every corner (``make reference``). An on-time limit of 1.9 us to
+3.5 us over the supply, temperature and process ranges ends a pulse whose trip never comes, for
+example when the bias current is lost.
 
 The controller runs from VIN on g5v0d10v5 devices. The pin logic (en, range, the trim codes) is
 at VCCD and crosses into the VIN domain through level shifters that hold their outputs low while
@@ -244,11 +245,11 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - 2.35 us
      - transistors, CI off_time (limit 1.6 us)
    * - On-time limit
-     - monoflop bench
-     - 1.84 us
-     - 2.91 us
-     - 5.54 us
-     - schematic, CI monoflop (limits 1.3 us to 6 us)
+     - limit_timer bench
+     - 2.08 us
+     - 2.63 us
+     - 3.16 us
+     - schematic, sim limit_timer on 3ff80d8 (limits 1.3 us to 6 us)
    * - Switch on-resistance
      - gate at VIN, 50 mA
      - 1.04 ohm
@@ -283,7 +284,8 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
 The trip current of a first pulse after idle is about 51 mA at every corner (the static trip plus
 the sense delay at VIN/L), and the peak search's mean error holds it within the limits above after
 trim. The sense delay's largest figure at a crossing of the ranges is 39.2 ns (ff, 4.2 V, 85 C,
-high passives, sim), and the monoflop there draws 23.1 nA once done, against 20 nA at tt.
+high passives, sim), and the off-time monoflop there draws 3.1 nA once done (sim on 3ff80d8),
+against the 20 nA that its row sets at tt.
 
 Trim procedure
 --------------
