@@ -249,6 +249,14 @@ kit MOS carries rbodymod 1 and source and drain resistances, so each of the 390 
 up to five internal nodes. No option found reaches the target, and a design with far fewer
 transistors would be needed to meet it; the miss stays listed.
 
+The on-time limit timer, a second monoflop of 47 devices, was then replaced by a timer of 11
+transistors and a MIM capacitor (limit_timer). The regulation deck at tt (six pulses), run as
+scratch copies of 3ff80d8 and of the version before it side by side, two at a time in five pairs,
+gave 8.4% fewer circuit equations (2,080 against 2,270), 3.3% fewer Newton iterations and 2.5%
+fewer time points. ngspice's total analysis time was 0.88 of the old one's in the median pair and
+0.76 to 1.06 over the five, as the load of the machine changed. That is about what 35 fewer
+devices of some 415 predict, and the target still needs more.
+
 make test above its cost target (open)
 --------------------------------------
 
