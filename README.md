@@ -14,7 +14,8 @@ VIN.
  IP:              power_switch     divider ── vfb ──▶ comparator ◀── vref
                    │ lx, sns ▲ gate                      │ demand
                    ▼         │                           ▼
-                sense_amp  gate_driver ◀── on ──── control ◀── ready, limit ── monoflop x2
+                sense_amp  gate_driver ◀── on ──── control ◀── ready ── monoflop (off-time)
+                                                       ◀── limit ── limit_timer (on-time)
                    │ trip                          ▲
                    └───────────────────────────────┘
  pins:  en, trim_peak[4] ── level_shifter x5 ──▶ (VIN domain)
@@ -95,8 +96,8 @@ Rows of the project's own, all met in the CI run of this version:
 
 The planted faults are caught in CI. tests/faults/divider_bit0_range.patch (bit 0 of the 9 V
 trim ladder switched by the wrong range signal) fails divider_step_ratio.
-tests/faults/monoflop_ramp_quarter.patch (the timers' ramp capacitor drawn at a quarter of its
-area) moves the model's off-time to 0.70 us to 0.79 us and fails off_time at every corner
+tests/faults/monoflop_ramp_quarter.patch (the off-time timer's ramp capacitor drawn at a quarter
+of its area) moves the model's off-time to 0.70 us to 0.79 us and fails off_time at every corner
 (sim). tests/faults/sense_source_strap.patch, in the layout, fails LVS of the power switch.
 BUDVIB has no clocked logic, so it has no logic fault. The monoflop draws
 74 nA once done at ss_cold (sim), above the 20 nA that its row asks at tt, because the ramp takes
@@ -195,7 +196,7 @@ whole-IP transient in regulation at 9 V and 100 uA, started just below the setpo
 | ron | power_switch bench, Ron at 50 mA |
 | ipk, tsense | sense_delay bench, static trip at code 8 and delay of a pulse after 100 us of idle |
 | toff, tgate | off_time bench, whole IP (tgate from trip to the gate's fall) |
-| tonmax | monoflop bench, the on-time limit |
+| tonmax | limit_timer bench, the on-time limit |
 | iq, p_aux | quiescent bench, vin pin current, and VCCD and IBIAS power |
 | qpulse | off_time bench, vin pin charge a pulse beyond iq |
 | clx | lx_cap bench, LX swept from VIN to 9 V with the switch off |
@@ -277,7 +278,8 @@ ground even as a subcircuit port.
 | power_switch | lx sns gate vss | 100 fingers of W 20 L 0.65 (two instances of 1000 um, the model's width limit) and a W 2 sense finger |
 | sense_amp | vin vss lx sns gate en ib trim3..0 trip armed | Isolation pair, common-gate pair of W 72 L 3, reference diode of four units on 6.25 uA, two trimmed legs of 1.5625 uA units (W 2.5 L 7.5, m with mult), charge dummies on the leg bias, diode current detector, low-threshold and hysteretic inverters, 60 ns blanking (armed) |
 | comparator | vin vss inp inn ib en out | NMOS pair with cascodes, clamped first stage, steered hysteresis, output stage |
-| monoflop | vin vss run ib vref done | MIM ramp on a mirror of ib, emptied within 1 ns while run is low; done is the ramp above vref (comparator) and above an empty threshold; the ramp is held at VIN once full, with no current |
+| monoflop | vin vss run ib vref done | Off-time timer: MIM ramp on a mirror of ib, emptied within 1 ns while run is low; done is the ramp above vref (comparator) and above an empty threshold; the ramp is held at VIN once full, with no current |
+| limit_timer | vin vss gate ib limit | On-time limit: MIM ramp held at VIN while the gate is low and discharged through the res_xhigh_po resistor on ib while it is high, threshold near 0.4 VIN and two inverters to limit; 11 transistors, no latch |
 | gate_driver | vin vss in gate | Four inverters with a taper of 4 |
 | divider | vout vin vccd vss en range trim3..0 vfb | 9 Mohm res_xhigh_po string, one binary res_high_po trim ladder for each range with its switches on the VCCD pins, the 9 V ladder at the ground end of both ranges, an en switch that opens the string in shutdown, off-transistor clamps on the res_xhigh_po nodes |
 | control | vin vss en demand trip ready limit on run_off | Static CMOS without a latch: run_off is no trip, limit or low en; on is ready, run_off and (demand or held), held set by on and demand, kept by on through a slow keeper, emptied while ready is low |
@@ -319,26 +321,22 @@ at each corner's own supplies. Figures are in the order of the corners in the he
 | divider | divider_step_ratio (0.95 to 1.05) | 1.0026 | 1.0010 | 1.0035 | 0.9973 |
 | comparator | comparator_kick (at most 0.5 mV) | 0.126 mV | 0.129 mV | 0.126 mV | 0.149 mV |
 | comparator | comparator_hysteresis (at most 2 mV) | 0.70 mV | 1.66 mV | 0.70 mV | 1.65 mV |
-| monoflop | on_time_limit (1.3 us to 6 us) | 4.47 us | 3.30 us | 3.52 us | 2.93 us |
-| monoflop | monoflop_done_current (at most 20 nA) | 0.50 nA | 1.97 nA | 0.47 nA | 23.1 nA, missed |
+| limit_timer | on_time_limit (1.3 us to 6 us) | 2.46 us | 1.95 us | 1.87 us | 3.50 us |
+| monoflop | monoflop_done_current (at most 20 nA) | 0.45 nA | 1.95 nA | 0.45 nA | 3.10 nA |
 | start | start_low_vccd (at most 10 us) | 5.16 us | 4.64 us | 5.02 us | 5.05 us |
 | start | start_crossing, own supplies (at most 10 us) | 5.05 us | 4.44 us | 5.02 us | 5.07 us |
 | sense_delay | sense_delay, extracted core (at most 40 ns) | 32.0 ns | 35.0 ns | 32.2 ns | 39.2 ns |
 
-Every row that ran is met but one. The monoflop draws 23.1 nA once done with the fast process,
-4.2 V, 85 C and high passives, against the 20 nA of its row, which CI holds at tt (0.68 nA). A
-probe of that run (scratch deck, this version) shows the cause: the on-time limit's ramp reaches
-its full threshold 6.8 us after run rises, 0.2 us before the bench's window opens, so the window
-catches the keeper's last charge; over the last 0.8 us of the window the timer draws 3.1 nA, and
-the off-time timer 3.1 nA throughout. A stack of two devices in place of the 8 um device that
-empties the ramp was tried and left the figure where it was, so that device is not the cause,
-as an earlier version of this page said. The case is listed in signoff/pending. The closest
-margins among the rows met are the sense delay and bias_ok_threshold (0.232 uA against 0.2 uA),
-both with the fast process, 4.2 V and high passives. The divider and monoflop rows ran on the final blocks, and the
+Every row that ran is met. The limit_timer and monoflop rows ran on 3ff80d8, where the on-time
+limit has a timer of its own (limit_timer) and the monoflop is the off-time timer alone. The
+monoflop drew 23.1 nA once done at ff, 4.2 V, 85 C with high passives while it served as the
+on-time limit too, because that instance's ramp reached its full threshold just before the
+bench's window opened; the off-time instance alone draws 3.10 nA there. The divider row ran on
+the divider before its switches moved to the VCCD pins (not rerun at the crossings), and the
 level shifter, bias and comparator rows on blocks that have not changed since. The start and
-sense_delay rows were rerun on this version (extracted core, the final control), and the sense
-delay at ff, 4.2 V, 85 C with high passives is 39.2 ns, 0.8 ns under the 40 ns that the
-specification sets at ss_cold.
+sense_delay rows ran on 51e6ac6, with the switch at L 0.5. The closest margins among the rows
+met are the sense delay and bias_ok_threshold (0.232 uA against 0.2 uA), both with the fast
+process, 4.2 V and high passives.
 
 ## Soundness and cost of the whole-IP runs
 
