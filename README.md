@@ -45,41 +45,44 @@ Transistor figures are from simulations of the extracted power switch and sense 
 (Magic, capacitance only, parallel devices merged) with every other block as a schematic; model
 figures are marked. signoff labels every whole-IP row "schematic", because the other blocks are
 not drawn (listed as layout_row_label). "CI" is the `signoff run` of `bash .ci/run` on a fresh
-clone of 51e6ac6, whose later commits change only README, doc/ (text and PNGs) and
-signoff/pending (32 minutes on an 8-core machine, SIGNOFF PASS for budvib). "sim" is
-`signoff sim signoff/budvib.toml BENCH --corner C` on the same sources. Converter figures are at
-9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give the range over their five
-samples.
+clone of cef5623 (SIGNOFF PASS for budvib, power_switch and sense_amp, 42.5 minutes on an 8-core
+machine); that run then stopped at the pulse count, which cef5623 could not read for the model
+bench, and the count is fixed in the next commit. Later commits change only tools/pulse_count.py
+with its test, README, doc/ and signoff/pending. "sim" is `signoff sim signoff/budvib.toml BENCH
+--corner C` on the same sources. Converter figures are at 9 V and 100 uA with nominal codes and
+no mismatch. Mismatch rows give the range over their five samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| main_tt, main_corners (VOUT error) | within 6% | +0.058% | +0.319% | -0.215% | CI, converter |
-| eff_tt, eff_corners | 65% (tt), 55% | 87.0% | 86.7% | 78.7% | CI, converter |
-| startup_time | at most 1.5 ms | 0.28 ms | 0.48 ms | 0.19 ms | CI, converter |
-| startup_overshoot | under 5% | 0.20% | 0.10% | 0.23% | CI, converter |
-| switch_drain (LX peak) | at most 10.5 V | 9.46 V | 9.58 V | 9.36 V | CI, converter |
+| main_tt, main_corners (VOUT error) | within 6% | +0.060% | +0.323% | -0.213% | CI, converter |
+| eff_tt, eff_corners | 65% (tt), 55% | 86.8% | 86.5% | 78.7% | CI, converter |
+| startup_time | at most 1.5 ms | 0.27 ms | 0.48 ms | 0.18 ms | CI, converter |
+| startup_overshoot | under 5% | 0.18% | 0.10% | 0.23% | CI, converter |
+| switch_drain (LX peak) | at most 10.5 V | 9.47 V | 9.57 V | 9.36 V | CI, converter |
 | iq | at most 40 uA (tt) | 12.1 uA |  |  | CI, quiescent |
-| off_time | at least 1.6 us | 2.18 us | 2.35 us | 1.98 us | CI, off_time |
-| sense_delay (extracted core) | at most 40 ns (ss_cold) |  | 31.9 ns |  | CI, sense_delay |
-| ipk_trimmed (peak after trim, 5 samples, extracted core) | within 20% | -2.23% to -0.78% | -4.43% to -1.38% | +0.85% to +3.14% | CI, peak |
-| vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.09% to +0.74% | +0.19% to +1.04% | -0.38% to +0.45% | CI, trim |
-| vout_trimmed (same runs) | within 2% | -0.27% to +0.43% | +0.01% to +0.79% | -0.58% to +0.10% | CI, trim |
-| model_agreement (model minus transistors, 100 uA) | within 3 points | -0.71 | -1.36 | -0.48 | CI, model |
-| ripple (stretch) | under 50 mV | 23.0 mV | | | CI, converter |
+| off_time | at least 1.6 us | 2.19 us | 2.35 us | 1.98 us | CI, off_time |
+| sense_delay (extracted core) | at most 40 ns (ss_cold) |  | 30.3 ns |  | CI, sense_delay |
+| ipk_trimmed (peak after trim, 5 samples, extracted core) | within 20% | -2.08% to -0.18% | -6.06% to -3.84% | -0.40% to +4.39% | CI, peak |
+| vout_untrimmed (both ranges, 10 and 100 uA, 5 samples) | within 6% | -0.04% to +0.78% | +0.24% to +1.10% | -0.32% to +0.49% | CI, trim |
+| vout_trimmed (same runs) | within 2% | -0.27% to +0.50% | -0.14% to +0.80% | -0.32% to +0.49% | CI, trim |
+| model_agreement (model minus transistors, 100 uA) | within 3 points either way | -0.67 | -1.30 | -0.53 | CI, model |
+| ripple (stretch) | under 50 mV | 23.7 mV | | | CI, converter |
 | eff_10u_model (stretch, model) | at least 35% | 59.1% | 62.9% | 32.8%, missed | CI, model |
 
-The model bench's transistor transients gave 86.97%, 86.73% and 78.61% at 100 uA, and the model
-86.26%, 85.37% and 78.14%. At 10 uA and 85 C the board Schottky's reverse current (21 uA) is twice
+The model bench's transistor transients gave 86.92%, 86.57% and 78.68% at 100 uA, and the model
+86.25%, 85.26% and 78.16%. At 10 uA and 85 C the board Schottky's reverse current (21 uA) is twice
 the load, which is why the stretch row misses there; it gates nothing and is listed. The
-converter pulsed at 9.88 kHz at tt, 11.5 kHz at ss_cold and 10.5 kHz at ff_hot, and the ground of
-the IP bounced by 7.9 mV, 6.4 mV and 10.2 mV peak to peak behind its 50 mohm bond. Every gate fall
-of every converter, trim, peak and model transient had its reset input.
+converter pulsed at 9.52 kHz at tt, 11.5 kHz at ss_cold and 9.95 kHz at ff_hot, and the ground of
+the IP bounced by 8.3 mV, 3.2 mV and 8.5 mV peak to peak behind its 50 mohm bond. Every gate fall
+of every converter, trim, peak and model transient had its reset input. Against the CI run of
+51e6ac6 the peak at code 8 is about 2% higher and the efficiency 0.1 to 0.2 points lower, because
+the switch is now drawn at L 0.65 (Ron 1.29 ohm against 1.04 ohm at tt).
 
 Rows of the project's own, all met in the CI run of this version:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| divider_step_ratio (6 V step over 9 V step) | 0.95 to 1.05 | 1.000 | tt |
+| divider_step_ratio (6 V step over 9 V step) | 0.95 to 1.05 | 0.994 | tt |
 | shifter_low_vccd (y high at VIN 4.2 V, VCCD 1.62 V) | at least 3.78 V | 4.20 V | ss_cold |
 | shifter_clamp (y low after VCCD steps off) | at most 1000 ns | 290 ns | ss_cold |
 | bias_ok_threshold (ibias where bias_ok falls) | 0.2 uA to 0.7 uA | 0.36 uA to 0.44 uA | every corner |
@@ -87,21 +90,24 @@ Rows of the project's own, all met in the CI run of this version:
 | comparator_hysteresis (at VFB) | at most 2 mV | 1.14 mV | tt |
 | comparator_divider_kick (on the divider's tap) | at most 0.5 mV | 0.11 mV | tt |
 | comparator_divider_transitions_up, _down | exactly 1 | 1, 1 | tt |
-| on_time_limit | 1.3 us to 6 us | 1.84 us to 5.54 us | every corner |
-| monoflop_done_current | at most 20 nA | 0.68 nA | tt |
+| on_time_limit (limit_timer) | 1.3 us to 6 us | 2.08 us to 3.16 us | every corner |
+| limit_timer_repeat (a pulse 20 ns after a limited one, against a fresh one) | at least -2% | +0.43% to +0.67% | every corner |
+| limit_timer_idle_current (gate low) | at most 20 nA | 1.06 nA | every corner |
+| monoflop_done_current (off-time timer) | at most 20 nA | 0.65 nA | tt |
+| shutdown_current (from the cell, en low, no load, VOUT near VIN) | at most 0.1 uA | 6.7 nA, 3.4 nA, 81 nA | every corner |
 | start_low_vccd (first pulse after en, VIN 4.2 V, VCCD 1.62 V) | at most 10 us | 5.22 us | ss_cold |
 | ibias_loss_gate (gate high after ibias is lost in an on-time) | at most 6 us | 0.55 us | tt, ss_cold |
 | ibias_loss_lx | at most 10.5 V | 5.05 V | tt, ss_cold |
-| divider_start_* (highest divider node at the start) | at most 12 V | 7.27 V | every whole-IP bench, corner and sample |
+| divider_start_* (highest divider node at the start) | at most 12 V | 8.20 V | every whole-IP bench, corner and sample |
 
 The planted faults are caught in CI. tests/faults/divider_bit0_range.patch (bit 0 of the 9 V
 trim ladder switched by the wrong range signal) fails divider_step_ratio.
 tests/faults/monoflop_ramp_quarter.patch (the off-time timer's ramp capacitor drawn at a quarter
 of its area) moves the model's off-time to 0.70 us to 0.79 us and fails off_time at every corner
 (sim). tests/faults/sense_source_strap.patch, in the layout, fails LVS of the power switch.
-BUDVIB has no clocked logic, so it has no logic fault. The monoflop draws
-74 nA once done at ss_cold (sim), above the 20 nA that its row asks at tt, because the ramp takes
-longer there to reach the threshold where the timer switches off.
+BUDVIB has no clocked logic, so it has no logic fault. The monoflop drew
+74 nA once done at ss_cold (sim, 51e6ac6), above the 20 nA that its row asks at tt, because the
+ramp takes longer there to reach the threshold where the timer switches off.
 
 ## Sense path
 
