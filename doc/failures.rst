@@ -249,13 +249,25 @@ kit MOS carries rbodymod 1 and source and drain resistances, so each of the 390 
 up to five internal nodes. No option found reaches the target, and a design with far fewer
 transistors would be needed to meet it; the miss stays listed.
 
-The on-time limit timer, a second monoflop of 47 devices, was then replaced by a timer of 11
-transistors and a MIM capacitor (limit_timer). The regulation deck at tt (six pulses), run as
-scratch copies of 3ff80d8 and of the version before it side by side, two at a time in five pairs,
-gave 8.4% fewer circuit equations (2,080 against 2,270), 3.3% fewer Newton iterations and 2.5%
-fewer time points. ngspice's total analysis time was 0.88 of the old one's in the median pair and
-0.76 to 1.06 over the five, as the load of the machine changed. That is about what 35 fewer
-devices of some 415 predict, and the target still needs more.
+A new target then asked for the CPU of a pulse at 0.6 of 85c4305's, both versions measured by
+``make reference`` side by side on one machine. Three attempts were made:
+
+- The divider's trim and range switches moved to the VCCD pins, which removed five of the ten
+  level shifters, and the divider kept clamps only on its res_xhigh_po nodes (49 devices to 40,
+  90 shifter devices to 45). With the switch at L 0.65 as well, ``make reference`` gave 12.50 s,
+  13.70 s and 12.70 s a pulse at tt, ss_cold and ff_hot against 16.17 s, 17.21 s and 15.78 s for
+  85c4305 beside it, ratios of 0.77, 0.80 and 0.80 (cef5623's parent before the timer merge,
+  every corner agreeing with its reltol 1e-4 rerun).
+- The on-time limit timer, a second monoflop of 47 devices, was replaced by a timer of 11
+  transistors and a MIM capacitor (limit_timer). The regulation deck at tt (six pulses), run as
+  scratch copies of 3ff80d8 and of the version before it side by side in five pairs, gave 8.4%
+  fewer circuit equations, 3.3% fewer Newton iterations and 2.5% fewer time points, and 0.76 to
+  1.06 of the CPU as the load of the machine changed.
+- Device bypass was tried again on the version with the new divider, with the reltol 1e-4 rerun
+  kept without bypass. It saved 15% at tt but gave 20 pulses against the rerun's 19, so it was
+  dropped, as on the first cut.
+
+The version with all of the kept changes is in the README's cost section, with its ratios.
 
 make test above its cost target (open)
 --------------------------------------
