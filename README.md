@@ -237,6 +237,7 @@ static trip). All three checks passed.
     make layout      # the drawn core into build/layout, and make merged for its extracted netlists
     make test        # pytest, signoff run on each configuration, the switching pulses by bench, signoff/pending
     make reference   # whole IP near regulation against a reltol 1e-4 rerun, at each corner
+    make pulses      # switching pulses by bench in the run folders of the last signoff run
     make crossings   # each block's shortest bench at the four crossing corners
     make dr1         # trip current and comparator threshold over 20 mismatch samples
     make trip-codes  # static trip current against trim_peak code at tt
@@ -352,89 +353,59 @@ default truncation-error factor) and again at reltol 1e-4 in the same session, a
 pulse by pulse. The converter, trim and peak measurements also fail on any gate fall that had no
 reset input (trip, limit, en_v or bias_ok) in the 30 ns before it.
 
-`make reference` on this version (extracted core, held set through on and demand), three
-corners at once on this machine with other runs beside them, met at every corner:
+We count the cost of CI in switching pulses, which are the same on every machine, and compare
+CPU only as a ratio of two versions run side by side. `make reference` on 3ea6245's circuits
+(cef5623, the same blocks) and on 85c4305 ran at the same time on one 8-core machine, tt and
+ss_cold while the tail of a CI run was on it, ff_hot after it:
 
-| Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | Time points a pulse |
-|---|---|---|---|---|---|
-| tt | 20 (20) | 0.16% | 51.11 mA to 51.19 mA | 5.6 s | 696 |
-| ss_cold | 25 (25) | 0.16% | 50.13 mA to 51.35 mA | 5.6 s | 709 |
-| ff_hot | 19 (19) | 0.20% | 50.71 mA to 50.93 mA | 5.8 s | 629 |
+| Corner | Pulses (reference) | Largest peak difference | Peaks | CPU a pulse | 85c4305 beside it | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 19 (19) | 0.16% | 52.06 mA to 52.13 mA | 9.03 s | 15.51 s | 0.58 |
+| ss_cold | 25 (25) | 0.12% | 50.20 mA to 51.39 mA | 10.90 s | 16.79 s | 0.65 |
+| ff_hot | 18 (18) | 0.24% | 52.30 mA to 52.44 mA | 10.61 s | 16.45 s | 0.65 |
 
-Every gate fall had its reset input. Two earlier held designs failed here. A held that rose within a few ns through on alone let one 3 ns step at
-tt, and a held kept by a W 0.42 L 4 device one 81 ns step at ff_hot, find on and held high with
-demand low and start a pulse (1.76% and 2.21%, doc/failures.rst), and a held that rose in 25 ns
-at ss_cold had let a burst pulse end by demand. The first pulse after enable used to differ as
-well (46.8 mA against 34.4 mA at tt), because it came while the sense amplifier's leg bias was
-still settling; the reference diode is now four units on 6.25 uA, so the bias settles about 4 us
-after enable.
+Every gate fall had its reset input, and every corner agrees with its rerun. The CPU a pulse
+meets its target of 0.6 of 85c4305's at tt and misses it at ss_cold and ff_hot. The savings come
+from devices that no longer sit in every Newton iteration: five level shifters (the divider's
+switches take VCCD straight from the pins), ten divider clamps and the on-time limit timer
+(47 devices to 12). The three attempts are in doc/failures.rst, and the miss is listed.
 
-The cost a pulse misses its 2.5 s target (5.6 s to 5.8 s in `make reference` on this version),
-and `make` at tt its 12 minutes. A nine-pulse run from 0.5% below 9 V at tt (scratch runs on an
-earlier version with the same blocks but the control) takes about 3,700 Newton iterations a
-pulse at 1.6 ms each, 70% of it in device evaluation: some 390 transistors, each of which the kit
-models with a body-resistance network and source and drain resistances, so up to five internal
-nodes a transistor. Half of a pulse's iterations fall within 30 ns of its rise and of its trip, at
-up to 17 iterations a time point, and the idle wait takes about 10 a point. The trapezoidal rule
-(22% fewer iterations) and device bypass (24% less time) failed the comparison with the reference
-(two pulses more at tt and peaks up to 4% off at ff_hot; a pulse 2% low at tt). chgtol 1e-13,
-trtol 10, itl4 5 or 20, abstol 1e-10, vntol 1e-5, a longer idle step, the hysteresis of the
-comparator and of the sense amplifier switched off, and linear divider resistors each changed
-the iterations by 10% or less, and trtol 10 put a peak 0.4% from the reference. Ideal level
-shifters would save 19% of the time. The target needs a design with far fewer transistors; the
-five attempts are in doc/failures.rst.
-
-The searches therefore save pulses instead. Each untrimmed transient starts 0.6% below VREF over
-the divider's ratio, read at the operating point of the same circuit just before it, and each
-trimmed one half a ripple and 0.3% below the output that the untrimmed result and the code's
-ratio predict; a run that still starts at or above regulation is run once more from 1.5% lower,
-and one that double pulses leave short of its periods once more for twice the periods, after
-which the search's later transients at that setpoint start with the longer stop time. At code 8
-the untrimmed transient is the trimmed one, so the search runs no second transient. A trim run at tt,
-9 V, 100 uA (`make trim-tt`) now needs 16 pulses and 1.6 minutes on its own (0.058% before and
-0.052% after trim). Pausing each transient once its regulation periods were complete saved a few
-pulses more, but was dropped (doc/failures.rst).
+The searches save pulses too. No transient needs a start-up burst. The first transient of a
+sample starts at VREF over the divider's ratio, read after enable with VOUT above the setpoint,
+and the later ones just above the trip level that an earlier transient of the sample measured,
+so their first pulse comes from a threshold crossing. The window takes two whole regulation
+periods when they agree on VOUT at their starts (0.05%), on their mean (0.01%) and on their peaks
+(0.5%), and three from one trip level otherwise. A record that falls short runs once more with
+wider bands. DR-5 (two starting charges, `make review`) agreed within 0.0001% on df78863, the
+search code before the divider's ratio moved after enable; it was not rerun since.
 
 ## CI time
 
-The CI run of 51e6ac6 (`bash .ci/run` on a fresh clone, on an 8-core machine, eight simulations
-at a time with one ngspice thread each) took 32 minutes, and `time` counted 200 minutes of user
-CPU for the whole of `make test`. The times a run below are from the file times of each run
-folder in that run, and the core-minutes add them up.
+`bash .ci/run` on a fresh clone of CIREF, on this 8-core machine (eight simulations at a time,
+one ngspice thread each), with an empty HOME:
 
-| Run | Runs | Time a run | Core-minutes |
-|---|---|---|---|
-| converter (125 to 213 pulses from enable) | 3 | 8.4 min (ff_hot), 10.7 min (tt), 19.1 min (ss_cold) | 38 |
-| trim (one to three transients, 7 to 27 pulses in all) | 60 | 0.6 min to 3.2 min | 124 |
-| peak (one to three transients, 9 to 28 pulses) | 15 | 1.1 min to 3.4 min | 35 |
-| model (block runs, model, one transient of 8 or 9 pulses) | 3 | 2.8 min to 3.1 min | 9 |
-| off_time, comparator_divider, start, quiescent, ibias_loss | 10 | 0.2 min to 1.1 min | 5 |
-| the block benches (level_shifter, bias, divider, comparator, monoflop, sense_delay) | 13 | under 0.1 min to 0.6 min | 1 |
-| planted faults (divider, and off_time at three corners) | 4 | 0.1 min to 1.5 min | 4 |
-| signoff/power_switch.toml and signoff/sense_amp.toml (DRC, LVS, extraction, their rows, the layout fault) | 2 | under 0.5 min and 2.1 min | 3 |
-| pytest, netlist, layout, extraction and model build | | | 1 |
-| all of `make test` | | | 220 |
+| Figure | This version | 85c4305 |
+|---|---|---|
+| Wall time | CIWALL | 75 min 50 s |
+| User CPU of `make test` | CIUSER | 526 min |
+| Two-core estimate (user CPU over two) | CITWO | 263 min |
+| Switching pulses | CIPULSES | 1,940 |
 
-A second CI run, of c392e5a (the same code with later docs), gave every figure identical but took
-37.5 minutes, 260 minutes of user CPU and 253 core-minutes by the run folders (converter 57, trim
-145, peak 38), so the same work varies by about 20% from run to run on this machine. A third,
-of 84baa26 (the plots script's corner list taken from the sweep's, outside CI), passed in 38.3
-minutes with 263 minutes of user CPU and 256 core-minutes by the run folders. Either is
-more than the 150 core-minutes that `make test` is given, and a CI machine with two cores would
-need 110 to 130 minutes, at or past the 120-minute cut. The trim rows take most of it: 1,130
-switching pulses at about 6.6 s of one core a pulse with eight simulations sharing the machine.
-The miss is listed in signoff/pending, with `make` at tt, which took 15.0 minutes on this
-version with two review simulations beside it (its converter run took 10.7 minutes in the CI
-run, by the run folder's file times). Earlier full runs took 422
-core-minutes (cad706a, most 6 V searches ran a transient twice for double pulses), 333 and 353.
-This run took less, because a search at code 8 reuses its untrimmed transient as the trimmed one
-(24 of the 60 trim searches and 4 of the 15 peak searches), and no transient had to be run
-again (none started above regulation or ended short of its periods).
+The switching pulses by bench, from the run folders (`make pulses`, tools/pulse_count.py):
+
+CIPULSETABLE
+
+The two-core estimate misses its 100 minutes by CIOVER. The converter runs from enable are the
+largest single cost (about a third of the CPU): their start-up spends 120 to 200 pulses in
+continuous conduction while VOUT is low, and the start-up rows need them. The rest of the miss is
+the CPU a pulse at ss_cold and ff_hot, 0.65 of 85c4305's against the 0.6 targeted. On this
+machine a pulse costs about three times what it did on the machine of the earlier CI records
+(15.5 s against 5.6 s at tt for 85c4305 in `make reference`).
 
 ## Status
 
 signoff/pending lists every row and part that is not met or not built, with its reason. `make
 test` ends with SIGNOFF PASS for budvib, power_switch and sense_amp. The items still open are
-the project's own: the cost of a pulse, of `make test` and of `make` at tt, the row labels of the
-extracted core, the open vout connection (a listed miss), the monoflop's done current at one
-crossing, and the stretch row eff_10u_model at ff_hot.
+the project's own: the CPU a pulse at ss_cold and ff_hot, the two-core estimate of `make test`,
+the row labels of the extracted core, the open vout connection (a listed miss) and the stretch
+row eff_10u_model at ff_hot.
