@@ -137,7 +137,7 @@ Minimum and maximum are over the three corners and, where a row has them, its fi
 samples at each corner; typical is tt with no mismatch. Unless a line says otherwise the
 conditions are 9 V range, 100 uA, nominal codes. "Transistors" means the extracted power switch
 and sense amplifier (Magic, capacitance only) with every other block as a schematic. CI is the
-``signoff run`` of the CI run of 51e6ac6; sim is ``signoff sim`` on the same sources.
+``signoff run`` of the CI run of cef5623; sim is ``signoff sim`` on the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -151,45 +151,45 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - Source and run
    * - Output error before trim
      - 6 V and 9 V, 10 uA and 100 uA, 5 samples
-     - -0.38%
+     - -0.32%
      -
-     - +1.04%
+     - +1.10%
      - transistors, CI trim (limit ±6%)
    * - Output error after trim
      - same runs, code from the typical measurement
-     - -0.58%
+     - -0.32%
      -
-     - +0.79%
+     - +0.80%
      - transistors, CI trim (limit ±2%)
    * - Output error, nominal codes
      - no mismatch
-     - -0.22%
+     - -0.21%
      - +0.06%
      - +0.32%
      - transistors, CI converter
    * - Peak current after trim, against 50 mA
      - 5 samples
-     - -4.4%
+     - -6.1%
      -
-     - +3.1%
+     - +4.4%
      - transistors, CI peak (limit ±20%)
    * - Static trip current, code 8
      - sense_delay bench
-     - 47.7 mA
-     - 48.8 mA
-     - 49.7 mA
+     - 49.4 mA
+     - 49.8 mA
+     - 49.9 mA
      - transistors, model bench's block runs, CI
    * - Current-sense delay
      - first pulse after 100 us of idle
-     - 31.9 ns
-     - 33.8 ns
-     - 37.6 ns
+     - 30.3 ns
+     - 33.4 ns
+     - 38.3 ns
      - transistors, model bench's block runs, CI (limit 40 ns at ss_cold)
    * - Efficiency
      - VIN 3.6 V (typ), every corner
      - 78.7%
-     - 87.0%
-     - 87.0%
+     - 86.8%
+     - 86.8%
      - transistors, CI converter (limits 65% typ, 55%)
    * - Efficiency at 10 uA
      -
@@ -199,9 +199,9 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - model, CI model (stretch 35%)
    * - Model against transistors
      - efficiency at 100 uA, model minus transistors
-     - -1.36 points
-     - -0.71 points
-     - -0.48 points
+     - -1.30 points
+     - -0.67 points
+     - -0.53 points
      - CI model (limit ±3 points)
    * - Quiescent current (vin pin and IBIAS)
      - enabled, idle
@@ -211,44 +211,44 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - transistors, CI quiescent (limit 40 uA)
    * - Shutdown current from the cell
      - en low, no load, VOUT settled near VIN
-     - 3.7 nA
-     - 8.1 nA
-     - 145 nA
-     - transistors, sim shutdown on 6dcfa0c (limit 0.1 uA, missed at ff_hot)
+     - 3.4 nA
+     - 6.7 nA
+     - 81 nA
+     - transistors, CI shutdown (limit 0.1 uA)
    * - Start-up to 90% of 9 V
      - from enable
-     - 0.19 ms
-     - 0.28 ms
+     - 0.18 ms
+     - 0.27 ms
      - 0.48 ms
      - transistors, CI converter (limit 1.5 ms)
    * - Start-up overshoot
      -
      - 0.10%
-     - 0.20%
+     - 0.18%
      - 0.23%
      - transistors, CI converter (limit 5%)
    * - Output ripple
      -
      - 19.2 mV
-     - 23.0 mV
-     - 26.2 mV
+     - 23.7 mV
+     - 27.5 mV
      - transistors, CI converter (stretch 50 mV at tt)
    * - Pulse rate
      -
-     - 9.9 kHz
-     - 9.9 kHz
+     - 9.5 kHz
+     - 9.5 kHz
      - 11.5 kHz
      - transistors, CI converter
    * - LX peak
      - start-up and regulation
      - 9.36 V
-     - 9.46 V
-     - 9.58 V
+     - 9.47 V
+     - 9.57 V
      - transistors, CI converter (limit 10.5 V)
    * - Off-time
      -
      - 1.98 us
-     - 2.18 us
+     - 2.19 us
      - 2.35 us
      - transistors, CI off_time (limit 1.6 us)
    * - On-time limit
@@ -256,18 +256,18 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - 2.08 us
      - 2.63 us
      - 3.16 us
-     - schematic, sim limit_timer on 3ff80d8 (limits 1.3 us to 6 us)
+     - transistors, CI limit_timer (limits 1.3 us to 6 us)
    * - Switch on-resistance
      - gate at VIN, 50 mA
-     - 1.04 ohm
-     - 1.04 ohm
-     - 1.11 ohm
+     - 1.29 ohm
+     - 1.29 ohm
+     - 1.36 ohm
      - extracted, CI power_switch (limit 1.5 ohm)
    * - Sense ratio
      - both drains at 50 mV
-     - 985
-     - 1007
-     - 1032
+     - 1013
+     - 1024
+     - 1031
      - extracted, CI power_switch (900 to 1100)
    * - First pulse after enable
      - VIN 4.2 V, VCCD 1.62 V, ss_cold
@@ -290,8 +290,9 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
 
 The trip current of a first pulse after idle is about 51 mA at every corner (the static trip plus
 the sense delay at VIN/L), and the peak search's mean error holds it within the limits above after
-trim. The sense delay's largest figure at a crossing of the ranges is 39.2 ns (ff, 4.2 V, 85 C,
-high passives, sim), and the off-time monoflop there draws 3.1 nA once done (sim on 3ff80d8),
+trim. The sense delay's largest figure at a crossing of the ranges was 39.2 ns (ff, 4.2 V, 85 C,
+high passives, sim on 51e6ac6 with the switch at L 0.5), and the off-time monoflop there draws
+3.1 nA once done (sim on 3ff80d8),
 against the 20 nA that its row sets at tt.
 
 Trim procedure
