@@ -28,7 +28,11 @@ example when the bias current is lost.
 The controller runs from VIN on g5v0d10v5 devices. The pin logic is at VCCD. en and trim_peak
 cross into the VIN domain through level shifters that hold their outputs low while VCCD is
 absent, and range and trim_vout drive the divider's switches directly, all of which sit below
-0.12 V. While en is low the divider is open and draws no current. The bias current (1 uA into ibias) sets the comparator, the sense amplifier and
+0.12 V. While en is low the divider is open and draws no current. In shutdown the cell feeds
+only leakage: the off power switch from LX (most of it, 81 nA at 85 C with the fast process) and
+the vin pin. After a shutdown from 9 V the lower divider nodes sit a junction drop above VIN and
+bleed what VOUT holds into VIN until VOUT falls to it; that current comes from the output
+capacitor, not from the cell. The bias current (1 uA into ibias) sets the comparator, the sense amplifier and
 the off-time, and bias_ok holds the converter off when it is lost.
 
 The power switch and the sense amplifier are drawn in Magic (layout/), and every whole-IP figure

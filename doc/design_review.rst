@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, and a second review of the plan added one case
 (R2-1). A review of the first cut, read as netlists and run in short transients, added R3-1 to
-R3-6. The fix of R3-1 changes the architecture: the control is no longer a set-reset latch, and
+R3-6, and a review of the signed-off design's cost and model added R4-1 to R4-4. The fix of R3-1 changes the architecture: the control is no longer a set-reset latch, and
 the monoflop no longer has a done latch. Each row gives the failing case, how serious it is, the fix that went into the design or
 the reason there is none, the test or run that covers it, and what that run showed. "Not run
 yet" means the run exists only as a plan.
@@ -264,6 +264,28 @@ yet" means the run exists only as a plan.
        1.551 uA a unit (bias bench, sim, this version; 1.557, 1.564 and 1.551 uA with the one-unit
        mirror). sense_delay at tt: 50.0 mA at trip with code 8 (one-unit diode). The peak bench at tt (CI, five samples, regulation pulses from idle,
        code 8): 49.6 mA to 52.0 mA before trim.
+   * - R4-1
+     - CI no longer fit every machine it may run on. ``bash .ci/run`` on a fresh clone of 85c4305
+       took 75 min 50 s on an 8-core machine with 526 minutes of user CPU, so a two-core machine
+       would need about 263 minutes against the 120-minute cut. ``make test`` held 1,940
+       switching pulses (trim 1,130, converter 491, peak 293, model 26). Every device is
+       evaluated at every Newton iteration, and the ten level shifters and the divider, idle
+       during a pulse, cost about half of one. With en low the divider also stayed across VOUT
+       and drew VOUT over 9 Mohm from the cell (0.40 uA at tt) for as long as the part was off.
+     - High
+     - The divider's trim and range switches take VCCD straight from the pins (five level
+       shifters fewer), clamps sit only on its res_xhigh_po nodes, and a switch driven by en_v
+       opens the string in shutdown. The on-time limit has a timer of 12 devices in place of a
+       47-device monoflop. The power switch is drawn at L 0.65, because its leakage at L 0.5
+       took the shutdown current to 0.145 uA at ff_hot. The searches start at the trip level and
+       take two agreeing regulation periods. ``make`` is a six-pulse run in regulation at tt.
+     - ``make reference`` on this version and on 85c4305 side by side; the switching pulses of
+       ``make test`` counted from its run folders (tools/pulse_count.py); ``time make test`` in
+       ``bash .ci/run`` on a fresh clone; row shutdown_current (shutdown bench, every corner);
+       ``make`` timed on a fresh clone.
+     - CPU a pulse 0.58, 0.65 and 0.65 of 85c4305's at tt, ss_cold and ff_hot (target 0.6, met
+       at tt, listed), every corner agreeing with its reltol 1e-4 rerun. RFOURONE Shutdown current 6.7 nA,
+       3.4 nA and 81 nA from the cell (CI, limit 0.1 uA). ``make`` answers in 1 min 41 s.
    * - R4-2
      - The model took 0.5·clx·(VOUT+VD)² from the inductor at every turn-off and gave none of it
        back. LX is charged with the cell in series, and the ring after demagnetisation returns
