@@ -284,7 +284,7 @@ yet" means the run exists only as a plan.
        ``bash .ci/run`` on a fresh clone; row shutdown_current (shutdown bench, every corner);
        ``make`` timed on a fresh clone.
      - CPU a pulse 0.58, 0.65 and 0.65 of 85c4305's at tt, ss_cold and ff_hot (target 0.6, met
-       at tt, listed), every corner agreeing with its reltol 1e-4 rerun. RFOURONE Shutdown current 6.7 nA,
+       at tt, listed), every corner agreeing with its reltol 1e-4 rerun. ``make test`` on a fresh clone of 3ea6245: 40 min 44 s on 8 cores, 240 min 36 s of user CPU, a two-core estimate of 120 minutes against 100 (listed), 1,288 switching pulses against the 1,400 targeted (trim 511, converter 480, peak 149). Shutdown current 6.7 nA,
        3.4 nA and 81 nA from the cell (CI, limit 0.1 uA). ``make`` answers in 1 min 41 s.
    * - R4-2
      - The model took 0.5·clx·(VOUT+VD)² from the inductor at every turn-off and gave none of it

@@ -381,24 +381,37 @@ search code before the divider's ratio moved after enable; it was not rerun sinc
 
 ## CI time
 
-`bash .ci/run` on a fresh clone of CIREF, on this 8-core machine (eight simulations at a time,
-one ngspice thread each), with an empty HOME:
+`bash .ci/run` on a fresh clone of 3ea6245, on this 8-core machine (eight simulations at a time,
+one ngspice thread each), with an empty HOME, exited 0 with SIGNOFF PASS for budvib, power_switch
+and sense_amp. Its figures are identical to those of the run of cef5623 in the results above.
+Later commits change only README, doc/ and signoff/pending.
 
 | Figure | This version | 85c4305 |
 |---|---|---|
-| Wall time | CIWALL | 75 min 50 s |
-| User CPU of `make test` | CIUSER | 526 min |
-| Two-core estimate (user CPU over two) | CITWO | 263 min |
-| Switching pulses | CIPULSES | 1,940 |
+| Wall time | 40 min 44 s | 75 min 50 s |
+| User CPU of `make test` | 240 min 36 s | 526 min |
+| Two-core estimate (user CPU over two) | 120 min | 263 min |
+| Switching pulses | 1,288 (target 1,400) | 1,940 |
 
 The switching pulses by bench, from the run folders (`make pulses`, tools/pulse_count.py):
 
-CIPULSETABLE
+| Bench | Runs | Pulses | 85c4305 |
+|---|---|---|---|
+| trim | 60 | 511 | 1,130 |
+| converter (from enable) | 3 | 480 | 491 |
+| peak | 15 | 149 | 293 |
+| planted fault monoflop_ramp_quarter (off_time at three corners) | 3 | 68 | not counted |
+| model (transistor transients and whole-IP block runs) | 3 | 42 | about 26 |
+| off_time | 3 | 28 | not counted |
+| start, ibias_loss, quiescent, shutdown | 9 | 10 | not counted |
+| all | 96 | 1,288 | 1,940 and the rest |
 
-The two-core estimate misses its 100 minutes by CIOVER. The converter runs from enable are the
-largest single cost (about a third of the CPU): their start-up spends 120 to 200 pulses in
-continuous conduction while VOUT is low, and the start-up rows need them. The rest of the miss is
-the CPU a pulse at ss_cold and ff_hot, 0.65 of 85c4305's against the 0.6 targeted. On this
+The two-core estimate misses its 100 minutes by 20 minutes (20%). By the file times of the run
+folders the 60 trim searches took about 112 core-minutes, the three converter runs 75 (23, 33
+and 19 minutes at tt, ss_cold and ff_hot), the peak searches 33 and the model benches 9. The
+converter runs start from enable, because the start-up rows need them, and their start-up spends
+120 to 200 pulses while VOUT is low. The rest of the miss is the CPU a pulse at ss_cold and
+ff_hot, 0.65 of 85c4305's against the 0.6 targeted. On this
 machine a pulse costs about three times what it did on the machine of the earlier CI records
 (15.5 s against 5.6 s at tt for 85c4305 in `make reference`).
 
