@@ -18,7 +18,7 @@ def source_commit():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     commit = subprocess.run(["git", "-C", root, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True,
                             check=True).stdout.strip()
-    changed = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
+    changed = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no", "--", ".", ":!*.png"],
                              capture_output=True, text=True, check=True).stdout.strip()
     if not re.fullmatch(r"[0-9a-f]{7,}", commit):
         raise RuntimeError(f"no commit for the caption: git said {commit!r}")

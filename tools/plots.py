@@ -371,11 +371,12 @@ def figure(plt, rows=1, columns=1, **options):
 
 
 def source_commit():
-    """Short hash of the sources the plots are drawn from, marked when the work tree differs."""
+    """Short hash of the sources the plots are drawn from, marked when the work tree differs (the
+    PNGs themselves aside)."""
     try:
         commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short=7", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
+        changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no", "--", ".", ":!*.png"],
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise PlotError(f"no commit for the run note: {error}") from None
