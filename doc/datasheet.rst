@@ -360,37 +360,38 @@ Curves
 .. image:: efficiency.png
 
 Efficiency at 9 V against load: the model at each corner with its parameters from the block runs,
-and the transistor transient of the model bench at 100 uA (``make model-sweep`` on 51e6ac6).
+and the transistor transient of the model bench at 100 uA (``make model-sweep`` on the sources of
+3ea6245).
 
 .. image:: startup.png
 
 Start-up of VOUT from enable at 9 V and 100 uA at the three corners (transistors, converter
-bench, CI run of 51e6ac6).
+bench, CI run of 3ea6245).
 
 .. image:: pulse.png
 
 One switching pulse at tt in regulation: gate, LX and inductor current (transistors, converter
-bench, CI run of 51e6ac6).
+bench, CI run of 3ea6245).
 
 .. image:: trip_codes.png
 
-Static trip current against trim_peak code at tt, 1.60 mA a code (transistors, sense_delay
-bench, ``make trip-codes`` on 51e6ac6).
+Static trip current against trim_peak code at tt, 1.62 mA a code (transistors, sense_delay
+bench, ``make trip-codes`` on the sources of 3ea6245).
 
 .. image:: divider_codes.png
 
 Output against trim_vout code in both ranges at tt (schematic, divider bench, ``make
-divider-codes`` on 51e6ac6).
+divider-codes`` on the sources of 3ea6245).
 
 .. image:: load_step.png
 
-Load steps between 10 uA and 100 uA in the model at tt (``make model-sweep`` on 51e6ac6). A
-transistor run of the same step at tt (benches/load_step.spice) fell to 8.993 V after the step,
-0.08% of 9 V below the model's lowest point, and its pulse rates before and after were within
-1.5% of the model's.
+Load steps between 10 uA and 100 uA in the model at tt (``make model-sweep`` on the sources of
+3ea6245). A transistor run of the same step at tt (benches/load_step.spice) fell to 8.993 V after
+the step, 0.08% of 9 V below the model's lowest point, and its pulse rates before and after were
+within 0.3% of the model's.
 
 .. image:: power_switch_layout.png
 
 .. image:: sense_amp_layout.png
 
-The drawn power switch (87 um by 44 um) and sense amplifier (199 um by 305 um).
+The drawn power switch (105.5 um by 42.3 um) and sense amplifier (199.5 um by 304.8 um).

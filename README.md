@@ -132,7 +132,7 @@ tools/merge_parallel.py). The switch's 100 fingers then cost one instance, and t
 amplifier's 302 extracted devices 96, so the extracted core costs the whole-IP runs about what
 the schematic did.
 
-- Power switch: one row of 50 fingers of W 20, the sense finger and 50 more, 87 um by 44 um. The
+- Power switch: one row of 50 fingers of W 20, the sense finger and 50 more, 105.5 um by 42.3 um. The
   sense finger sits at the centroid between the two halves, and its source joins the vss bar on
   a metal 3 stripe of its own at one point (Kelvin). Every drain and source column is metal 1 to
   metal 3 over its length, into lx and vss bars of metal 3 to metal 5, sized for a train of
@@ -214,21 +214,20 @@ and through load steps between 10 uA and 100 uA, and one load step of the whole 
 (benches/load_step.spice) against the model. `make plots` draws the datasheet's curves and the
 drawn cells into doc/ from those runs and from a run folder of the converter bench.
 
-`make model-sweep` on 51e6ac6 (model, 9 V, efficiency in percent):
+`make model-sweep` on the sources of 3ea6245 (model, 9 V, efficiency in percent):
 
 | Load | 1 uA | 3 uA | 10 uA | 30 uA | 100 uA | 300 uA |
 |---|---|---|---|---|---|---|
 | tt | 14.2 | 32.5 | 59.1 | 77.1 | 86.3 | 89.3 |
-| ss_cold | 17.3 | 37.4 | 62.9 | 78.1 | 85.4 | 87.7 |
-| ff_hot | 4.8 | 13.1 | 32.8 | 57.6 | 78.1 | 87.0 |
+| ss_cold | 17.3 | 37.4 | 62.9 | 78.1 | 85.3 | 87.6 |
+| ff_hot | 4.8 | 13.1 | 32.9 | 57.6 | 78.2 | 87.1 |
 
-Through a load step from 10 uA to 100 uA or back, the model's output stays within 9 mV to 12 mV of
-its mean before the step at every corner, about half its ripple, with no dip beyond it. The
-transistor run of the step at tt fell to 8.993 V after it, 0.08% of 9 V below the model's lowest
-point (limit 0.2%, which covers the comparator offset and delay that the model leaves out), and
-its pulse rates before and after the step, 1106 Hz and 9881 Hz, were within 1.5% and 1.4% of the
-model's (limit 10%, for the peak of a first pulse after idle, which the model takes from the
-static trip). All three checks passed.
+Through a load step from 10 uA to 100 uA or back, the model's output stays within about half its
+ripple of its mean before the step at every corner. The transistor run of the step at tt fell to
+8.993 V after it, 0.08% of 9 V below the model's lowest point (limit 0.2%, which covers the
+comparator offset and delay that the model leaves out), and its pulse rates before and after the
+step, 1067 Hz and 9519 Hz, were within 0.21% and 0.20% of the model's (limit 10%, for the peak of
+a first pulse after idle, which the model takes from the static trip). All three checks passed.
 
 ## Use
 
