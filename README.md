@@ -146,21 +146,22 @@ the schematic did.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| switch_ron (at most 1.5 ohm), extracted | 1.040 ohm | 1.054 ohm | 1.105 ohm | signoff run, power_switch |
-| sense_ratio (900 to 1100), extracted | 1007 | 1032 | 985 | signoff run, power_switch |
-| sense_delay (at most 40 ns at ss_cold), schematic | 21.7 ns | 21.3 ns | 21.5 ns | sim, budvib, schematic |
-| sense_delay, extracted and merged | 33.8 ns | 31.9 ns | 39.7 ns | sim, budvib |
-| static trip at code 8, extracted and merged | 48.79 mA | 49.73 mA | 47.75 mA | sim, budvib |
-| current at trip after 100 us idle, extracted and merged | 51.3 mA | 51.5 mA | 51.0 mA | sim, budvib |
+| switch_ron (at most 1.5 ohm), extracted, L 0.65 | 1.291 ohm | 1.345 ohm | 1.362 ohm | CI of 3ea6245, power_switch |
+| sense_ratio (900 to 1100), extracted, L 0.65 | 1024 | 1031 | 1013 | CI of 3ea6245, power_switch |
+| sense_delay, extracted and merged, L 0.65 | 33.4 ns | 30.3 ns | 38.3 ns | CI of 3ea6245, model bench's block runs |
+| static trip at code 8, extracted and merged, L 0.65 | 49.84 mA | 49.85 mA | 49.38 mA | CI of 3ea6245, model bench's block runs |
+| sense_delay (at most 40 ns at ss_cold), schematic, L 0.5 | 21.7 ns | 21.3 ns | 21.5 ns | sim on 51e6ac6, schematic |
+| current at trip after 100 us idle, extracted and merged, L 0.5 | 51.3 mA | 51.5 mA | 51.0 mA | sim on 51e6ac6 |
 
 The extracted wiring is 917 fF in the switch (gate 258 fF, lx 772 fF) and 3,519 fF in the sense
 amplifier. That wiring adds 10 ns to 18 ns to the sense delay, most of it on the detector's
-output (g1 and g1p, about 0.3 ns a fF), which leaves the delay at ff_hot within 0.3 ns of the
-40 ns that the specification sets at ss_cold alone. The planted layout fault
+output (g1 and g1p, about 0.3 ns a fF), which left the delay at ff_hot within 0.3 ns of the
+40 ns that the specification sets at ss_cold alone with the switch at L 0.5 (39.7 ns on 51e6ac6),
+and within 1.7 ns at L 0.65. These wiring figures are from the cells at L 0.5. The planted layout fault
 (tests/faults/sense_source_strap.patch, the sense finger's source strap left out) is caught by
 LVS in the switch's configuration.
 
-Extraction is capacitance only, so the metal resistance of the switch was computed from the drawn
+Extraction is capacitance only, so the metal resistance of the switch at L 0.5 (51e6ac6) was computed from the drawn
 squares and the kit's sheet resistances (metal 1 and 2 0.125 ohm/sq, metal 3 and 4 0.047, metal 5
 0.0285, from the kit's Magic technology file). Each column is 1.16 ohm of metal 1 to metal 3 in
 parallel, 0.39 ohm for current that enters evenly along it, which gives 7.6 mohm on the drain side
