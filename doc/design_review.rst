@@ -207,8 +207,9 @@ yet" means the run exists only as a plan.
      - CPU a pulse from ``make reference``, ``make`` at tt timed, and the CI total in
        core-minutes against 150 (README, CI time).
      - 5.6 s to 7.4 s of one core a pulse in ``make reference`` with three corners run at once,
-       against the 2.5 s target, which is missed and listed in signoff/pending, as are ``make``
-       at tt and the CI total (README, CI time).
+       against the 2.5 s target, which was missed. That target was replaced by the ratio to
+       85c4305 of R4-1, and ``make`` became a six-pulse run in regulation (1 min 41 s on a fresh
+       clone); see R4-1 for the cost now.
    * - R3-3
      - Every IP ground port was named gnd, which ngspice makes node 0 even as a subcircuit port,
        so the ground bond and pad capacitance were never simulated.

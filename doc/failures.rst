@@ -229,8 +229,8 @@ mirror drawn as well, and the delay is 20.0 ns at tt and 13.2 ns at ss_cold.
 Switching pulse above its cost target (open)
 --------------------------------------------
 
-A whole-IP pulse costs 5 s to 9 s of one core against the 2.5 s target, and ``make`` at tt takes
-about 16 minutes against 12. Five attempts were made and measured against the reltol 1e-4
+A whole-IP pulse cost 5 s to 9 s of one core against a first target of 2.5 s, and ``make`` at tt
+took about 16 minutes against 12 (now a six-pulse run in regulation, 1 min 41 s). Five attempts were made and measured against the reltol 1e-4
 reference. The default truncation-error factor (trtol 7 in place of 1), safe once the control
 held no latch, gave about 2.5 times fewer time points a pulse (about 650 in place of 1,700) and
 is kept. A 5 us maximum step while idle saved another 10% and is kept. The trapezoidal rule saved
