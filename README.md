@@ -389,7 +389,7 @@ Later commits change only README, doc/ and signoff/pending.
 | Figure | This version | 85c4305 |
 |---|---|---|
 | Wall time | 40 min 44 s | 75 min 50 s |
-| User CPU of `make test` | 240 min 36 s | 526 min |
+| User CPU (`time bash .ci/run`, whose installs found every tool present, so nearly all of it is `make test`) | 240 min 36 s | 526 min |
 | Two-core estimate (user CPU over two) | 120 min | 263 min |
 | Switching pulses | 1,288 (target 1,400) | 1,940 |
 
