@@ -384,7 +384,9 @@ search code before the divider's ratio moved after enable; it was not rerun sinc
 `bash .ci/run` on a fresh clone of 3ea6245, on this 8-core machine (eight simulations at a time,
 one ngspice thread each), with an empty HOME, exited 0 with SIGNOFF PASS for budvib, power_switch
 and sense_amp. Its figures are identical to those of the run of cef5623 in the results above.
-Later commits change only README, doc/ and signoff/pending.
+A third run, of 21d7eb4 (the plots' run note and docs changed since), passed the same way with
+every figure identical, in 39 min 38 s and 237 min 15 s of user CPU (a two-core estimate of
+119 minutes). Later commits change only README, doc/ and signoff/pending.
 
 | Figure | This version | 85c4305 |
 |---|---|---|
