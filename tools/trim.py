@@ -30,9 +30,9 @@ TYPICAL = {"vdd": 3.6, "temp": 27.0, "vccd": 1.8, "vset": 9.0, "iload": 100e-6, 
 # TRIP LEVEL
 # A regulation pulse starts where VOUT falls to the trip level, VREF over the divider's ratio moved
 # by the comparator's offset and hysteresis. Before a sample has run, the level is taken to lie
-# within TRIP_SPREAD_PCT of VREF over the ratio read at the operating point of the same circuit
-# (three sigma of the offset is 0.36% of VOUT, and the offset drifts by up to 0.15% between -40 C
-# and 85 C), and the transient starts at that ratio's output, so that it either decays to the level
+# within TRIP_SPREAD_PCT of VREF over the ratio read after enable in the same circuit (three sigma
+# of the offset is 0.36% of VOUT, and the offset drifts by up to 0.15% between -40 C and 85 C),
+# and the transient starts at that ratio's output, so that it either decays to the level
 # or gives a short burst. Once a transient of the sample has regulated, its level over VREF and the
 # ratio places the band of the next: SAME_SPREAD_PCT wide at the same conditions, CARRIED_SPREAD_PCT
 # at others. Such a transient starts above its band by the comparator's hysteresis and the fall of
