@@ -386,7 +386,10 @@ one ngspice thread each), with an empty HOME, exited 0 with SIGNOFF PASS for bud
 and sense_amp. Its figures are identical to those of the run of cef5623 in the results above.
 A third run, of 21d7eb4 (the plots' run note and docs changed since), passed the same way with
 every figure identical, in 39 min 38 s and 237 min 15 s of user CPU (a two-core estimate of
-119 minutes). Later commits change only README, doc/ and signoff/pending.
+119 minutes). A fourth, of 7a870ed (a comment in tools/trim.py changed since), passed the same
+way in 35 min 53 s with 205 min 29 s of user CPU (a two-core estimate of 103 minutes) and 1,288
+pulses, so the same work varies by about 15% between runs on this machine. Later commits change
+only README, doc/ and signoff/pending.
 
 | Figure | This version | 85c4305 |
 |---|---|---|
@@ -408,7 +411,7 @@ The switching pulses by bench, from the run folders (`make pulses`, tools/pulse_
 | start, ibias_loss, quiescent, shutdown | 9 | 10 | not counted |
 | all | 96 | 1,288 | 1,940 and the rest |
 
-The two-core estimate misses its 100 minutes by 20 minutes (20%). By the file times of the run
+The two-core estimate misses its 100 minutes by 3 to 20 minutes over the three runs. By the file times of the run
 folders the 60 trim searches took about 112 core-minutes, the three converter runs 75 (23, 33
 and 19 minutes at tt, ss_cold and ff_hot), the peak searches 33 and the model benches 9. The
 converter runs start from enable, because the start-up rows need them, and their start-up spends
