@@ -87,6 +87,24 @@ crossings: netlist merged
 	    signoff sim runs/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 2 || status=1; \
 	done; exit $$status
 
+# RESISTANCE EXTRACTION
+# Both drawn cells extracted with resistance in scratch configurations (tools/rc_configs.py), outside
+# the sign-off, which extracts capacitance only. Their rows are printed and gate nothing. The
+# sense amplifier's run takes the switch's resistive extraction in place of its schematic, so its
+# trip current and sense delay see both cells' wiring resistance. Beside them are the figures of the
+# last sign-off run of each cell, which must be on record.
+.PHONY: rc
+rc: layout
+	$(PYTHON) tools/rc_configs.py --out build/rc
+	@status=0; for cell in power_switch sense_amp; do \
+	    signoff run build/rc/$${cell}_rc.toml -v || status=1; \
+	done; \
+	for run in power_switch_rc power_switch sense_amp_rc sense_amp; do \
+	    if test -f build/signoff/$$run/spec/values.csv; then \
+	        echo "== $$run"; cat build/signoff/$$run/spec/values.csv; \
+	    else echo "== $$run: no run on record (signoff run signoff/$$run.toml)" >&2; status=1; fi; \
+	done; exit $$status
+
 # whole IP near regulation, the project's options against reltol 1e-4, at the three corners, outside CI
 reference: netlist merged
 	signoff sim runs/reference.toml reference --corner tt,ss_cold,ff_hot -j 3
