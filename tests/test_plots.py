@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import plots
+import source_commit
 from waveform import MeasurementError
 
 STEP = 0.1e-6
@@ -267,6 +268,6 @@ def test_run_note_names_bench_corner_and_commit():
 def test_run_note_without_git_fails(monkeypatch):
     def no_git(*args, **kwargs):
         raise OSError("git: not found")
-    monkeypatch.setattr(plots.subprocess, "run", no_git)
+    monkeypatch.setattr(source_commit.subprocess, "run", no_git)
     with pytest.raises(plots.PlotError):
         plots.run_note("converter bench", ["tt"])

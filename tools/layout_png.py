@@ -3,26 +3,14 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
+
+from source_commit import source_commit
 
 WIDTH = 640
 HEIGHT = 400
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech",
                                 "sky130A.lyp")
-
-
-def source_commit():
-    """Short hash of the layout scripts' commit, marked when the work tree differs."""
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    commit = subprocess.run(["git", "-C", root, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True,
-                            check=True).stdout.strip()
-    changed = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no", "--", ".", ":!*.png"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-    if not re.fullmatch(r"[0-9a-f]{7,}", commit):
-        raise RuntimeError(f"no commit for the caption: git said {commit!r}")
-    return f"{commit} with local changes" if changed else commit
 
 
 def draw(gds, png, layer_properties=LAYER_PROPERTIES):
@@ -66,7 +54,8 @@ def draw(gds, png, layer_properties=LAYER_PROPERTIES):
     caption.outline = lay.Annotation.OutlineDiag
     caption.main_position = lay.Annotation.PositionP1
     caption.main_xalign = lay.Annotation.AlignLeft
-    caption.fmt = f"{top.name}, drawn layout (make layout), commit {source_commit()}"
+    caption.fmt = (f"{top.name}, {box.width():.1f} um x {box.height():.1f} um\n"
+                   f"drawn layout (make layout), commit {source_commit()}")
     view.insert_annotation(caption)
     view.zoom_box(frame)
 
@@ -88,7 +77,7 @@ def main():
         png = os.path.join(arguments.out, os.path.splitext(os.path.basename(gds))[0] + "_layout.png")
         try:
             name, width, height = draw(gds, png)
-        except (OSError, RuntimeError, subprocess.CalledProcessError) as error:
+        except (OSError, RuntimeError) as error:
             print(f"layout_png: {error}", file=sys.stderr)
             status = 1
             continue

@@ -18,6 +18,7 @@ import model_sweep  # noqa: E402
 from converter_post import STARTUP_WINDOW  # noqa: E402
 from converter_post import VECTORS as CONVERTER_VECTORS  # noqa: E402
 from model_params import block_deck, check_log  # noqa: E402
+from source_commit import CommitError, source_commit  # noqa: E402
 from waveform import MeasurementError, crossings, load_wrdata, pulses  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -370,24 +371,16 @@ def figure(plt, rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, **options)
 
 
-def source_commit():
-    """Short hash of the sources the plots are drawn from, marked when the work tree differs (the
-    PNGs themselves aside)."""
+def commit_note():
     try:
-        commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short=7", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no", "--", ".", ":!*.png"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise PlotError(f"no commit for the run note: {error}") from None
-    if not re.fullmatch(r"[0-9a-f]{7,}", commit):
-        raise PlotError(f"no commit for the run note: git said {commit!r}")
-    return f"{commit} with local changes" if changed else commit
+        return source_commit()
+    except CommitError as error:
+        raise PlotError(str(error)) from None
 
 
 def run_note(bench, corners):
     """Footer naming the run by bench, corner and commit, never by a folder of this machine."""
-    return f"Run: {bench}, {', '.join(corners)}, commit {source_commit()}"
+    return f"Run: {bench}, {', '.join(corners)}, commit {commit_note()}"
 
 
 def save(plt, fig, out, name, run_note):
