@@ -138,19 +138,24 @@ class Known:
     charge: float
 
 
+def grouped(pairs):
+    """Pulses in bursts, a new burst at each rise more than BURST_GAP after the previous one."""
+    groups = []
+    for k, pair in enumerate(pairs):
+        if k == 0 or pair[0] - pairs[k - 1][0] > BURST_GAP:
+            groups.append([])
+        groups[-1].append(pair)
+    return groups
+
+
 def bursts(pairs):
-    """Pulses that start a burst, each more than BURST_GAP after the previous rise."""
-    return [pair for k, pair in enumerate(pairs) if k == 0 or pair[0] - pairs[k - 1][0] > BURST_GAP]
+    """Pulses that start a burst."""
+    return [group[0] for group in grouped(pairs)]
 
 
 def burst_sizes(pairs):
-    """Number of pulses in each burst of bursts(pairs)."""
-    sizes = []
-    for k, pair in enumerate(pairs):
-        if k == 0 or pair[0] - pairs[k - 1][0] > BURST_GAP:
-            sizes.append(0)
-        sizes[-1] += 1
-    return sizes
+    """Number of pulses in each burst."""
+    return [len(group) for group in grouped(pairs)]
 
 
 def spread(values):
