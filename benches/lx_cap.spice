@@ -13,7 +13,7 @@ ren en vin 1k
 * SWITCH HELD OFF, code 8
 von on 0 0
 xdriver vin 0 on gate gate_driver
-xswitch lx sns gate 0 power_switch
+xswitch lx sns gate 0 vin power_switch
 xsense vin 0 lx sns gate en ib_sns vin 0 0 0 trip armed sense_amp
 cw_trip trip 0 20f
 cw_armed armed 0 20f

@@ -26,7 +26,7 @@ ron on_src on 1k
 * SWITCH, DRIVER AND SENSE AMPLIFIER
 * One copy takes both ramps, so the static trip and the delay come from the same mismatch draw.
 xdriver vin 0 on gate gate_driver
-xswitch lx sns gate 0 power_switch
+xswitch lx sns gate 0 vin power_switch
 xsense vin 0 lx sns gate en ib_sns t3 t2 t1 t0 trip armed sense_amp
 cw_trip trip 0 20f
 cw_armed armed 0 20f

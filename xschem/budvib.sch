@@ -129,6 +129,7 @@ C {lab_pin.sym} 1500 -520 0 1 {name=l152 lab=lx}
 C {lab_pin.sym} 1500 -500 0 1 {name=l153 lab=sns}
 C {lab_pin.sym} 1300 -520 0 0 {name=l154 lab=gate}
 C {lab_pin.sym} 1300 -500 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 1300 -480 0 0 {name=l155a lab=vin}
 C {sky130_fd_pr/res_xhigh_po.sym} 1100 300 2 0 {name=Rmax
 W=0.35
 L=420
