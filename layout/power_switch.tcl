@@ -87,8 +87,8 @@ foreach sign {1 -1} {
 # procedure, each with a closed metal 1 loop. The p+ ring touches no source stripe. It reaches
 # the vss bar through its own via stack at the sense source's Kelvin point (see SENSE GROUP).
 # The ring procedure paints its substrate type over everything inside, so the n-well under the
-# outer ring is painted after it. Its contacts stop short of the corners, where they would
-# collide.
+# outer ring is painted after it. The ring contacts stop short of the corners, where they
+# would collide.
 set ring_x [expr {$outer + 1.5}]
 set ring_y 11.2
 set well_x [expr {$ring_x + 1.1}]
@@ -183,6 +183,7 @@ rect m2 [expr {$sense_x - 0.25}] -0.85 [expr {$sense_x + 0.25}] 0.85
 rect via2 [expr {$sense_x - 0.14}] -0.75 [expr {$sense_x + 0.14}] 0.75
 rect m3 [expr {$sense_x - 0.24}] -$bar_in [expr {$sense_x + 0.24}] 0.8
 
+# p+ ring to the Kelvin point
 set tie_y [expr {-$ring_y}]
 rect m2 [expr {$sense_x - 0.25}] [expr {$tie_y - 0.3}] [expr {$sense_x + 0.25}] [expr {$tie_y + 0.3}]
 rect via1 [expr {$sense_x - 0.13}] [expr {$tie_y - 0.13}] [expr {$sense_x + 0.13}] [expr {$tie_y + 0.13}]
