@@ -54,6 +54,9 @@ XMas1 ncg sw1_b sa1 vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XMas2 ncg sw2_b sa2 vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMas3 ncg sw3_b sa3 vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* end and filler dummies of the leg array, on the rows' vbp gate bars
+XMleg_dummy vin vbp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=7.5 m=17 mult=17 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
 * TRIP LEG B, into the sense finger
 * one unit more than leg A, taken up by the detector threshold
 XMb_base sb_base vbp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=7.5 m=25 mult=25 ad=0.725 as=0.725 pd=5.58 ps=5.58
