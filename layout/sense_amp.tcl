@@ -108,35 +108,35 @@ cellname create sense_amp
 load sense_amp
 
 # ISOLATION PAIR
-# X A B B A X, two 5 um fingers a unit, gate contacts below. Sources in the middle strips.
+# X A B B A X, two 5 um fingers a unit, gate contacts below, sources in the middle strips. Each
+# unit sits under its common-gate unit, so na and nb run the same way along their bars.
 set iso_y 0.0
 set iso_pad [pady n 5 bot $iso_y]
-foreach x {-7.5 -4.5 -1.5 1.5 4.5 7.5} {fet n 5 0.5 2 bot $x $iso_y}
+foreach x {-19.0 -11.4 -3.8 3.8 11.4 19.0} {fet n 5 0.5 2 bot $x $iso_y}
 
 # dummies to the ring
-foreach x {-7.5 7.5} {
+foreach x {-19.0 19.0} {
     rect m1 [expr {$x-0.905}] -1.77 [expr {$x+0.905}] 0.5
 }
 
 # gate bar and its exit under the ring
-hwire m1 $iso_pad -4.9 4.9 0.23
+hwire m1 $iso_pad -12.2 12.2 0.23
 via1 0 $iso_pad
 vwire m2 0 $iso_pad -3.0
-set gate_port [list 0 -3.0]
 
 # drains: lx below, sns above, each on a bar across the pair
-foreach x {-4.5 4.5} {
+foreach x {-11.4 11.4} {
     foreach i {0 2} {via1 [sx $x 0.5 2 $i] 1.5}
 }
-foreach x {-1.5 1.5} {
+foreach x {-3.8 3.8} {
     foreach i {0 2} {via1 [sx $x 0.5 2 $i] 3.5}
 }
-hwire m2 1.5 -12.0 [sx 4.5 0.5 2 2] 0.4
-hwire m2 3.5 [sx -1.5 0.5 2 0] 12.0 0.4
-set lx_port [list -12.0 1.5]
-set sns_port [list 12.0 3.5]
+hwire m2 1.5 -23.0 [sx 11.4 0.5 2 2] 0.4
+hwire m2 3.5 [sx -3.8 0.5 2 0] 23.0 0.4
+set lx_port [list -23.0 1.5]
+set sns_port [list 23.0 3.5]
 
-ring -9.8 -1.6 9.8 6.2
+ring -21.2 -1.6 21.2 6.2
 
 # NA AND NB
 # Two equal bars, 0.5 um wide, between the pair and the common-gate pair. The lower bar (na) has
@@ -146,11 +146,11 @@ set na_y 7.25
 set nb_y 8.25
 set cg_y 9.6
 foreach bar [list $na_y $nb_y] {hwire m2 $bar -14.99 14.99 0.5}
-foreach x {-4.5 4.5} {
+foreach x {-11.4 11.4} {
     vwire m1 $x 5.0 $na_y
     via1 $x $na_y
 }
-foreach x {-1.5 1.5} {
+foreach x {-3.8 3.8} {
     vwire m1 $x 5.0 $nb_y
     via1 $x $nb_y
 }
@@ -346,34 +346,6 @@ via2 [expr {$xn+0.79}] $g4
 hwire m3 $g4 [expr {$xn+0.79}] [expr {$xt-0.5}]
 pin12 $xt $g4 -0.5
 
-# BLANKING
-# Mk3 (starved sink on vbn), then Mk1 and Mk2 on gate, then the armed inverter
-set xk3 18.0
-set xk 22.5
-set xr 25.5
-column $xk3 "" "" 4 4
-column $xk 2 0.5 1 0.5
-column $xr 2 0.5 1 0.5
-strap $xk3
-strap $xk
-strap $xr
-to_vss [expr {$xk3-2.145}]
-set yk2 [expr {$ntop-0.5}]
-via1 [expr {$xk3+2.145}] $yk2
-via1 [expr {$xk-0.395}] $yk2
-hwire m2 $yk2 [expr {$xk3+2.145}] [expr {$xk-0.395}] 0.14
-to_vin [expr {$xk-0.395}]
-drain [expr {$xk+0.395}] 1 [expr {$xk+0.395}] 2
-to_vss [expr {$xr-0.395}]
-to_vin [expr {$xr-0.395}]
-drain [expr {$xr+0.395}] 1 [expr {$xr+0.395}] 2
-via2 [expr {$xk+0.395}] $g4
-hwire m3 $g4 [expr {$xk+0.395}] [expr {$xr-0.5}]
-pin12 $xr $g4 -0.5
-via2 [expr {$xr+0.395}] $g3
-hwire m3 $g3 [expr {$xn-0.395}] [expr {$xr+0.395}]
-pin12 [expr {$xn-0.395}] $g3
-
 # DRIVE AND BIAS
 # en and en_b
 set xe -101.0
@@ -407,12 +379,47 @@ set yvbn [expr {$ntop-0.5}]
 foreach x [list [expr {$xden+0.395}] [expr {$xoff-0.395}] [expr {$xnd-2.145}]] {via1 $x $yvbn}
 hwire m2 $yvbn [expr {$xden+0.395}] $xnd 0.14
 vwire m2 $xnd $yvbn $g2 0.14
-pin123 $xnd $g2
+pin12 $xnd $g2
 set xvd [expr {$xden-0.395}]
 via1 $xvd $yvbn
 
+# BLANKING
+# Mk3, the starved sink on vbn, next to the diode so vbn stays short and away from gate_b
+set xk3 -82.5
+set xk -78.0
+set xr -75.0
+column $xk3 "" "" 4 4
+column $xk 2 0.5 1 0.5
+column $xr 2 0.5 1 0.5
+strap $xk3
+strap $xk
+strap $xr
+to_vss [expr {$xk3-2.145}]
+hwire m3 $g2 $xnd $xk3
+pin12 $xk3 $g2
+set yk2 [expr {$ntop-0.5}]
+via1 [expr {$xk3+2.145}] $yk2
+via1 [expr {$xk-0.395}] $yk2
+hwire m2 $yk2 [expr {$xk3+2.145}] [expr {$xk-0.395}] 0.14
+to_vin [expr {$xk-0.395}]
+drain [expr {$xk+0.395}] 1 [expr {$xk+0.395}] 2
+to_vss [expr {$xr-0.395}]
+to_vin [expr {$xr-0.395}]
+drain [expr {$xr+0.395}] 1 [expr {$xr+0.395}] 2
+via2 [expr {$xk+0.395}] $g5
+hwire m3 $g5 [expr {$xk+0.395}] [expr {$xr-0.5}]
+pin12 $xr $g5 -0.5
+
+# armed on metal 4 to the output gate
+set x_armed [expr {$xr+0.395}]
+via2 $x_armed $g2
+via3 $x_armed $g2
+hwire m4 $g2 $x_armed [expr {$xn-0.395}]
+vwire m4 [expr {$xn-0.395}] $g2 $g4
+pin123 [expr {$xn-0.395}] $g4
+
 # gate and gate_b
-set xgt -82.0
+set xgt -71.0
 column $xgt 2 0.5 1 0.5
 strap $xgt
 to_vss [expr {$xgt-0.395}]
@@ -420,7 +427,7 @@ to_vin [expr {$xgt-0.395}]
 drain [expr {$xgt+0.395}] 1 [expr {$xgt+0.395}] 2
 
 # gate_d, the charge dummy driver, pmos as two fingers of 2 um
-set xgd -79.0
+set xgd -68.0
 column $xgd 2 0.5 "" "" 2
 fet n 2 0.5 1 top $xgd [expr {$ntop - 2}]
 strap $xgd 0.625
@@ -431,7 +438,7 @@ drain [expr {$xgd+0.395}] 2 $xgd 2
 
 # bit switch drive: a nand of gate and trim for each bit, then an inverter
 # nmos stack: gate next to vss, trim next to the output
-foreach bit {3 2 1 0} x {-75.0 -71.5 -68.0 -64.5} {
+foreach bit {3 2 1 0} x {-64.0 -60.5 -57.0 -53.5} {
     set xnand($bit) $x
     column $x 1 0.5 2 0.5 2
     strap [expr {$x-0.395}]
@@ -444,7 +451,7 @@ foreach bit {3 2 1 0} x {-75.0 -71.5 -68.0 -64.5} {
     vwire m2 [expr {$x+0.79}] [expr {$ntop-1.0}] [expr {$pbot+0.5}] 0.14
     hwire m2 [expr {$pbot+0.5}] $x [expr {$x+0.79}] 0.14
 }
-foreach bit {3 2 1 0} x {-60.0 -57.0 -54.0 -51.0} {
+foreach bit {3 2 1 0} x {-49.0 -46.0 -43.0 -40.0} {
     set xinv($bit) $x
     column $x 2 0.5 1 0.5
     strap $x
@@ -480,7 +487,7 @@ hwire m2 -3.0 0 $x_gate 0.3
 via2 $x_gate -3.0
 via3 $x_gate -3.0
 vwire m4 $x_gate -3.0 $g0
-hwire m4 $g0 [expr {$xgt-0.5}] [expr {$xk-0.5}]
+hwire m4 $g0 [expr {$xk-0.5}] $x_gate
 pin123 $xgt $g0 -0.5
 foreach bit {3 2 1 0} {pin123 [expr {$xnand($bit)-0.395}] $g0 -0.5}
 pin123 $xk $g0 -0.5
@@ -494,9 +501,6 @@ pin123 $xgd $g1 -0.5
 pin123 $xg $g1 -0.5
 via3 $x_gb $g1
 
-# vbn on metal 4, from the diode to Mk3
-hwire m4 $g2 $xnd $xk3
-pin123 $xk3 $g2
 
 # trim inputs, each on its own metal 3 pad
 foreach bit {3 2 1 0} {
@@ -766,22 +770,22 @@ set x_bottom [expr {$cbp_x + 15.67}]
 via1 $x_bottom [expr {$row_yd(0) + 2.82}]
 via2 $x_bottom [expr {$row_yd(0) + 2.82}]
 
-# Cblk (blk over vss) under the blanking column
-set cblk_x 30.0
-set cblk_y 22.0
+# Cblk (blk over vss) under the blanking columns
+set cblk_x -78.0
+set cblk_y 21.5
 mim 11 $cblk_x $cblk_y
 set x_blk [expr {$xk + 0.395}]
-vwire m2 $x_blk 36.2 [expr {$ntop-0.5}] 0.14
-via2 $x_blk 36.2
-via3 $x_blk 36.2
-vwire m4 $x_blk 27.0 36.2
-hwire m4 27.0 $x_blk [expr {$cblk_x - 5.0}]
+set y_blk [expr {$band - 0.1}]
+vwire m2 $x_blk $y_blk [expr {$ntop-0.5}] 0.14
+via2 $x_blk $y_blk
+via3 $x_blk $y_blk
+vwire m4 $x_blk 26.5 $y_blk
 set x_cv [expr {$cblk_x + 6.17}]
-vwire m4 $x_cv 27.0 29.2
-pin123 $x_cv 29.2
+vwire m4 $x_cv 27.0 $band
+pin123 $x_cv $band
 
 # VSS
-tap p -23.5 36.5 29.2
+tap p -23.5 23.5 29.2
 hwire m1 -1.6 -23.5 23.5 0.34
 foreach x {-23.5 23.5} {vwire m1 $x -5.0 $band 0.5}
 ring -125.0 -5.0 125.0 [expr {$top_y + 3.0}]
@@ -800,7 +804,7 @@ set ports [list \
     trim1 $trim_port(1) metal3 \
     trim0 $trim_port(0) metal3 \
     trip [list [expr {$xt+0.395}] $g6] metal2 \
-    armed [list [expr {$xr+0.395}] $g3] metal3]
+    armed [list -30.0 $g2] metal4]
 set index 1
 foreach {net place layer} $ports {
     lassign $place x y
