@@ -22,7 +22,6 @@ proc via3 {x y} {
     rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     rect via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
 }
-proc stack12 {x y} {via1 $x $y; via2 $x $y}
 
 # tap strip with its rail on metal 1
 proc tap {type x1 x2 y {rail 1}} {
@@ -76,9 +75,8 @@ proc fet {kind w l nf side x y} {
     getcell $name child 0 0
 }
 
-# strip i of a device, and the centre of its gate contacts
+# strip i of a device, and the centre line of its gate contacts
 proc sx {x l nf i} {expr {$x + ($i - $nf/2.0) * ($l + 0.29)}}
-proc fx {x l nf i} {expr {$x + ($i + 0.5 - $nf/2.0) * ($l + 0.29)}}
 proc pady {kind w side y} {
     set reach [expr {$kind eq "p" ? 0.32 : 0.275}]
     expr {$side eq "top" ? $y + $w + $reach : $y - $reach}
@@ -218,7 +216,6 @@ foreach x {-9.67 -7.38 -2.8 1.145 2.8 7.38 9.67} {vwire m1 $x [expr {$det_y+1}] 
 set g1_y 31.6
 foreach x {-5.09 5.09} {via1 $x $g1_y}
 hwire m2 $g1_y -5.09 5.09 0.3
-
 
 # LOGIC BAND
 # Every gate of the core is a column with its NMOS below and its PMOS above, gate contacts facing
@@ -500,7 +497,6 @@ hwire m4 $g1 [expr {$xgt+0.395}] $xg
 pin123 $xgd $g1 -0.5
 pin123 $xg $g1 -0.5
 via3 $x_gb $g1
-
 
 # trim inputs, each on its own metal 3 pad
 foreach bit {3 2 1 0} {
