@@ -68,6 +68,28 @@ def test_no_gate_pulses_fails():
         converter_post.figures(record(with_pulses=False))
 
 
+def with_lx_dips(signals):
+    """LX rings to -0.35 V after enable and to -2 V before it."""
+    time = signals["time"]
+    lx = np.where((time > 50e-6) & (time < 50.5e-6), -0.35, signals["lx"])
+    return {**signals, "lx": np.where((time > 4e-6) & (time < 5e-6), -2.0, lx)}
+
+
+def test_lx_min_from_enable():
+    assert converter_post.figures(with_lx_dips(record()))["lx_min_v"] == pytest.approx(-0.35, abs=1e-3)
+    regulation = converter_post.regulation_figures(with_inductor(with_lx_dips(record())))
+    assert regulation["lx_min_v"] == pytest.approx(-0.35, abs=1e-3)
+
+
+def test_lx_min_missing_vector_fails():
+    signals = with_inductor(record())
+    del signals["lx"]
+    with pytest.raises(MeasurementError, match="no lx"):
+        converter_post.figures(signals)
+    with pytest.raises(MeasurementError, match="no lx"):
+        converter_post.regulation_figures(signals)
+
+
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert converter_post.main([]) == 1

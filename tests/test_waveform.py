@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from waveform import (MeasurementError, average, crossings, efficiency, extremes, first_time_above,
-                      integral, load_wrdata, off_times, on_times, pulse_peaks, pulses, reset_falls, whole_periods)
+                      integral, load_wrdata, off_times, on_times, pulse_peaks, pulses, reset_falls, vector,
+                      whole_periods)
 
 
 def write_wrdata(path, time, *columns):
@@ -56,6 +57,13 @@ def test_load_wrdata_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(MeasurementError):
         load_wrdata(path, ["a"])
+
+
+def test_vector_missing_fails():
+    signals = {"time": np.arange(3.0), "lx": np.ones(3)}
+    assert vector(signals, "lx") is signals["lx"]
+    with pytest.raises(MeasurementError, match="no gate"):
+        vector(signals, "gate")
 
 
 # EDGES AND WINDOWS

@@ -9,7 +9,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from waveform import (MeasurementError, average, crossings, efficiency, extremes,  # noqa: E402
-                      first_time_above, integral, load_wrdata, pulse_peaks, pulses, reset_falls, whole_periods)
+                      first_time_above, integral, load_wrdata, pulse_peaks, pulses, reset_falls, vector,
+                      whole_periods)
 
 VECTORS = ["vout_cap", "vout", "lx", "gate", "cell", "i_cell", "ibias", "vccd", "i_vccd", "i_ind",
            "en", "vset", "iload", "vss", "trip", "limit", "en_v", "bias_ok"]
@@ -59,11 +60,18 @@ def figures(signals):
         "t_start_ms": 1e3 * (t_start - t_enable),
         "overshoot_pct": 100.0 * (peak_after_start - settled) / settled,
         "ripple_mv": 1e3 * (high - low),
-        "lx_max_v": float(signals["lx"].max()),
+        "lx_max_v": float(vector(signals, "lx").max()),
+        "lx_min_v": lx_min(signals, t_enable),
         "pulse_hz": REGULATION_PERIODS / (stop - start),
         "gnd_bounce_mv": 1e3 * (gnd_high - gnd_low),
         "gate_falls": falls,
     }
+
+
+def lx_min(signals, t_enable):
+    """Lowest LX from enable to the end of the run."""
+    time = signals["time"]
+    return extremes(time, vector(signals, "lx"), t_enable, time[-1])[0]
 
 
 def enable_time(signals):
@@ -82,8 +90,9 @@ def regulation_figures(signals):
     vdd = float(signals["cell"][0])
     falls = reset_falls(signals, vdd)
 
+    t_enable = enable_time(signals)
     pairs = pulses(time, signals["gate"], 0.5 * vdd)
-    start, stop = whole_periods([rise for rise, _ in pairs], enable_time(signals) + BURST_SKIP, SHORT_PERIODS)
+    start, stop = whole_periods([rise for rise, _ in pairs], t_enable + BURST_SKIP, SHORT_PERIODS)
     peaks = pulse_peaks(time, signals["i_ind"], [pair for pair in pairs if start <= pair[0] < stop], PEAK_MARGIN)
     low, high = extremes(time, signals["vout"], start, stop)
     return {
@@ -92,6 +101,7 @@ def regulation_figures(signals):
         "ipk_ma": 1e3 * float(np.mean(peaks)),
         "pulse_hz": SHORT_PERIODS / (stop - start),
         "ripple_mv": 1e3 * (high - low),
+        "lx_min_v": lx_min(signals, t_enable),
         "gate_falls": falls,
     }
 

@@ -38,6 +38,13 @@ def load_wrdata(path, names):
     return signals
 
 
+def vector(signals, name):
+    """One vector of a record, failing when the record lacks it."""
+    if name not in signals:
+        raise MeasurementError(f"no {name} in the record")
+    return signals[name]
+
+
 def crossings(time, values, level, edge):
     """Times where values cross level, rising or falling, by linear interpolation."""
     if edge not in ("rise", "fall"):
