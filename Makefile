@@ -64,10 +64,20 @@ trip-codes: merged
 	signoff sim signoff/budvib.toml sense_delay --corner tt --samples 0 -j 2 \
 	    --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --out build/trip_codes
 
-# design review DR-5, DR-7 and DR-8: whole-IP runs from runs/review.toml, outside CI, two
-# simulations at a time. The untrimmed starts lie below the -2.5% that VREF 1.17 V gives.
+# The review copy of the top for trip_dead, with the control's trip input tied to vss. The test
+# fails the rule unless exactly one line of the netlist changed.
+TRIP_DEAD := build/netlist/budvib_trip_dead.spice
+
+$(TRIP_DEAD): $(NETLIST)
+	sed '/^xcontrol /s/ trip / vss /' $< >$@.new
+	test "$$(diff $< $@.new | grep -c '^>')" = 1
+	mv $@.new $@
+
+# design review DR-5, DR-7 and DR-8 and the run with the trip dead: whole-IP runs from
+# runs/review.toml, outside CI, two simulations at a time. The untrimmed starts lie below the
+# -2.5% that VREF 1.17 V gives.
 .PHONY: review
-review: netlist merged
+review: netlist merged $(TRIP_DEAD)
 	@status=0; \
 	signoff sim runs/review.toml trim --corner tt --at vset=9 --at iload=10u --at vref=1.17 \
 	    --at start_pct=-4,-8 --samples 0 -j 2 --out build/review/dr5 || status=1; \
@@ -75,6 +85,8 @@ review: netlist merged
 	signoff sim runs/review.toml dr8_trim_high --corner ss_cold --samples 5 -j 2 \
 	    --out build/review/dr8_trim_high || status=1; \
 	signoff sim runs/review.toml dr8_open_vout --corner tt --out build/review/dr8_open_vout || status=1; \
+	signoff sim runs/review.toml trip_dead --corner tt,ss_cold,ff_hot --at code_vout=8,14 -j 2 \
+	    --out build/review/trip_dead || status=1; \
 	exit $$status
 
 # each block's shortest bench at the crossing corners of runs/crossings.toml, outside CI
