@@ -75,9 +75,13 @@ let il_limit_ma = il_limit_max*1e3
 let off_min_us = off_min*1e6
 let lx_max_v = lx_max
 let vout_max_v = vout_max
-echo "il_limit_ma = $&il_limit_ma"
+if limited_pulses > 0
+  echo "il_limit_ma = $&il_limit_ma"
+  echo "off_min_us = $&off_min_us"
+else
+  echo "trip_dead: no pulse ended by the limit, so no il_limit_ma or off_min_us"
+end
 echo "lx_max_v = $&lx_max_v"
-echo "off_min_us = $&off_min_us"
 echo "vout_max_v = $&vout_max_v"
 let divider_start_max_v = v(divider_max)[0]
 echo "divider_start_max_v = $&divider_start_max_v"
