@@ -69,6 +69,9 @@ set outer [expr {$half_x + 25 * $pitch}]
 set sense_x [expr {$pitch / 2}]  ;# sense drain at -sense_x, source at +sense_x
 
 # BARS, lx above and vss below
+# The via3 and via4 arrays are drawn as blocks at a 2 um pitch. Magic's resistance extraction
+# joins two metals at one point per via area, and with one via area the length of each bar the
+# extracted Ron was 0.06 ohm higher.
 set bar_in 10.15
 set bar_out 20.15
 set bar_x [expr {$outer + 1.8}]
@@ -78,8 +81,10 @@ foreach sign {1 -1} {
     rect m3 -$bar_x $y0 $bar_x $y1
     rect m4 -$bar_x $y0 $bar_x $y1
     rect m5 -$bar_x $y0 $bar_x $y1
-    rect via3 [expr {0.2 - $bar_x}] [expr {$y0 + $sign * 0.2}] [expr {$bar_x - 0.2}] [expr {$y1 - $sign * 0.2}]
-    rect via4 [expr {0.4 - $bar_x}] [expr {$y0 + $sign * 0.4}] [expr {$bar_x - 0.4}] [expr {$y1 - $sign * 0.4}]
+    for {set x [expr {0.2 - $bar_x}]} {$x + 1.6 < $bar_x} {set x [expr {$x + 2.0}]} {
+        rect via3 $x [expr {$y0 + $sign * 0.2}] [expr {$x + 1.6}] [expr {$y1 - $sign * 0.2}]
+        rect via4 [expr {$x + 0.2}] [expr {$y0 + $sign * 0.4}] [expr {$x + 1.4}] [expr {$y1 - $sign * 0.4}]
+    }
 }
 
 # GUARD RINGS
@@ -174,7 +179,18 @@ foreach sign {1 -1} {
         }
     }
 }
+# A power column's 58 contacts serve two W 20 fingers, one contact per 0.69 um of width. The sense
+# drain and source get the same density, three contacts for W 2 in place of the generator's six,
+# so the sense finger's contact resistance scales with the switch's and the ratio holds with
+# resistance extracted.
 foreach x [list -$sense_x $sense_x] {
+    box values {*}[um [expr {$x - 0.085}] -0.94 [expr {$x + 0.085}] 0.94]
+    erase mvndiffc
+    paint mvndiff
+    paint li
+    foreach y {-0.69 0 0.69} {
+        rect mvndiffc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
     rect m1 [expr {$x - 0.18}] -0.8 [expr {$x + 0.18}] 0.8
     rect via1 [expr {$x - 0.13}] -0.8 [expr {$x + 0.13}] 0.8
 }
