@@ -101,8 +101,9 @@ crossings: netlist merged
 
 # RESISTANCE EXTRACTION
 # Both drawn cells extracted with resistance in scratch configurations (tools/rc_configs.py), outside
-# the sign-off, which extracts capacitance only. Their rows are printed and gate nothing. The
-# sense amplifier's run takes the switch's resistive extraction in place of its schematic, so its
+# the sign-off, which extracts capacitance only. The sense ratio and the sense delay gate as in the
+# sign-off; Ron and the figures added at every corner are printed and gate nothing. The sense
+# amplifier's run takes the switch's resistive extraction in place of its schematic, so its
 # trip current and sense delay see both cells' wiring resistance. Beside them are the figures of the
 # last sign-off run of each cell, which must be on record.
 .PHONY: rc

@@ -27,6 +27,11 @@ fails = "lvs"
 
 SENSE = """kind = "analog"
 
+[[bench]]
+name = "sense_delay"
+deck = "benches/sense_delay.spice"
+minutes = 5
+
 [library]
 cells = ["sense_amp"]
 layout = "build/layout/sense_amp.gds"
@@ -49,13 +54,15 @@ def table(text, header, name=None):
     raise AssertionError(f"no {header} {name}")
 
 
-def test_switch_cell_gets_resistance_and_rows_gate_nothing():
-    text = rc_configs.rc_config(SWITCH, "power_switch_rc")
+def test_switch_cell_gets_resistance_and_printed_rows_gate_nothing():
+    text = rc_configs.rc_config(SWITCH + '\n[[spec]]\nname = "sense_ratio"\nmin = 900\n', "power_switch_rc",
+                                printed=("switch_ron",))
     assert text.startswith('name = "power_switch_rc"\n')
     assert 'parasitics = "rc"' in table(text, "cell")
     assert 'parasitics = "rc"' not in table(text, "corner")
     assert "stretch = true" in table(text, "spec", "switch_ron")
     assert "max = 1.5" in table(text, "spec", "switch_ron")
+    assert "stretch = true" not in table(text, "spec", "sense_ratio")
     assert "[[fault]]" not in text and "strap.patch" not in text
 
 
@@ -66,9 +73,11 @@ def test_sense_amp_takes_the_switch_extracted_with_resistance():
     assert "build/signoff/power_switch_rc/netlists/power_switch.spice" in spice
     assert "blocks/power_switch.spice" not in spice
     assert "blocks/bias.spice" in spice
-    for row in ("sense_delay", "itrip_code8_rc", "sense_delay_rc"):
+    for row in ("itrip_code8_rc", "sense_delay_rc"):
         assert "stretch = true" in table(text, "spec", row)
-    assert table(text, "spec", "sense_delay").count("stretch = true") == 1
+    assert "stretch = true" not in table(text, "spec", "sense_delay")
+    bench = table(text, "bench")
+    assert f"minutes = {rc_configs.RC_BENCH_MINUTES}" in bench and "minutes = 5" not in bench
 
 
 def test_a_configuration_without_cells_fails():

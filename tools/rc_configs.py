@@ -10,7 +10,12 @@ SWITCH_SCHEMATIC = '"blocks/power_switch.spice"'
 SWITCH_RC_NETLIST = '"build/signoff/power_switch_rc/netlists/power_switch.spice"'
 HEADER = re.compile(r"^\[\[?([A-Za-z_.]+)\]\]?\s*$")
 
-# The trip current and the sense delay at every corner, beside the sense amplifier's own row.
+# The sense delay bench on a netlist of some 40,000 resistors takes about half an hour a corner.
+RC_BENCH_MINUTES = 60
+
+# The trip current and the sense delay at every corner, printed beside the sense amplifier's own
+# row, which still gates. The switch's Ron is printed too: its row gates the capacitance-only
+# sign-off, while the sense ratio must hold in both extractions.
 SENSE_ROWS = """
 [[spec]]
 name = "itrip_code8_rc"
@@ -49,9 +54,10 @@ def tables(text):
     return parts
 
 
-def rc_config(text, name, extra=""):
+def rc_config(text, name, printed=(), extra="", bench_minutes=None):
     """A copy of an analog configuration under a new name, whose cells are extracted with
-    resistance. Planted faults are left out, and every row is printed without gating."""
+    resistance. Planted faults are left out, the rows named in printed gate nothing, and each
+    bench may get a longer time-out."""
     out = [f'name = "{name}"']
     cells = 0
     for header, lines in tables(text):
@@ -63,11 +69,14 @@ def rc_config(text, name, extra=""):
         if header in ("cell", "library"):
             lines.insert(1, 'parasitics = "rc"')
             cells += 1
-        if header == "spec":
+        if header == "spec" and any(f'name = "{row}"' in lines for row in printed):
             while lines and not lines[-1].strip():
                 lines.pop()
             lines = [line for line in lines if not line.startswith("stretch")]
             lines += ["stretch = true", ""]
+        if header == "bench" and bench_minutes is not None:
+            lines = [line for line in lines if not line.startswith("minutes")]
+            lines.insert(1, f"minutes = {bench_minutes}")
         out += lines
     if cells == 0:
         raise ConfigError("no [library] or [[cell]] table to extract")
@@ -77,7 +86,8 @@ def rc_config(text, name, extra=""):
 def sense_amp_config(text):
     if SWITCH_SCHEMATIC not in text:
         raise ConfigError("the sense amplifier's configuration does not include the switch's schematic")
-    return rc_config(text.replace(SWITCH_SCHEMATIC, SWITCH_RC_NETLIST), "sense_amp_rc", SENSE_ROWS)
+    return rc_config(text.replace(SWITCH_SCHEMATIC, SWITCH_RC_NETLIST), "sense_amp_rc", extra=SENSE_ROWS,
+                     bench_minutes=RC_BENCH_MINUTES)
 
 
 def main(argv=None):
@@ -88,7 +98,7 @@ def main(argv=None):
 
     try:
         with open(os.path.join(args.signoff, "power_switch.toml")) as handle:
-            switch = rc_config(handle.read(), "power_switch_rc")
+            switch = rc_config(handle.read(), "power_switch_rc", printed=("switch_ron",))
         with open(os.path.join(args.signoff, "sense_amp.toml")) as handle:
             sense = sense_amp_config(handle.read())
     except (OSError, ConfigError) as error:
