@@ -17,6 +17,8 @@ package budvib_pkg;
     real iq, qpulse, p_aux, clx;
     real d_is, d_n, d_rs, d_ileak, temp;
     real vout_start, t_settle, periods, t_stop;
+    real zcd, tzcd, tblank;   // zero-current detector mode
+    real t_window;            // window by time, not by bursts, when positive
   } budvib_parameters;
 
   typedef struct {
@@ -24,6 +26,7 @@ package budvib_pkg;
     real energy_in_j, energy_out_j, window_s;
     real vd_mean_v, charge_mean_c, load_mean_a;
     real vout_step_min_v, vout_step_max_v;
+    real demag_mean_s;
   } budvib_figures;
 
   function automatic bit finite(real value);
@@ -41,6 +44,13 @@ package budvib_pkg;
       return 0.0;
     end
     return value;
+  endfunction
+
+  function automatic real optional(string name, real fallback, inout string bad);
+    string text;
+
+    if (!$value$plusargs({name, "=%s"}, text)) return fallback;
+    return plusarg(name, bad);
   endfunction
 
   // Returns the names of missing or garbled parameters, empty when all were read.
@@ -81,6 +91,12 @@ package budvib_pkg;
     p.t_settle = plusarg("t_settle", bad);
     p.periods = plusarg("periods", bad);
     p.t_stop = plusarg("t_stop", bad);
+    p.zcd = optional("zcd", 0.0, bad);
+    if (p.zcd != 0.0) begin
+      p.tzcd = plusarg("tzcd", bad);
+      p.tblank = plusarg("tblank", bad);
+    end
+    p.t_window = optional("t_window", 0.0, bad);
     return bad;
   endfunction
 
@@ -108,7 +124,7 @@ package budvib_pkg;
     // STATE
     real t, i_l, v_cap, iload_now;
     bit switch_on, conducting, request, tripped, idled, stepped;
-    real t_rise, t_fall, t_trip, off_end;
+    real t_rise, t_fall, t_trip, off_end, t_demag;
 
     // NODES
     real v_l;          // across L and rpar
@@ -118,20 +134,24 @@ package budvib_pkg;
     // RUN RECORD
     int pulses_run;
     real ton_max, gate_low_min;
+    int off_times, conducting_starts;     // pulses that end an off-time within a burst
+    real off_time_min, off_time_max, demag_to_on_min, demag_to_on_max;
+    real start_current_min, start_current_max;
 
     // MEASURING WINDOW
     typedef enum {WAITING, OPEN, CLOSED} window_state;
     window_state window;
-    int bursts, window_pulses, measured_pulses;
+    int bursts, window_pulses, measured_pulses, ring_pulses;
     real t_open, t_close, vcap_open, vcap_close;
     real cell_charge, load_energy, load_charge, vout_integral, vout_min, vout_max;
-    real peak_sum, ton_sum, charge_sum, drop_sum;
+    real peak_sum, ton_sum, charge_sum, drop_sum, demag_sum;
     real step_min, step_max;
 
     // PULSE UNDER WAY
     bit pulse_counted;
     real pulse_peak, pulse_charge, pulse_drop_integral, pulse_demag_time;
     real lx_charge;    // taken from the cell at turn-off, returned by the ring
+    bit ring_counted;  // the ring's return was counted at the end of demagnetisation
 
     function new(budvib_parameters p);
       this.p = p;
@@ -146,12 +166,16 @@ package budvib_pkg;
         return "l, cout, rpar, rdiv, ratio, vset, d_is, d_n, vin, ipk, tonmax and toff must be positive";
       if (p.rin < 0 || p.dcr < 0 || p.esr < 0 || p.ron < 0 || p.tsense < 0 || p.tgate < 0 || p.iq < 0
           || p.qpulse < 0 || p.p_aux < 0 || p.clx < 0 || p.d_rs < 0 || p.d_ileak < 0 || p.iload < 0
-          || p.iload_step < 0 || p.t_step < 0 || p.t_settle < 0 || p.vhyst < 0)
+          || p.iload_step < 0 || p.t_step < 0 || p.t_settle < 0 || p.vhyst < 0 || p.t_window < 0)
         return "a resistance, current, charge, power, capacitance or time is negative";
       if (p.periods < 1 || real'(periods) != p.periods)
         return $sformatf("periods = %g is not a whole number of at least 1", p.periods);
       if (p.t_stop <= p.t_settle || p.temp <= -273.15)
         return "t_stop must lie after t_settle, and temp above absolute zero";
+      if (p.zcd != 0.0 && p.zcd != 1.0)
+        return $sformatf("zcd = %g is neither 0 nor 1", p.zcd);
+      if (p.zcd == 1.0 && !(p.tzcd >= 0 && p.tblank >= 0 && p.tblank < p.toff))
+        return "tzcd and tblank must not be negative, and tblank must lie under toff";
       return "";
     endfunction
 
@@ -246,6 +270,40 @@ package budvib_pkg;
       return i_branch;
     endfunction
 
+    // LX RING
+    // LX rings about the cell from top, the level its charge was taken at, and the switch's body
+    // diode holds it at ground until the inductor current is back at zero. Sets LX and the inductor
+    // current at elapsed after the end of demagnetisation, and returns the charge given back to the
+    // cell by then. The ring is taken as lossless, so rpar's damping (2*rpar*clx, 0.15 us at 7 pF)
+    // is left out.
+    function real ring(real top, real elapsed, output real v, output real i);
+      real v_cell = cell_voltage();
+      real swing = top - v_cell;
+      real omega = 1.0 / $sqrt(p.l * p.clx);
+      real impedance = $sqrt(p.l / p.clx);
+      real t_ground, i_ground, t_held, phase;
+
+      t_ground = swing > v_cell ? $acos(-v_cell / swing) / omega : 1.0;
+      if (elapsed < t_ground) begin
+        v = v_cell + swing * $cos(omega * elapsed);
+        i = -swing / impedance * $sin(omega * elapsed);
+        return p.clx * (top - v);
+      end
+
+      i_ground = $sqrt(swing ** 2 - v_cell ** 2) / impedance;
+      t_held = p.l * i_ground / v_cell;
+      if (elapsed < t_ground + t_held) begin
+        v = 0.0;
+        i = -i_ground + v_cell / p.l * (elapsed - t_ground);
+        return p.clx * top + p.l * (i_ground ** 2 - i ** 2) / (2.0 * v_cell);
+      end
+
+      phase = omega * (elapsed - t_ground - t_held);
+      v = v_cell * (1.0 - $cos(phase));
+      i = v_cell / impedance * $sin(phase);
+      return p.clx * (top - v) + p.l * i_ground ** 2 / (2.0 * v_cell);
+    endfunction
+
     // COMPARATOR
     function void compare();
       real feedback = v_out / p.ratio;
@@ -261,29 +319,67 @@ package budvib_pkg;
       ton_sum += t_fall - t_rise;
       charge_sum += pulse_charge;
       if (pulse_demag_time > 0) drop_sum += pulse_drop_integral / pulse_demag_time;
+      demag_sum += pulse_demag_time;
       pulse_counted = 0;
     endfunction
 
+    function void open_window();
+      window = OPEN;
+      t_open = t;
+      vcap_open = v_cap;
+      vout_min = v_out;
+      vout_max = v_out;
+    endfunction
+
+    function void close_window();
+      window = CLOSED;
+      t_close = t;
+      vcap_close = v_cap;
+    endfunction
+
+    function void record_off_time();
+      off_times++;
+      off_time_min = min2(off_time_min, t - t_fall);
+      off_time_max = max2(off_time_max, t - t_fall);
+      if (conducting) begin
+        conducting_starts++;
+      end else begin
+        demag_to_on_min = min2(demag_to_on_min, t - t_demag);
+        demag_to_on_max = max2(demag_to_on_max, t - t_demag);
+      end
+    endfunction
+
+    // In zcd mode a pulse that ends an off-time starts on the LX ring, so LX keeps the part of its
+    // charge that has not come back yet and the inductor starts from the ring's current. After an
+    // idle time the ring has died down and LX is at the cell, as in the fixed mode.
     function void turn_on();
+      bit ends_off_time = !idled && pulses_run > 0;
+      bit on_ring = p.zcd == 1.0 && ends_off_time && !conducting && p.clx > 0;
+      real v_ring, i_ring, returned;
+
+      if (ends_off_time) record_off_time();
+      if (on_ring) begin
+        returned = ring(lx_charge / p.clx, t - t_demag, v_ring, i_ring);
+        if (ring_counted) cell_charge += lx_charge - p.clx * cell_voltage() - returned;
+        i_l = i_ring;
+      end
+      start_current_min = min2(start_current_min, i_l);
+      start_current_max = max2(start_current_max, i_l);
+
       if (conducting) begin
         conducting = 0;
         finish_pulse();
       end
 
-      if (idled || pulses_run == 0) begin
+      if (p.t_window > 0) begin
+        if (window == WAITING && t >= p.t_settle) open_window();
+        else if (window == OPEN && t >= t_open + p.t_window) close_window();
+      end else if (idled || pulses_run == 0) begin
         if (window == OPEN) begin
           bursts++;
-          if (bursts == periods) begin
-            window = CLOSED;
-            t_close = t;
-            vcap_close = v_cap;
-          end
+          if (bursts == periods) close_window();
         end else if (window == WAITING && t >= p.t_settle) begin
-          window = OPEN;
-          t_open = t;
-          vcap_open = v_cap;
-          vout_min = v_out;
-          vout_max = v_out;
+          open_window();
         end
       end
       idled = 0;
@@ -294,6 +390,7 @@ package budvib_pkg;
       if (pulse_counted) begin
         window_pulses++;
         cell_charge += p.qpulse;   // the IP's own charge, drawn at turn-on
+        if (on_ring) ring_pulses++;
       end
 
       switch_on = 1;
@@ -326,9 +423,13 @@ package budvib_pkg;
       solve_nodes(i_l, v_cap);
     endfunction
 
-    // The inductor keeps under a milliampere when the diode stops, and that is dropped.
+    // The inductor keeps under a milliampere when the diode stops, and that is dropped. In zcd mode
+    // the detector ends the off-time tzcd later, but never before the blanking of the turn-off edge.
     function void end_demagnetisation();
       if (pulse_counted) cell_charge -= lx_charge - p.clx * cell_voltage();
+      ring_counted = pulse_counted;
+      t_demag = t;
+      if (p.zcd == 1.0) off_end = min2(off_end, max2(t + p.tzcd, t_fall + p.tblank));
       conducting = 0;
       i_l = 0.0;
       finish_pulse();
@@ -400,6 +501,12 @@ package budvib_pkg;
       iload_now = p.iload;
       ton_max = 0.0;
       gate_low_min = 1.0;
+      off_time_min = 1.0;
+      off_time_max = 0.0;
+      demag_to_on_min = 1.0;
+      demag_to_on_max = 0.0;
+      start_current_min = 0.0;
+      start_current_max = 0.0;
       window = WAITING;
       solve_nodes(i_l, v_cap);
 
@@ -443,6 +550,8 @@ package budvib_pkg;
       real energy_in = p.vin * cell_charge + p.p_aux * duration;
       real energy_out = load_energy + 0.5 * p.cout * (vcap_close ** 2 - vcap_open ** 2);
 
+      if (window != CLOSED && p.t_window > 0)
+        return $sformatf("the window of %g s was not over by t_stop", p.t_window);
       if (window != CLOSED)
         return $sformatf("%0d of %0d periods in the window by t_stop", window == OPEN ? bursts : 0, periods);
       if (window_pulses == 0 || measured_pulses == 0) return "no pulse in the window";
@@ -463,11 +572,12 @@ package budvib_pkg;
       f.window_s = duration;
       f.vout_step_min_v = step_min;
       f.vout_step_max_v = step_max;
+      f.demag_mean_s = demag_sum / measured_pulses;
 
       if (!(finite(f.eff_pct) && finite(f.vout_mean_v) && finite(f.ripple_mv) && finite(f.pulse_hz)
             && finite(f.ipk_mean_a) && finite(f.ton_mean_s) && finite(f.vd_mean_v)
             && finite(f.charge_mean_c) && finite(f.load_mean_a) && finite(f.vout_step_min_v)
-            && finite(f.vout_step_max_v)))
+            && finite(f.vout_step_max_v) && finite(f.demag_mean_s)))
         return "a figure is not finite";
       return "";
     endfunction
@@ -490,6 +600,7 @@ package budvib_pkg;
         $display("vout_step_min_v = %.9g", f.vout_step_min_v);
         $display("vout_step_max_v = %.9g", f.vout_step_max_v);
       end
+      if (p.zcd == 1.0) $display("demag_mean_s = %.9g", f.demag_mean_s);
     endfunction
 
   endclass

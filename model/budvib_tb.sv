@@ -11,6 +11,11 @@ module budvib_tb;
   localparam real TIME_ACCURACY = 1e-9;
   localparam real STEP_DROOP = 10e-3;      // below the setpoint after the load step
   localparam real STEP_RISE = 100e-3;      // above the setpoint after the load step
+  localparam int RING_STEPS = 2000;
+  localparam real REGULATION_BAND = 0.06;  // of the setpoint, for the largest load
+  localparam real LOAD_RESOLUTION = 0.01;
+  localparam real LOAD_VIN = 2.7;
+  localparam real LOAD_GAIN = 2.5;         // expected of zcd mode over the fixed mode at LOAD_VIN
 
   int failures = 0;
 
@@ -72,27 +77,61 @@ module budvib_tb;
     return p.d_is * (1.0 - $exp(-reverse / (p.d_n * thermal))) + shunt * reverse;
   endfunction
 
-  // Loss of the rise from zero to peak and of the fall from the current left after the LX edge, each
-  // integrated over current, since dt = L di / v_L.
-  function automatic real pulse_loss(budvib_parameters p, real peak, real vout);
+  // Loss of a rise between two currents, integrated over current, since dt = L di / v_L.
+  function automatic real rise_loss(budvib_parameters p, real low, real high);
     real on_series = p.rin + p.dcr + p.ron;
+    real rise = 0.0;
+    real i, v_l;
+
+    for (int k = 0; k < LOSS_STEPS; k++) begin
+      i = low + (k + 0.5) * (high - low) / LOSS_STEPS;
+      v_l = p.vin - on_series * i;
+      rise += (on_series * i ** 2 + v_l ** 2 / p.rpar) * p.l / v_l * (high - low) / LOSS_STEPS;
+    end
+    return rise;
+  endfunction
+
+  // Loss of the rise from zero to peak and of the fall from the current left after the LX edge, each
+  // integrated over current.
+  function automatic real pulse_loss(budvib_parameters p, real peak, real vout);
     real off_series = p.rin + p.dcr + p.esr;
     real lx_peak = vout + diode_drop(p, peak);
     real left = $sqrt(max2(peak ** 2 - p.clx * (lx_peak ** 2 - 2.0 * p.vin * lx_peak) / p.l, 0.0));
     real lx = 0.5 * p.clx * ((lx_peak - p.vin) ** 2 + p.vin ** 2);
-    real rise = 0.0, fall = 0.0;
+    real fall = 0.0;
     real i, v_l;
 
     for (int k = 0; k < LOSS_STEPS; k++) begin
-      i = (k + 0.5) * peak / LOSS_STEPS;
-      v_l = p.vin - on_series * i;
-      rise += (on_series * i ** 2 + v_l ** 2 / p.rpar) * p.l / v_l * peak / LOSS_STEPS;
-
       i = (k + 0.5) * left / LOSS_STEPS;
       v_l = vout + diode_drop(p, i) + off_series * i - p.vin;
       fall += (i * diode_drop(p, i) + off_series * i ** 2 + v_l ** 2 / p.rpar) * p.l / v_l * left / LOSS_STEPS;
     end
-    return rise + lx + fall;
+    return rise_loss(p, 0.0, peak) + lx + fall;
+  endfunction
+
+  // LX RING
+  // LX and the inductor current elapsed after the end of demagnetisation, stepped as a lossless LC
+  // about the cell from lx_peak. The switch's body diode keeps LX from going below ground.
+  function automatic void lx_ring(budvib_parameters p, real lx_peak, real elapsed, output real v, output real i);
+    real dt = elapsed / RING_STEPS;
+
+    v = lx_peak;
+    i = 0.0;
+    for (int k = 0; k < RING_STEPS; k++) begin
+      i += (p.vin - v) / p.l * dt;
+      v = max2(v + i / p.clx * dt, 0.0);
+    end
+  endfunction
+
+  // A pulse that starts on the ring leaves 0.5*clx*v^2 on LX for the switch in place of the fixed
+  // mode's LX loss, and its rise starts from the ring's current.
+  function automatic real ring_loss(budvib_parameters p, real peak, real vout);
+    real lx_peak = vout + diode_drop(p, peak);
+    real lx = 0.5 * p.clx * ((lx_peak - p.vin) ** 2 + p.vin ** 2);
+    real v, i;
+
+    lx_ring(p, lx_peak, p.tzcd, v, i);
+    return 0.5 * p.clx * v ** 2 - lx + rise_loss(p, i, 0.0);
   endfunction
 
   function automatic void check_energy(string name, budvib_parameters p, budvib_model model, real iload);
@@ -101,7 +140,8 @@ module budvib_tb;
     real window = f.window_s;
     real reverse = vout - p.vin;
     real energy_out = iload * vout * window + 0.5 * p.cout * (model.vcap_close ** 2 - model.vcap_open ** 2);
-    real pulses = f.pulses * (pulse_loss(p, f.ipk_mean_a, vout) + p.vin * p.qpulse);
+    real pulses = f.pulses * (pulse_loss(p, f.ipk_mean_a, vout) + p.vin * p.qpulse)
+                  + (model.ring_pulses > 0 ? model.ring_pulses * ring_loss(p, f.ipk_mean_a, vout) : 0.0);
     real steady = (vout ** 2 / p.rdiv + reverse_leak(p, reverse) * reverse + p.vin * p.iq + p.p_aux) * window;
     real energy_in = energy_out + pulses + steady;
     real efficiency = 100.0 * energy_out / energy_in;
@@ -116,15 +156,88 @@ module budvib_tb;
     check({name, " ripple_mv"}, f.ripple_mv, 1.0, 1e3 * STEP_RISE);
   endfunction
 
+  // ZERO-CURRENT DETECTOR
+  // Each pulse that follows within a burst must start tzcd after the diode stopped, never while it
+  // conducts, and with no more inductor current than a lossless LX ring from the output can carry.
+  function automatic void check_detector(string name, budvib_parameters p, budvib_model model, int least);
+    real ring_current = (p.ratio * p.vref + STEP_RISE + diode_drop(p, 2.0 * p.ipk) - p.vin) * $sqrt(p.clx / p.l);
+
+    check({name, " off_times"}, model.off_times, least, 1e9);
+    check({name, " demag_to_on_min_s"}, model.demag_to_on_min, p.tzcd - TIME_ACCURACY, p.tzcd + TIME_ACCURACY);
+    check({name, " demag_to_on_max_s"}, model.demag_to_on_max, p.tzcd - TIME_ACCURACY, p.tzcd + TIME_ACCURACY);
+    check({name, " conducting_starts"}, model.conducting_starts, 0, 0);
+    check({name, " start_current_min_a"}, model.start_current_min, -ring_current, ring_current);
+    check({name, " start_current_max_a"}, model.start_current_max, -ring_current, ring_current);
+  endfunction
+
+  // Demagnetising time of the current left after the LX edge at the mean drop.
+  function automatic void check_demag(string name, budvib_parameters p, budvib_figures f);
+    real lx_peak = f.vout_mean_v + f.vd_mean_v;
+    real left = $sqrt(f.ipk_mean_a ** 2 - p.clx * (lx_peak ** 2 - 2.0 * p.vin * lx_peak) / p.l);
+    real demag = p.l * left / (lx_peak - p.vin);
+
+    check({name, " demag_mean_s"}, f.demag_mean_s, (1 - CHARGE_TOLERANCE) * demag, (1 + CHARGE_TOLERANCE) * demag);
+  endfunction
+
+  // LARGEST LOAD
+  // A load regulates when the mean output of a run lies within REGULATION_BAND of the setpoint once
+  // it has settled. The run starts at the setpoint, and the output settles toward the level where
+  // the pulses carry the load within a few cout*setpoint/iload.
+  function automatic bit regulates(budvib_parameters p, real iload, real setpoint);
+    budvib_model model;
+    real settling = p.cout * setpoint / iload;
+
+    p.iload = iload;
+    p.iload_step = 0.0;
+    p.t_step = 0.0;
+    p.vout_start = setpoint;
+    p.t_settle = 4.0 * settling;
+    p.t_window = settling;
+    p.periods = 1;
+    p.t_stop = 7.0 * settling;
+    model = simulate($sformatf("largest load at %g A", iload), p, 1);
+    return model != null && model.f.vout_mean_v >= (1 - REGULATION_BAND) * setpoint
+           && model.f.vout_mean_v <= (1 + REGULATION_BAND) * setpoint;
+  endfunction
+
+  // Textbook largest load, the pulse energy over the output and the shortest period, with the
+  // demagnetising time in zcd mode.
+  function automatic real load_estimate(budvib_parameters p, real setpoint);
+    real peak = p.ipk + (p.tsense + p.tgate) * p.vin / p.l;
+    real demag_voltage = setpoint + 0.4 - p.vin;
+    real on_time = p.l * peak / p.vin;
+    real off_time = p.zcd == 1.0 ? p.l * peak / demag_voltage + p.tzcd : p.toff;
+
+    return p.l * peak ** 2 / (2.0 * demag_voltage * (on_time + off_time));
+  endfunction
+
+  // Bisection from a bracket around the estimate, widened until its ends regulate and fail.
+  function automatic real largest_load(budvib_parameters p, real setpoint);
+    real estimate = load_estimate(p, setpoint);
+    real low = 0.7 * estimate, high = 1.5 * estimate, middle;
+
+    for (int k = 0; k < 4 && !regulates(p, low, setpoint); k++) low *= 0.5;
+    for (int k = 0; k < 4 && regulates(p, high, setpoint); k++) high *= 2.0;
+    while (high - low > LOAD_RESOLUTION * low) begin
+      middle = 0.5 * (low + high);
+      if (regulates(p, middle, setpoint)) low = middle;
+      else high = middle;
+    end
+    return low;
+  endfunction
+
   initial begin
     budvib_parameters typical, p;
     budvib_model model;
     string error, name;
     real setpoint, pulse_rise, burst_rise, period_light, period_heavy;
+    real demag, fixed_estimate, zcd_estimate, fixed_load, zcd_load, gain;
+    bit zcd;
 
     error = read_parameters(typical);
     if (error != "") $fatal(1, "error: missing or garbled parameters:%s", error);
     setpoint = typical.ratio * typical.vref;
+    zcd = typical.zcd == 1.0;
 
     // Rough burst period, only to place the load step and the windows.
     pulse_rise = typical.l * typical.ipk ** 2 / (2.0 * (setpoint + 0.4 - typical.vin)) / typical.cout;
@@ -139,6 +252,10 @@ module budvib_tb;
       check_pulses("regulation", typical, model.f);
       check_regulation("regulation", setpoint, model.f);
       check_energy("regulation", typical, model, typical.iload);
+      if (zcd) begin
+        check_demag("regulation", typical, model.f);
+        check_detector("regulation", typical, model, 1);
+      end
     end
 
     // LOAD STEP 10 UA TO 100 UA
@@ -186,14 +303,56 @@ module budvib_tb;
 
     // OFF-TIME
     // From half the setpoint every pulse is requested, so the gate stays low for the off-time only.
-    p = typical;
-    p.vout_start = 0.5 * setpoint;
-    p.t_settle = 0.0;
-    p.t_stop = 20.0 * (p.toff + p.tonmax);
-    model = simulate("off-time", p, 0);
-    if (model != null) begin
-      check("off-time pulses", model.pulses_run, 5, 1e9);
-      check("off-time gate_low_min_s", model.gate_low_min, p.toff - TIME_ACCURACY, p.toff + TIME_ACCURACY);
+    if (!zcd) begin
+      p = typical;
+      p.vout_start = 0.5 * setpoint;
+      p.t_settle = 0.0;
+      p.t_stop = 20.0 * (p.toff + p.tonmax);
+      model = simulate("off-time", p, 0);
+      if (model != null) begin
+        check("off-time pulses", model.pulses_run, 5, 1e9);
+        check("off-time gate_low_min_s", model.gate_low_min, p.toff - TIME_ACCURACY, p.toff + TIME_ACCURACY);
+    end
+    end
+
+    // ZCD OFF-TIME
+    // From 90% of the setpoint every pulse is requested and demagnetises in well under toff. A
+    // blanking longer than the demagnetising time ends every off-time at the blanking, and a toff
+    // shorter than it at toff, with the diode still conducting.
+    if (zcd) begin
+      p = typical;
+      p.vout_start = 0.9 * setpoint;
+      p.t_settle = 0.0;
+      p.t_stop = 20.0 * (p.toff + p.tonmax);
+      model = simulate("zcd off-time", p, 0);
+      if (model != null) begin
+        check("zcd off-time pulses", model.pulses_run, 5, 1e9);
+        check_detector("zcd off-time", p, model, 4);
+        check("zcd off-time gate_low_min_s", model.gate_low_min, p.tblank, p.toff);
+      end
+
+      demag = p.l * p.ipk / (0.9 * setpoint - p.vin);
+      p.tblank = 0.5 * (demag + p.tzcd + p.toff);
+      model = simulate("zcd blanking", p, 0);
+      if (model != null) begin
+        check("zcd blanking off_times", model.off_times, 4, 1e9);
+        check("zcd blanking off_time_min_s", model.off_time_min, p.tblank - TIME_ACCURACY, p.tblank + TIME_ACCURACY);
+        check("zcd blanking off_time_max_s", model.off_time_max, p.tblank - TIME_ACCURACY, p.tblank + TIME_ACCURACY);
+      end
+
+      p = typical;
+      p.vout_start = 0.9 * setpoint;
+      p.t_settle = 0.0;
+      p.toff = 0.25 * demag;
+      p.tblank = 0.5 * p.toff;
+      p.t_stop = 20.0 * (typical.toff + p.tonmax);
+      model = simulate("zcd monoflop", p, 0);
+      if (model != null) begin
+        check("zcd monoflop off_times", model.off_times, 4, 1e9);
+        check("zcd monoflop off_time_min_s", model.off_time_min, p.toff - TIME_ACCURACY, p.toff + TIME_ACCURACY);
+        check("zcd monoflop off_time_max_s", model.off_time_max, p.toff - TIME_ACCURACY, p.toff + TIME_ACCURACY);
+        check("zcd monoflop conducting_starts", model.conducting_starts, model.off_times, model.off_times);
+      end
     end
 
     // ON-TIME LIMIT
@@ -207,6 +366,43 @@ module budvib_tb;
     if (model != null) begin
       check("on-time limit pulses", model.pulses_run, 1, 1e9);
       check("on-time limit ton_max_s", model.ton_max, p.tonmax - TIME_ACCURACY, p.tonmax + TIME_ACCURACY);
+    end
+
+    // LARGEST LOAD AT 2.7 V
+    // The fixed off-time sets the shortest period in the fixed mode and the inductor does in zcd
+    // mode. Each largest load and their ratio are checked against the textbook figures, and a
+    // ratio under LOAD_GAIN is printed as a note.
+    if (zcd) begin
+      p = typical;
+      p.vin = LOAD_VIN;
+      p.zcd = 0.0;
+      fixed_estimate = load_estimate(p, setpoint);
+      fixed_load = largest_load(p, setpoint);
+      check("largest load fixed_a", fixed_load, 0.8 * fixed_estimate, 1.25 * fixed_estimate);
+      p.zcd = 1.0;
+      zcd_estimate = load_estimate(p, setpoint);
+      zcd_load = largest_load(p, setpoint);
+      check("largest load zcd_a", zcd_load, 0.8 * zcd_estimate, 1.25 * zcd_estimate);
+      gain = zcd_load / fixed_load;
+      check("largest load gain", gain, 0.8 * zcd_estimate / fixed_estimate, 1.25 * zcd_estimate / fixed_estimate);
+      if (gain < LOAD_GAIN) $display("note largest load gain = %g, under the %g expected", gain, LOAD_GAIN);
+
+      // HEAVY LOAD
+      // Half the largest load gives long bursts, so most pulses start on the LX ring.
+      p.iload = 0.5 * zcd_load;
+      p.vout_start = setpoint + 0.5 * burst_rise;
+      p.t_settle = 100.0 * p.cout * burst_rise / p.iload;
+      p.periods = 4;
+      p.t_stop = p.t_settle + 200.0 * p.cout * burst_rise / p.iload;
+      model = simulate("heavy load", p, 1);
+      if (model != null) begin
+        check_pulses("heavy load", p, model.f);
+        check_regulation("heavy load", setpoint, model.f);
+        check_energy("heavy load", p, model, p.iload);
+        check_demag("heavy load", p, model.f);
+        check_detector("heavy load", p, model, 10);
+        check("heavy load ring_pulses", model.ring_pulses, 0.5 * model.f.pulses, model.f.pulses);
+      end
     end
 
     if (failures > 0) $fatal(1, "FAIL: %0d checks failed", failures);

@@ -5,6 +5,7 @@ import subprocess
 
 import pytest
 
+import model_params
 import model_run
 from model_run import ModelError
 
@@ -47,11 +48,23 @@ def fake_model(folder, lines, code=0):
 HOT = {**TYPICAL, "vin": 4.2, "temp": 85.0, "d_is": 2.1e-5, "d_ileak": 2.13e-5, "vout_start": 9.01}
 
 
+ZCD = model_params.zcd_parameters()
+
+
 # TESTBENCH
 @pytest.mark.parametrize("parameters", [TYPICAL, HOT], ids=["typical", "hot"])
 def test_testbench_passes(binaries, tmp_path, parameters):
     text = model_run.check(parameters, tmp_path, binaries["budvib_tb"])
     assert "FAIL" not in text
+
+
+@pytest.mark.parametrize("parameters", [TYPICAL, HOT], ids=["typical", "hot"])
+def test_testbench_passes_in_zcd_mode(binaries, tmp_path, parameters):
+    text = model_run.check({**parameters, **ZCD}, tmp_path, binaries["budvib_tb"])
+    assert "FAIL" not in text
+    for name in ("zcd off-time demag_to_on_max_s", "zcd blanking off_time_max_s", "zcd monoflop off_time_max_s",
+                 "heavy load energy_in_j", "heavy load conducting_starts", "largest load gain"):
+        assert f"ok   {name} = " in text
 
 
 @pytest.mark.parametrize("fault, failing_checks", [
@@ -125,6 +138,53 @@ def test_load_step_figures(binaries, tmp_path):
     assert figures["pulse_hz"] == pytest.approx(9600, rel=0.05)
 
 
+# ZCD MODE
+def test_zcd_off_runs_as_before(binaries, tmp_path):
+    before = model_run.execute(binaries["budvib"], TYPICAL, tmp_path, "fixed")
+    assert model_run.execute(binaries["budvib"], {**TYPICAL, "zcd": 0}, tmp_path, "zcd_off") == before
+
+
+@pytest.mark.parametrize("change, message", [({"zcd": 2}, "neither 0 nor 1"), ({"tblank": 3e-6}, "tblank"),
+                                             ({"tzcd": -1e-9}, "tzcd")])
+def test_zcd_parameters_out_of_range_stop_the_model(binaries, tmp_path, change, message):
+    with pytest.raises(ModelError, match=message):
+        model_run.run({**TYPICAL, **ZCD, **change}, tmp_path, binaries["budvib"])
+
+
+def test_zcd_needs_its_delay_and_blanking(binaries, tmp_path):
+    for name in ("tzcd", "tblank"):
+        parameters = {key: value for key, value in {**TYPICAL, **ZCD}.items() if key != name}
+        with pytest.raises(ModelError, match=name):
+            model_run.run(parameters, tmp_path, binaries["budvib"])
+    result = subprocess.run([binaries["budvib"], "+zcd=1x"] + model_run.plusargs(TYPICAL), capture_output=True,
+                            text=True)
+    assert result.returncode != 0 and "zcd" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("zcd", [0, 1])
+def test_ideal_converter_shortest_period(binaries, tmp_path, zcd):
+    # Past the largest load every pulse is requested, so a period is the rise, ipk*L/VIN, and the
+    # off-time, toff or the demagnetising time at the time-averaged drop plus tzcd. The window is
+    # taken by time because no burst ends.
+    parameters = {**IDEAL, **ZCD, "zcd": zcd, "iload": 11e-3 if zcd else 5e-3, "vout_start": 8.0,
+                  "t_settle": 2e-3, "t_window": 0.2e-3, "t_stop": 3e-3}
+    figures = model_run.run(parameters, tmp_path, binaries["budvib"])
+    thermal = 1.380649e-23 * (IDEAL["temp"] + 273.15) / 1.602176634e-19
+    drop = IDEAL["d_n"] * thermal * (math.log(IDEAL["ipk"] / IDEAL["d_is"]) - 1)
+    rise = IDEAL["l"] * IDEAL["ipk"] / IDEAL["vin"]
+    demag = IDEAL["l"] * IDEAL["ipk"] / (figures["vout_mean_v"] + drop - IDEAL["vin"])
+    off_time = demag + ZCD["tzcd"] if zcd else IDEAL["toff"]
+    assert 6.0 < figures["vout_mean_v"] < 8.9
+    assert figures["pulse_hz"] == pytest.approx(1 / (rise + off_time), rel=0.01)
+    if zcd:
+        assert figures["demag_mean_s"] == pytest.approx(demag, rel=0.01)
+
+
+def test_model_fails_when_the_time_window_is_not_over(binaries, tmp_path):
+    with pytest.raises(ModelError, match="window of"):
+        model_run.run({**TYPICAL, "t_window": 5e-3}, tmp_path, binaries["budvib"])
+
+
 # RUNNER
 def test_runner_reads_figures_and_skips_verilator_lines(tmp_path):
     figures = model_run.run(TYPICAL, tmp_path, fake_model(tmp_path, FIGURE_LINES))
@@ -140,6 +200,13 @@ def test_runner_fails_on_a_missing_figure(tmp_path):
 def test_runner_fails_on_missing_step_figures(tmp_path):
     with pytest.raises(ModelError, match="vout_step_min_v"):
         model_run.run({**TYPICAL, "t_step": 1e-3}, tmp_path, fake_model(tmp_path, FIGURE_LINES))
+
+
+def test_runner_fails_on_a_missing_zcd_figure(tmp_path):
+    with pytest.raises(ModelError, match="demag_mean_s"):
+        model_run.run({**TYPICAL, **ZCD}, tmp_path, fake_model(tmp_path, FIGURE_LINES))
+    figures = model_run.run({**TYPICAL, **ZCD}, tmp_path, fake_model(tmp_path, FIGURE_LINES + ["demag_mean_s = 4e-07"]))
+    assert figures["demag_mean_s"] == 4e-07
 
 
 @pytest.mark.parametrize("line", ["eff_pct = 8O.1", "eff_pct = nan", "eff_pct 80.1",

@@ -49,6 +49,15 @@ RANGES = {
     "iq": (2e-6, 60e-6, "uA", 1e6),
 }
 
+# ZERO-CURRENT DETECTOR
+# No block run gives the detector's delay or its blanking yet, so zcd mode takes typical figures
+# here, held to plausible ranges as the measured parameters are.
+ZCD_RANGES = {
+    "tzcd": (10e-9, 200e-9, "ns", 1e9),
+    "tblank": (10e-9, 200e-9, "ns", 1e9),
+}
+ZCD_TYPICAL = {"tzcd": 40e-9, "tblank": 50e-9}
+
 # DIODE FIT
 # forward points of benches/schottky_forward.spice, figure label and current
 FORWARD_POINTS = [("10u", 10e-6), ("20u", 20e-6), ("50u", 50e-6), ("100u", 100e-6), ("200u", 200e-6),
@@ -273,6 +282,16 @@ def check_ranges(parameters, ranges=RANGES):
         if not low <= value <= high:
             raise MeasurementError(f"{name} = {value * scale:.4g} {unit} lies outside its plausible range "
                                    f"{low * scale:g} {unit} to {high * scale:g} {unit}")
+
+
+def zcd_parameters(values=ZCD_TYPICAL):
+    """The model's parameters for zcd mode from the detector's delay and blanking."""
+    for name in ZCD_RANGES:
+        value = values.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{name} = {value!r} is not a finite number")
+    check_ranges(values, ZCD_RANGES)
+    return {"zcd": 1, **{name: float(values[name]) for name in ZCD_RANGES}}
 
 
 def corner_parameters(folder, header, netlist, conditions):

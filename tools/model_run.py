@@ -15,6 +15,7 @@ BUILD = os.path.join(ROOT, "build", "model")
 
 FIGURES = ("eff_pct", "vout_mean_v", "ripple_mv", "pulse_hz", "ipk_mean_a", "ton_mean_s", "pulses")
 STEP_FIGURES = ("vout_step_min_v", "vout_step_max_v")
+ZCD_FIGURES = ("demag_mean_s",)
 SWEEP_LOADS = (1e-6, 3e-6, 10e-6, 30e-6, 100e-6, 300e-6)
 TIMEOUT = 60.0
 
@@ -91,7 +92,8 @@ def parse(text, required):
 def run(parameters, folder, binary=None):
     """Figures of one model run."""
     binary = binary or build(binaries=("budvib",))["budvib"]
-    required = FIGURES + (STEP_FIGURES if float(parameters.get("t_step", 0)) > 0 else ())
+    required = (FIGURES + (STEP_FIGURES if float(parameters.get("t_step", 0)) > 0 else ())
+                + (ZCD_FIGURES if float(parameters.get("zcd", 0)) == 1 else ()))
     return parse(execute(binary, parameters, folder, "model"), required)
 
 
