@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 
@@ -6,6 +7,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import numpy as np
 import pytest
 
+import model_params
+import model_run
 import model_sweep
 from waveform import MeasurementError, load_wrdata
 
@@ -185,3 +188,114 @@ def test_check_load_step_missing_or_failed_run(tmp_path):
     (tmp_path / "run.log").unlink()
     with pytest.raises(model_sweep.SweepError, match="no log"):
         model_sweep.check_load_step(PARAMETERS, str(tmp_path), str(tmp_path / "model"))
+
+
+# LARGEST LOAD
+@pytest.mark.parametrize("vout, regulated", [(8.47, True), (8.45, False), (9.53, True), (9.55, False)])
+def test_regulates_within_six_percent(vout, regulated):
+    assert model_sweep.regulates(vout, 9.0) is regulated
+
+
+def test_regulates_band():
+    assert model_sweep.regulates(8.8, 9.0, band_pct=3.0)
+    assert not model_sweep.regulates(8.7, 9.0, band_pct=3.0)
+
+
+@pytest.mark.parametrize("vout, target", [(float("nan"), 9.0), (9.0, 0.0), (9.0, float("inf"))])
+def test_regulates_garbled(vout, target):
+    with pytest.raises(MeasurementError):
+        model_sweep.regulates(vout, target)
+
+
+LOAD_PARAMETERS = {"l": 47e-6, "ipk": 0.05, "tsense": 0.0, "tgate": 0.0, "vin": 2.7, "ratio": 7.5, "vref": 1.2,
+                   "toff": 2e-6, "tzcd": 40e-9, "cout": 470e-9}
+
+
+def test_load_estimate():
+    # 58.75 nJ a pulse into 6.7 V, over a rise of 0.8704 us and the off-time
+    assert model_sweep.load_estimate(LOAD_PARAMETERS) == pytest.approx(3.055e-3, rel=1e-3)
+    assert model_sweep.load_estimate({**LOAD_PARAMETERS, "zcd": 1}) == pytest.approx(6.953e-3, rel=1e-3)
+
+
+def test_load_point():
+    point = model_sweep.load_point(LOAD_PARAMETERS, 1e-3)
+    assert point["vout_start"] == pytest.approx(9.0)
+    assert point["t_window"] == pytest.approx(4.23e-3)
+    assert point["t_settle"] == pytest.approx(4 * 4.23e-3)
+    assert point["t_stop"] > point["t_settle"] + point["t_window"]
+
+
+def threshold_model(limit, calls=None):
+    """A model run whose output holds 9 V up to limit and drops 10% above it."""
+    def run(point, folder):
+        if calls is not None:
+            calls.append(point["iload"])
+        return {"vout_mean_v": 9.0 if point["iload"] <= limit else 8.1}
+    return run
+
+
+@pytest.mark.parametrize("limit", [3.21e-3, 0.4e-3, 30e-3])
+def test_largest_load_finds_the_threshold(tmp_path, limit):
+    found = model_sweep.largest_load(LOAD_PARAMETERS, str(tmp_path), threshold_model(limit))
+    assert limit * (1 - model_sweep.LOAD_RESOLUTION) <= found <= limit
+
+
+def test_largest_load_never_or_always_regulates(tmp_path):
+    with pytest.raises(model_sweep.SweepError, match="no load"):
+        model_sweep.largest_load(LOAD_PARAMETERS, str(tmp_path), threshold_model(1e-6))
+    with pytest.raises(model_sweep.SweepError, match="every load"):
+        model_sweep.largest_load(LOAD_PARAMETERS, str(tmp_path), threshold_model(1.0))
+
+
+def test_largest_load_missing_or_garbled_input(tmp_path):
+    for name in ("ipk", "cout", "ratio"):
+        parameters = {key: value for key, value in LOAD_PARAMETERS.items() if key != name}
+        with pytest.raises(model_sweep.SweepError, match=name):
+            model_sweep.largest_load(parameters, str(tmp_path), threshold_model(3e-3))
+    for garbled in (-0.05, "big", float("nan")):
+        with pytest.raises(model_sweep.SweepError, match="ipk"):
+            model_sweep.largest_load({**LOAD_PARAMETERS, "ipk": garbled}, str(tmp_path), threshold_model(3e-3))
+    with pytest.raises(model_sweep.SweepError, match="vout_mean_v"):
+        model_sweep.largest_load(LOAD_PARAMETERS, str(tmp_path), lambda point, folder: {"vout_min_v": 9.0})
+    with pytest.raises(MeasurementError):
+        model_sweep.largest_load(LOAD_PARAMETERS, str(tmp_path), lambda point, folder: {"vout_mean_v": float("nan")})
+
+
+def test_largest_loads_by_mode(tmp_path):
+    # the fake model holds 9 V up to 1 mA in the fixed mode and 2.5 mA in zcd mode
+    def run(point, folder):
+        limit = 2.5e-3 if point["zcd"] == 1 else 1e-3
+        return {"vout_mean_v": 9.0 if point["iload"] <= limit else 8.0}
+    loads = model_sweep.largest_loads(LOAD_PARAMETERS, str(tmp_path), vins=(2.7, 4.2), run=run)
+    assert loads["fixed"] == [pytest.approx(1e-3, rel=0.01)] * 2
+    assert loads["zcd"] == [pytest.approx(2.5e-3, rel=0.01)] * 2
+
+
+def test_write_largest_loads(tmp_path):
+    path = tmp_path / "largest_load.json"
+    model_sweep.write_largest_loads(str(path), (2.7, 4.2), {"tt": {"fixed": [1e-3, 2e-3], "zcd": [3e-3, 4e-3]}})
+    record = json.loads(path.read_text())
+    assert record["vin_v"] == [2.7, 4.2]
+    assert record["corners"]["tt"] == {"fixed_a": [1e-3, 2e-3], "zcd_a": [3e-3, 4e-3]}
+    assert record["tzcd"] == 40e-9 and record["regulation_pct"] == 6.0
+
+
+@pytest.mark.parametrize("zcd", [0, 1])
+def test_largest_load_of_the_ideal_converter(tmp_path, zcd):
+    # At 94% of the setpoint a pulse of the lossless converter carries L*ipk^2/(2*(VOUT+VD-VIN)), with
+    # VD the time-averaged drop n*Vt*(ln(ipk/is) - 1), once every rise plus toff, or plus the
+    # demagnetising time and tzcd in zcd mode.
+    from test_model import IDEAL
+
+    binary = model_run.build(binaries=("budvib",))["budvib"]
+    parameters = {**IDEAL, **model_params.zcd_parameters(), "zcd": zcd}
+    found = model_sweep.largest_load(parameters, str(tmp_path),
+                                     lambda point, folder: model_run.run(point, folder, binary))
+
+    thermal = 1.380649e-23 * (IDEAL["temp"] + 273.15) / 1.602176634e-19
+    drop = IDEAL["d_n"] * thermal * (math.log(IDEAL["ipk"] / IDEAL["d_is"]) - 1)
+    voltage = 0.94 * IDEAL["ratio"] * IDEAL["vref"] + drop - IDEAL["vin"]
+    demag = IDEAL["l"] * IDEAL["ipk"] / voltage
+    off_time = demag + parameters["tzcd"] if zcd else IDEAL["toff"]
+    expected = 0.5 * IDEAL["ipk"] * demag / (IDEAL["l"] * IDEAL["ipk"] / IDEAL["vin"] + off_time)
+    assert found == pytest.approx(expected, rel=0.015)

@@ -11,7 +11,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import model_run  # noqa: E402
-from model_params import check_log, figures  # noqa: E402
+from model_params import check_log, figures, zcd_parameters  # noqa: E402
 from trim import bursts  # noqa: E402
 from waveform import MeasurementError, extremes, load_wrdata, pulses  # noqa: E402
 
@@ -43,6 +43,18 @@ DIP_LIMIT_PCT = 0.2
 # current. The model takes its peak from the static trip and the idle sense delay, while a first
 # pulse after idle trips about 3% higher, 6% to 7% in charge.
 RATE_LIMIT_PCT = 10.0
+
+# LARGEST LOAD
+# A load regulates when the mean output of a run lies within REGULATION_PCT of the setpoint once it
+# has settled. A run starts at the setpoint and settles toward the output where the pulses carry the
+# load within a few spans of cout*setpoint/iload, so the window opens SETTLING_SPANS spans in.
+REGULATION_PCT = 6.0
+LOAD_VINS = (2.7, 3.0, 3.6, 4.2)
+MODES = ("fixed", "zcd")
+SETTLING_SPANS = 4
+LOAD_RESOLUTION = 0.005        # of the load, between the last load that regulates and the first that fails
+BRACKET_STEPS = 4
+LARGEST_LOAD_FILE = "largest_load.json"
 
 LOAD_STEP_TOML = """# Scratch configuration for the load-step bench of make model-sweep. Not a sign-off configuration.
 include = ["signoff/budvib.toml"]
@@ -137,6 +149,100 @@ def mirrored_step(parameters, conditions, folder):
 def steady_rate(parameters, iload, folder):
     point = {**parameters, "iload": iload, "iload_step": 0.0, "t_step": 0.0, **model_run.timing(parameters, iload)}
     return model_run.run(point, folder)["pulse_hz"]
+
+
+# LARGEST LOAD
+def setpoint(parameters):
+    return parameters["ratio"] * parameters["vref"]
+
+
+def regulates(vout, target, band_pct=REGULATION_PCT):
+    """Whether a mean output lies within band_pct of target."""
+    if not (math.isfinite(vout) and math.isfinite(target) and target > 0):
+        raise MeasurementError(f"mean output {vout!r} V against a setpoint of {target!r} V")
+    return abs(vout - target) <= band_pct / 100.0 * target
+
+
+def load_point(parameters, iload):
+    """A run at iload from the setpoint, with its window SETTLING_SPANS spans in and one span long."""
+    target = setpoint(parameters)
+    span = parameters["cout"] * target / iload
+    return {**parameters, "iload": iload, "iload_step": 0.0, "t_step": 0.0, "vout_start": target,
+            "t_settle": SETTLING_SPANS * span, "t_window": span, "periods": 1, "t_stop": (SETTLING_SPANS + 3) * span}
+
+
+def load_estimate(parameters):
+    """Textbook largest load: the pulse energy over the output and the shortest period, the rise
+    and the fixed off-time, or the rise, the demagnetising time and tzcd in zcd mode."""
+    p = parameters
+    peak = p["ipk"] + (p["tsense"] + p["tgate"]) * p["vin"] / p["l"]
+    demag_voltage = setpoint(p) + 0.4 - p["vin"]
+    rise = p["l"] * peak / p["vin"]
+    off_time = p["l"] * peak / demag_voltage + p["tzcd"] if p.get("zcd", 0) == 1 else p["toff"]
+    return p["l"] * peak ** 2 / (2 * demag_voltage * (rise + off_time))
+
+
+def largest_load(parameters, folder, run=model_run.run, resolution=LOAD_RESOLUTION):
+    """Largest load that regulates, by bisection between a load that regulates and one that does not,
+    both found from the textbook estimate. Fails when neither end can be found."""
+    if not 0 < resolution < 1:
+        raise SweepError(f"load resolution {resolution!r}")
+    positive = ["l", "ipk", "vin", "ratio", "vref", "cout", "tzcd" if parameters.get("zcd", 0) == 1 else "toff"]
+    missing = [name for name in positive + ["tsense", "tgate"] if name not in parameters]
+    if missing:
+        raise SweepError(f"no {', '.join(missing)} among the model parameters")
+
+    def number(name):
+        value = parameters[name]
+        return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+    bad = [name for name in positive if not (number(name) and parameters[name] > 0)] + [
+        name for name in ("tsense", "tgate") if not (number(name) and parameters[name] >= 0)]
+    if bad:
+        raise SweepError(f"{', '.join(bad)} out of range among the model parameters")
+    target = setpoint(parameters)
+    estimate = load_estimate(parameters)
+
+    def regulated(iload):
+        figures = run(load_point(parameters, iload), folder)
+        if "vout_mean_v" not in figures:
+            raise SweepError(f"no vout_mean_v from the model run at {iload:.4g} A")
+        return regulates(figures["vout_mean_v"], target)
+
+    low = 0.7 * estimate
+    for _ in range(BRACKET_STEPS):
+        if regulated(low):
+            break
+        low *= 0.5
+    else:
+        raise SweepError(f"no load from {0.7 * estimate:.4g} A down to {2 * low:.4g} A regulates")
+    high = 1.5 * estimate
+    for _ in range(BRACKET_STEPS):
+        if not regulated(high):
+            break
+        high *= 2.0
+    else:
+        raise SweepError(f"every load from {1.5 * estimate:.4g} A up to {0.5 * high:.4g} A regulates")
+
+    while high - low > resolution * low:
+        middle = 0.5 * (low + high)
+        if regulated(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def largest_loads(parameters, folder, vins=LOAD_VINS, run=model_run.run):
+    """Largest load of each mode at each VIN, as {mode: [load, ...]} in the order of vins."""
+    loads = {mode: [] for mode in MODES}
+    for vin in vins:
+        for mode in MODES:
+            point = {**parameters, "vin": vin, **zcd_parameters()}
+            if mode == "fixed":
+                point["zcd"] = 0
+            loads[mode].append(largest_load(point, os.path.join(folder, f"{mode}_{vin:g}v"), run))
+    return loads
 
 
 # TRANSISTOR LOAD STEP
@@ -258,6 +364,37 @@ def print_comparison(rows, folder):
               f"{limit:6.2f} {difference_unit} {verdict}")
 
 
+def print_largest_loads(corner, vins, loads):
+    print(f"\nmodel at {corner}, largest load within {REGULATION_PCT:g}% of 9 V")
+    print(f"{'vin':>6} {'fixed':>8} {'zcd':>8} {'ratio':>6}")
+    print(f"{'V':>6} {'mA':>8} {'mA':>8} {'':>6}")
+    for vin, fixed, zcd in zip(vins, loads["fixed"], loads["zcd"]):
+        print(f"{vin:6.2f} {fixed * 1e3:8.3f} {zcd * 1e3:8.3f} {zcd / fixed:6.2f}")
+
+
+def write_largest_loads(path, vins, corners):
+    """The largest loads of each corner, with the detector figures that zcd mode took."""
+    record = {"regulation_pct": REGULATION_PCT, "vin_v": list(vins), **zcd_parameters(),
+              "corners": {corner: {f"{mode}_a": loads[mode] for mode in MODES} for corner, loads in corners.items()}}
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def tabulate_largest_loads(parameters, runs):
+    binary = model_run.build(binaries=("budvib",))["budvib"]
+
+    def run(point, folder):
+        return model_run.run(point, folder, binary)
+
+    corners = {}
+    for corner in CORNERS:
+        corners[corner] = largest_loads(parameters[corner], os.path.join(runs, corner, "largest_load"), run=run)
+        print_largest_loads(corner, LOAD_VINS, corners[corner])
+    path = os.path.join(runs, LARGEST_LOAD_FILE)
+    write_largest_loads(path, LOAD_VINS, corners)
+    print(f"model_sweep: largest loads in {os.path.relpath(path, ROOT)}")
+
+
 def tabulate(parameters, runs):
     for corner in CORNERS:
         folder = os.path.join(runs, corner)
@@ -312,6 +449,7 @@ def main():
         parameters = {corner: model_bench_parameters(out, corner) for corner in CORNERS}
         print(f"model_sweep: parameters from {arguments.out}/spec/model/<corner>/parameters.json")
         tabulate(parameters, os.path.join(out, MODEL_OUT))
+        tabulate_largest_loads(parameters, os.path.join(out, MODEL_OUT))
 
         if not arguments.no_sim:
             run_load_step(load_step_out)
