@@ -215,9 +215,23 @@ module budvib_tb;
   function automatic real largest_load(budvib_parameters p, real setpoint);
     real estimate = load_estimate(p, setpoint);
     real low = 0.7 * estimate, high = 1.5 * estimate, middle;
+    bit low_found = 0, high_found = 0;
 
-    for (int k = 0; k < 4 && !regulates(p, low, setpoint); k++) low *= 0.5;
-    for (int k = 0; k < 4 && regulates(p, high, setpoint); k++) high *= 2.0;
+    for (int k = 0; k < 4 && !low_found; k++) begin
+      low_found = regulates(p, low, setpoint);
+      if (!low_found) low *= 0.5;
+    end
+    for (int k = 0; k < 4 && !high_found; k++) begin
+      high_found = !regulates(p, high, setpoint);
+      if (!high_found) high *= 2.0;
+    end
+    if (!low_found || !high_found) begin
+      if (!low_found) $display("FAIL largest load: no load down to %g A regulates", 2.0 * low);
+      else $display("FAIL largest load: every load up to %g A regulates", 0.5 * high);
+      failures++;
+      return 0.0;
+    end
+
     while (high - low > LOAD_RESOLUTION * low) begin
       middle = 0.5 * (low + high);
       if (regulates(p, middle, setpoint)) low = middle;
@@ -312,7 +326,7 @@ module budvib_tb;
       if (model != null) begin
         check("off-time pulses", model.pulses_run, 5, 1e9);
         check("off-time gate_low_min_s", model.gate_low_min, p.toff - TIME_ACCURACY, p.toff + TIME_ACCURACY);
-    end
+      end
     end
 
     // ZCD OFF-TIME
@@ -388,20 +402,25 @@ module budvib_tb;
       if (gain < LOAD_GAIN) $display("note largest load gain = %g, under the %g expected", gain, LOAD_GAIN);
 
       // HEAVY LOAD
-      // Half the largest load gives long bursts, so most pulses start on the LX ring.
-      p.iload = 0.5 * zcd_load;
-      p.vout_start = setpoint + 0.5 * burst_rise;
-      p.t_settle = 100.0 * p.cout * burst_rise / p.iload;
-      p.periods = 4;
-      p.t_stop = p.t_settle + 200.0 * p.cout * burst_rise / p.iload;
-      model = simulate("heavy load", p, 1);
-      if (model != null) begin
-        check_pulses("heavy load", p, model.f);
-        check_regulation("heavy load", setpoint, model.f);
-        check_energy("heavy load", p, model, p.iload);
-        check_demag("heavy load", p, model.f);
-        check_detector("heavy load", p, model, 10);
-        check("heavy load ring_pulses", model.ring_pulses, 0.5 * model.f.pulses, model.f.pulses);
+      // Half the largest load gives long bursts, so most pulses start on the LX ring. The second run
+      // takes ten times the LX capacitance, so the ring weighs a few percent of each pulse's energy.
+      for (int scaled = 0; scaled < 2; scaled++) begin
+        name = scaled == 1 ? "heavy load large clx" : "heavy load";
+        p.clx = scaled == 1 ? 10.0 * typical.clx : typical.clx;
+        p.iload = 0.5 * zcd_load;
+        p.vout_start = setpoint + 0.5 * burst_rise;
+        p.t_settle = 100.0 * p.cout * burst_rise / p.iload;
+        p.periods = 4;
+        p.t_stop = p.t_settle + 200.0 * p.cout * burst_rise / p.iload;
+        model = simulate(name, p, 1);
+        if (model != null) begin
+          check_pulses(name, p, model.f);
+          check_regulation(name, setpoint, model.f);
+          check_energy(name, p, model, p.iload);
+          check_demag(name, p, model.f);
+          check_detector(name, p, model, 10);
+          check({name, " ring_pulses"}, model.ring_pulses, 0.5 * model.f.pulses, model.f.pulses);
+        end
       end
     end
 

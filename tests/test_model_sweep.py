@@ -277,7 +277,7 @@ def test_write_largest_loads(tmp_path):
     record = json.loads(path.read_text())
     assert record["vin_v"] == [2.7, 4.2]
     assert record["corners"]["tt"] == {"fixed_a": [1e-3, 2e-3], "zcd_a": [3e-3, 4e-3]}
-    assert record["tzcd"] == 40e-9 and record["regulation_pct"] == 6.0
+    assert record["tzcd_s"] == 40e-9 and record["tblank_s"] == 50e-9 and record["regulation_pct"] == 6.0
 
 
 @pytest.mark.parametrize("zcd", [0, 1])

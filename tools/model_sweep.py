@@ -374,8 +374,9 @@ def print_largest_loads(corner, vins, loads):
 
 def write_largest_loads(path, vins, corners):
     """The largest loads of each corner, with the detector figures that zcd mode took."""
-    record = {"regulation_pct": REGULATION_PCT, "vin_v": list(vins), **zcd_parameters(),
-              "corners": {corner: {f"{mode}_a": loads[mode] for mode in MODES} for corner, loads in corners.items()}}
+    detector = zcd_parameters()
+    record = {"regulation_pct": REGULATION_PCT, "vin_v": list(vins), "tzcd_s": detector["tzcd"],
+              "tblank_s": detector["tblank"], "corners": {corner: {f"{mode}_a": loads[mode] for mode in MODES} for corner, loads in corners.items()}}
     with open(path, "w") as handle:
         json.dump(record, handle, indent=1)
 
