@@ -63,7 +63,8 @@ def test_testbench_passes_in_zcd_mode(binaries, tmp_path, parameters):
     text = model_run.check({**parameters, **ZCD}, tmp_path, binaries["budvib_tb"])
     assert "FAIL" not in text
     for name in ("zcd off-time demag_to_on_max_s", "zcd blanking off_time_max_s", "zcd monoflop off_time_max_s",
-                 "heavy load energy_in_j", "heavy load conducting_starts", "largest load gain"):
+                 "heavy load energy_in_j", "heavy load large clx energy_in_j", "heavy load conducting_starts",
+                 "largest load gain"):
         assert f"ok   {name} = " in text
 
 
