@@ -141,8 +141,14 @@ def test_load_step_figures(binaries, tmp_path):
 
 # ZCD MODE
 def test_zcd_off_runs_as_before(binaries, tmp_path):
-    before = model_run.execute(binaries["budvib"], TYPICAL, tmp_path, "fixed")
-    assert model_run.execute(binaries["budvib"], {**TYPICAL, "zcd": 0}, tmp_path, "zcd_off") == before
+    # Verilator's own lines carry the wall time, so only the figures are compared.
+    def figures(parameters, name):
+        text = model_run.execute(binaries["budvib"], parameters, tmp_path, name)
+        return [line for line in text.splitlines() if not line.startswith("- ")]
+
+    before = figures(TYPICAL, "fixed")
+    assert len(before) == len(model_run.FIGURES) + 6
+    assert figures({**TYPICAL, "zcd": 0, "tzcd": 1e-6}, "zcd_off") == before
 
 
 @pytest.mark.parametrize("change, message", [({"zcd": 2}, "neither 0 nor 1"), ({"tblank": 3e-6}, "tblank"),
