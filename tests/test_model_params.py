@@ -219,3 +219,18 @@ def test_main_fails_without_the_corner(monkeypatch):
         if name.startswith("SIGNOFF_"):
             monkeypatch.delenv(name)
     assert model_params.main() == 1
+
+
+# ZERO-CURRENT DETECTOR
+def test_zcd_parameters_typical():
+    assert model_params.zcd_parameters() == {"zcd": 1, "tzcd": 40e-9, "tblank": 50e-9}
+    assert model_params.zcd_parameters({"tzcd": 150e-9, "tblank": 20e-9})["tzcd"] == 150e-9
+
+
+@pytest.mark.parametrize("values", [{"tzcd": 5e-9, "tblank": 50e-9}, {"tzcd": 40e-6, "tblank": 50e-9},
+                                    {"tzcd": 40e-9, "tblank": 0.5e-6}, {"tzcd": 40e-9},
+                                    {"tzcd": "40n", "tblank": 50e-9}, {"tzcd": float("nan"), "tblank": 50e-9},
+                                    {"tzcd": True, "tblank": 50e-9}])
+def test_zcd_parameters_out_of_range_missing_or_garbled(values):
+    with pytest.raises(MeasurementError):
+        model_params.zcd_parameters(values)
