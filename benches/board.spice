@@ -19,10 +19,11 @@ cpad pin vss 1p
 .ends bondpad
 
 * BOARD
-* Ground is node 0. Reads .params vdd vccd iload vset code_peak code_vout t_en, and vref, set here.
-.param vref=1.2
+* Ground is node 0. Reads .params vdd vccd iload vset code_peak code_vout t_en, and vref and
+* zcd_mode, set here.
+.param vref=1.2 zcd_mode=0
 .subckt board vin vccd vss lx vout vref ibias en range
-+ trim_peak3 trim_peak2 trim_peak1 trim_peak0 trim_vout3 trim_vout2 trim_vout1 trim_vout0
++ trim_peak3 trim_peak2 trim_peak1 trim_peak0 trim_vout3 trim_vout2 trim_vout1 trim_vout0 zcd
 
 * cell
 vcell cell 0 {vdd}
@@ -60,6 +61,7 @@ vtv3 tv3_src 0 {vccd*(floor(code_vout/8) - 2*floor(code_vout/16))}
 vtv2 tv2_src 0 {vccd*(floor(code_vout/4) - 2*floor(code_vout/8))}
 vtv1 tv1_src 0 {vccd*(floor(code_vout/2) - 2*floor(code_vout/4))}
 vtv0 tv0_src 0 {vccd*(floor(code_vout) - 2*floor(code_vout/2))}
+vzcd zcd_src 0 pulse(0 {vccd*zcd_mode} 0 5n 5n 1 2)
 ren en_src en_b 1k
 rrange range_src range_b 1k
 rtp3 tp3_src tp3_b 1k
@@ -70,6 +72,7 @@ rtv3 tv3_src tv3_b 1k
 rtv2 tv2_src tv2_b 1k
 rtv1 tv1_src tv1_b 1k
 rtv0 tv0_src tv0_b 1k
+rzcd zcd_src zcd_b 1k
 
 * pins
 rbond_vss 0 vss 50m
@@ -89,4 +92,5 @@ xpad_tv3 tv3_b trim_vout3 vss bondpad
 xpad_tv2 tv2_b trim_vout2 vss bondpad
 xpad_tv1 tv1_b trim_vout1 vss bondpad
 xpad_tv0 tv0_b trim_vout0 vss bondpad
+xpad_zcd zcd_b zcd vss bondpad
 .ends board

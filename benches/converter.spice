@@ -4,8 +4,8 @@ BUDVIB converter: whole IP and board from enable
 .include $ROOT/benches/board.spice
 .param code_peak=8 code_vout=8 t_en=10u vout_start={vdd-0.2}
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * VOUT starts at VIN less the Schottky's drop
 .include $ROOT/benches/divider_start.spice

@@ -4,8 +4,8 @@ BUDVIB converter with VCCD lost and restored in regulation
 .include $ROOT/benches/board.spice
 .param vset=9 iload=100u code_peak=8 code_vout=8 t_en=2u vout_start=8.97 t_arm=30u t_off=60
 
-xboard vin vccd_board vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd_board vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * VOUT just below regulation
 .ic v(xboard.vout_cap)={vout_start}

@@ -4,8 +4,8 @@ BUDVIB converter with the vout pin bonded through 1 Gohm
 .include $ROOT/benches/board.spice
 .param vset=9 iload=100u code_peak=8 code_vout=8 t_en=2u vout_cap_start=9 vout_start={vout_cap_start*9/1009}
 
-xboard vin vccd vss lx vout_board vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout_board vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * OPEN BOND
 * The 9 Mohm divider holds the pin near 0.08 V, so VFB stays below VREF and the loop is open.

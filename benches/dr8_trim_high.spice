@@ -4,8 +4,8 @@ BUDVIB converter at trim_vout 15
 .include $ROOT/benches/board.spice
 .param vset=9 iload=100u code_peak=8 code_vout=15 t_en=2u vout_start=9.396
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * VOUT about 0.5% below the code 15 setpoint (+4.92%), below every sample's regulation
 .ic v(xboard.vout_cap)={vout_start}

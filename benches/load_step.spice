@@ -5,8 +5,8 @@ BUDVIB load step: whole IP in regulation at 9 V, load 10 uA to 100 uA
 .param vset=9 iload=10u iload_step=100u t_step=4.2m code_peak=8 code_vout=8 t_en=10u
 .param vout_start={0.995*vset}
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * 0.5% below the setpoint, so a short burst after enable brings VOUT into regulation
 .ic v(xboard.vout_cap)={vout_start}

@@ -4,8 +4,8 @@ BUDVIB off-time: whole IP with VOUT held low
 .include $ROOT/benches/board.spice
 .param vset=9 iload=100u code_peak=8 code_vout=8 t_en=10u vout_start={0.5*vset}
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * half the setpoint, so demand stays high and pulses repeat at the off-time
 .ic v(xboard.vout_cap)={vout_start}

@@ -4,8 +4,8 @@ BUDVIB quiescent current: enabled and idle, VOUT above the setpoint
 .include $ROOT/benches/board.spice
 .param vset=9 iload=0 code_peak=8 code_vout=8 t_en=10u vout_start={1.03*vset}
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * 3% above the setpoint, so the comparator never asks for a pulse
 .ic v(xboard.vout_cap)={vout_start}

@@ -4,8 +4,8 @@ BUDVIB regulation: whole IP and board started just above regulation
 .include $ROOT/benches/board.spice
 .param vset=9 iload=100u code_peak=8 code_vout=8 t_en=1u vout_start={1.003*vset}
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * 0.3% above the setpoint, so the first pulse already starts at the comparator's threshold
 .ic v(xboard.vout_cap)={vout_start}

@@ -4,8 +4,8 @@ BUDVIB shutdown current: en low, no load, VOUT settled near VIN
 .include $ROOT/benches/board.spice
 .param vset=9 iload=0 code_peak=8 code_vout=8 t_en=1 vout_start={vdd - 0.05}
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * en rises only after the run ends. VOUT has no .ic: the operating point leaves it where the
 * Schottky passes what the vout pin draws, because a start a Schottky drop below VIN would charge

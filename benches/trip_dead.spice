@@ -6,8 +6,8 @@ BUDVIB with the trip dead: every pulse ended by the on-time limit, ibias present
 .include $ROOT/benches/board.spice
 .param vset=9 iload=100u code_peak=8 code_vout=8 t_en=2u vout_start=8.95
 
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 
 * About 0.5% below the setpoint at code 8, so the first pulse starts at once. At code 14 the
 * start lies about 4.5% low, and the run opens with limited pulses back to back.

@@ -3,7 +3,7 @@ import pytest
 import pulse_count
 from pulse_count import CountError
 
-WHOLE_IP_DECK = "BUDVIB bench\nxdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib\n.end\n"
+WHOLE_IP_DECK = "BUDVIB bench\nxdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib\n.end\n"
 BLOCK_DECK = "BUDVIB divider\nxdut vout vin vccd vss en range t3 t2 t1 t0 vfb divider\n.end\n"
 
 

@@ -99,8 +99,8 @@ DECK = """{title}
 .include {root}/build/netlist/budvib.spice
 .include {root}/benches/board.spice
 .param vset={vset} iload={iload} code_peak=8 code_vout=8 t_en={t_en} vout_start={vout_start}
-xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 board
-xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 budvib
+xboard vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd board
+xdut vin vccd vss lx vout vref ibias en range tp3 tp2 tp1 tp0 tv3 tv2 tv1 tv0 zcd budvib
 .include {root}/benches/divider_start.spice
 .ic v(xboard.vout_cap)={{vout_start}}
 .save {saves}

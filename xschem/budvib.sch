@@ -23,6 +23,7 @@ C {ipin.sym} -200 -680 0 0 {name=p14 lab=trim_vout3}
 C {ipin.sym} -200 -640 0 0 {name=p15 lab=trim_vout2}
 C {ipin.sym} -200 -600 0 0 {name=p16 lab=trim_vout1}
 C {ipin.sym} -200 -560 0 0 {name=p17 lab=trim_vout0}
+C {ipin.sym} -200 -520 0 0 {name=p18 lab=zcd}
 C {level_shifter.sym} 200 -1200 0 0 {name=xls_en}
 C {lab_pin.sym} 100 -1240 0 0 {name=l22 lab=vccd}
 C {lab_pin.sym} 100 -1220 0 0 {name=l23 lab=vin}
@@ -53,6 +54,12 @@ C {lab_pin.sym} 100 -420 0 0 {name=l53 lab=vin}
 C {lab_pin.sym} 100 -400 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 100 -380 0 0 {name=l55 lab=trim_peak0}
 C {lab_pin.sym} 300 -440 0 1 {name=l56 lab=tp_v0}
+C {level_shifter.sym} 200 -240 0 0 {name=xls_zcd}
+C {lab_pin.sym} 100 -280 0 0 {name=l57 lab=vccd}
+C {lab_pin.sym} 100 -260 0 0 {name=l58 lab=vin}
+C {lab_pin.sym} 100 -240 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 100 -220 0 0 {name=l60 lab=zcd}
+C {lab_pin.sym} 300 -280 0 1 {name=l61 lab=zcd_v}
 C {bias.sym} 800 -1200 0 0 {name=xbias}
 C {lab_pin.sym} 700 -1240 0 0 {name=l82 lab=vin}
 C {lab_pin.sym} 700 -1220 0 0 {name=l83 lab=vss}
@@ -90,6 +97,7 @@ C {lab_pin.sym} 700 -300 0 0 {name=l112 lab=demand}
 C {lab_pin.sym} 700 -280 0 0 {name=l113 lab=trip}
 C {lab_pin.sym} 700 -260 0 0 {name=l114 lab=ready}
 C {lab_pin.sym} 700 -240 0 0 {name=l115 lab=limit}
+C {lab_pin.sym} 700 -220 0 0 {name=l115a lab=zero}
 C {lab_pin.sym} 900 -360 0 1 {name=l116 lab=on}
 C {lab_pin.sym} 900 -340 0 1 {name=l117 lab=run_off}
 C {monoflop.sym} 800 0 0 0 {name=xoff}
@@ -105,6 +113,15 @@ C {lab_pin.sym} 700 180 0 0 {name=l128 lab=vss}
 C {lab_pin.sym} 700 200 0 0 {name=l129 lab=gate}
 C {lab_pin.sym} 700 220 0 0 {name=l130 lab=ib_max}
 C {lab_pin.sym} 900 160 0 1 {name=l132 lab=limit}
+C {zcd.sym} 800 450 0 0 {name=xzcd}
+C {lab_pin.sym} 700 390 0 0 {name=l300 lab=vin}
+C {lab_pin.sym} 700 410 0 0 {name=l301 lab=vss}
+C {lab_pin.sym} 700 430 0 0 {name=l302 lab=lx}
+C {lab_pin.sym} 700 450 0 0 {name=l303 lab=zcd_v}
+C {lab_pin.sym} 700 470 0 0 {name=l304 lab=en_v}
+C {lab_pin.sym} 700 490 0 0 {name=l305 lab=run_off}
+C {lab_pin.sym} 700 510 0 0 {name=l306 lab=ready}
+C {lab_pin.sym} 900 390 0 1 {name=l307 lab=zero}
 C {gate_driver.sym} 1400 -1200 0 0 {name=xdriver}
 C {lab_pin.sym} 1300 -1220 0 0 {name=l134 lab=vin}
 C {lab_pin.sym} 1300 -1200 0 0 {name=l135 lab=vss}
@@ -229,3 +246,13 @@ m=1
 value=50f}
 C {lab_pin.sym} 1900 -750 0 0 {name=l233 lab=ib_max}
 C {lab_pin.sym} 1900 -690 0 0 {name=l234 lab=vss}
+C {capa.sym} 2020 -720 0 0 {name=Cw_zcd_v
+m=1
+value=20f}
+C {lab_pin.sym} 2020 -750 0 0 {name=l310 lab=zcd_v}
+C {lab_pin.sym} 2020 -690 0 0 {name=l311 lab=vss}
+C {capa.sym} 2140 -720 0 0 {name=Cw_zero
+m=1
+value=20f}
+C {lab_pin.sym} 2140 -750 0 0 {name=l313 lab=zero}
+C {lab_pin.sym} 2140 -690 0 0 {name=l314 lab=vss}

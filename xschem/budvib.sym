@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -160 80 -160 {}
-L 4 80 -160 80 160 {}
-L 4 80 160 -80 160 {}
-L 4 -80 160 -80 -160 {}
+L 4 80 -160 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -160 {}
 L 4 -100 -140 -80 -140 {}
 L 4 -100 -120 -80 -120 {}
 L 4 -100 -100 -80 -100 {}
@@ -28,6 +28,7 @@ L 4 -100 80 -80 80 {}
 L 4 -100 100 -80 100 {}
 L 4 -100 120 -80 120 {}
 L 4 -100 140 -80 140 {}
+L 4 -100 160 -80 160 {}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=vin dir=inout}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=vccd dir=inout}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=vss dir=inout}
@@ -45,6 +46,7 @@ B 5 -102.5 77.5 -97.5 82.5 {name=trim_vout3 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=trim_vout2 dir=in}
 B 5 -102.5 117.5 -97.5 122.5 {name=trim_vout1 dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=trim_vout0 dir=in}
+B 5 -102.5 157.5 -97.5 162.5 {name=zcd dir=in}
 T {vin} -75 -146 0 0 0.2 0.2 {}
 T {vccd} -75 -126 0 0 0.2 0.2 {}
 T {vss} -75 -106 0 0 0.2 0.2 {}
@@ -62,5 +64,6 @@ T {trim_vout3} -75 74 0 0 0.2 0.2 {}
 T {trim_vout2} -75 94 0 0 0.2 0.2 {}
 T {trim_vout1} -75 114 0 0 0.2 0.2 {}
 T {trim_vout0} -75 134 0 0 0.2 0.2 {}
-T {@symname} 0 165 0 0 0.25 0.25 {hcenter=true}
+T {zcd} -75 154 0 0 0.2 0.2 {}
+T {@symname} 0 185 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -180 0 0 0.25 0.25 {hcenter=true}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -80 80 -80 {}
-L 4 80 -80 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -80 {}
+L 4 80 -80 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
@@ -19,6 +19,7 @@ L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
 L 4 80 -60 100 -60 {}
 L 4 80 -40 100 -40 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vin dir=inout}
@@ -28,6 +29,7 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=demand dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=trip dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=ready dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=limit dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=zero dir=in}
 B 5 97.5 -62.5 102.5 -57.5 {name=on dir=out}
 B 5 97.5 -42.5 102.5 -37.5 {name=run_off dir=out}
 T {vin} -75 -66 0 0 0.2 0.2 {}
@@ -37,7 +39,8 @@ T {demand} -75 -6 0 0 0.2 0.2 {}
 T {trip} -75 14 0 0 0.2 0.2 {}
 T {ready} -75 34 0 0 0.2 0.2 {}
 T {limit} -75 54 0 0 0.2 0.2 {}
+T {zero} -75 74 0 0 0.2 0.2 {}
 T {on} 75 -66 0 1 0.2 0.2 {}
 T {run_off} 75 -46 0 1 0.2 0.2 {}
-T {@symname} 0 85 0 0 0.25 0.25 {hcenter=true}
+T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -100 0 0 0.25 0.25 {hcenter=true}
