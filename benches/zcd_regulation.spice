@@ -18,10 +18,10 @@ vprm_vset prm_vset 0 {vset}
 vprm_iload prm_iload 0 {iload}
 vprm_start prm_start 0 {start_pct}
 
-* The step is held to 0.5 us, half the cell's RC, through the idle. With 5 us the regulation
-* bench's efficiency moves by about 0.1 point with any change of the time points, and it reads
-* 0.6 point higher.
-.tran 20n 0.7m 0 0.5u
+* The step is held to 0.1 us through the idle, a tenth of the cell's RC. The efficiency read
+* 86.99% at 5 us, 86.36% at 0.5 us and 86.25% at 0.1 us on the same circuit at tt, and at 5 us it
+* moved by 0.14 point with a change of the time points alone.
+.tran 20n 0.7m 0 0.1u
 .save v(xboard.vout_cap) v(xboard.vout_b) v(lx) v(xdut.gate) v(xboard.cell) i(v.xboard.vcell)
 + v(xboard.ibias_b) v(xboard.vccd_b) i(v.xboard.vvccd) i(l.xboard.lmain) v(prm_vset) v(prm_iload)
 + v(xdut.zero) v(xdut.ready) v(prm_start)
@@ -52,6 +52,8 @@ let ion_high = -1
 let ion_low = 1
 let ipk_sum = 0
 let toff_low = 1
+let burst_gap = 15e-6
+let periods = -1
 let k = 1
 while k <= gate_pulses
   meas tran t_on when v(xdut.gate)=$&half rise=$&k
@@ -68,24 +70,32 @@ while k <= gate_pulses
   if i_on < ion_low
     let ion_low = i_on
   end
+  let starts_period = 1
   if k > 1
     let toff = t_on - t_off_last
     if toff < toff_low
       let toff_low = toff
     end
+    if toff < burst_gap
+      let starts_period = 0
+    end
   end
-  if k = 1
-    let t_first = t_on
+  if starts_period
+    if periods < 0
+      let t_first = t_on
+    end
+    let t_last = t_on
+    let periods = periods + 1
   end
-  let t_last = t_on
   let t_off_last = t_off
   let k = k + 1
 end
 let ipk = ipk_sum / gate_pulses
 let ipk_ma = 1e3 * ipk
 let ion_max_ma = 1e3 * ion_high
-let ion_pos_ma = 1e3 * (ion_high gt 0) * ion_high
-let ion_pos_pct = 100 * (ion_high gt 0) * ion_high / ipk
+* + 0 turns the product's -0 into 0 when every turn-on current is negative
+let ion_pos_ma = 1e3 * (ion_high gt 0) * ion_high + 0
+let ion_pos_pct = 100 * (ion_high gt 0) * ion_high / ipk + 0
 let ion_min_ma = 1e3 * ion_low
 let toff_min_us = 1e6 * toff_low
 echo "ipk_ma = $&ipk_ma"
@@ -95,7 +105,9 @@ echo "ion_pos_ma = $&ion_pos_ma"
 echo "ion_pos_pct = $&ion_pos_pct"
 echo "toff_min_us = $&toff_min_us"
 
-* OUTPUT AND EFFICIENCY OVER THE WHOLE PERIODS FROM THE FIRST TURN-ON TO THE LAST
+* OUTPUT AND EFFICIENCY OVER THE WHOLE PERIODS
+* A period starts at a turn-on after an off-time of over 15 us, so a double pulse stays inside
+* its period.
 meas tran vout_avg avg v(xboard.vout_b) from=$&t_first to=$&t_last
 let vout_err_pct = 100 * (vout_avg - vset_v) / vset_v
 echo "vout_err_pct = $&vout_err_pct"
@@ -107,9 +119,9 @@ meas tran vcap_last find v(xboard.vout_cap) at=$&t_last
 let e_out = iload_v*vout_int + 0.5*cout*(vcap_last^2 - vcap_first^2)
 let eff_pct = 100 * e_out / e_in
 echo "eff_pct = $&eff_pct"
-let periods = gate_pulses - 1
-let pulse_hz = periods / (t_last - t_first)
-echo "pulse_hz = $&pulse_hz"
+let period_hz = periods / (t_last - t_first)
+echo "periods = $&periods"
+echo "period_hz = $&period_hz"
 
 * HIGHEST LX
 meas tran lx_max_v max v(lx)
