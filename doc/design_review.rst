@@ -353,3 +353,15 @@ yet" means the run exists only as a plan.
        beside its maximum of 3.
      - ``signoff run signoff/budvib.toml`` in CI, row model_agreement at tt, ss_cold and ff_hot.
      - See the README's results for the CI run of this version.
+   * - R4-10
+     - The whole-IP efficiency depends on the bench's largest time step. The regulation bench at
+       tt gave 86.99% with its 5 us cap, 86.36% with 0.5 us and 86.25% with 0.1 us on one
+       circuit, and a change of 0.56 fF on LX moved the 5 us figure by 0.14 point through the
+       placement of time points alone. ``make reference`` compares each pulse's peak and the
+       pulse count with a reltol 1e-4 rerun, but not the efficiency, and keeps the 5 us cap.
+     - Medium
+     - None yet. Every efficiency row has a margin of over 20 points, and the model (86.27% at
+       tt) lies nearer the 0.1 us figure than the CI's 86.96%. Listed as eff_timestep.
+     - Regulation bench at tt with caps of 5 us, 0.5 us and 0.1 us (zcd branch, outside CI).
+     - Found while the zero-current mode was built; the converter and model benches were not
+       rerun at a finer step.
