@@ -52,7 +52,7 @@ Pins
    * - vin
      - supply
      - 2.7 V to 4.2 V
-     - Controller, gate driver and the VIN side of the level shifters
+     - Controller, gate driver, the VIN side of the level shifters and the n-well ring around the switch
    * - vccd
      - supply
      - 1.62 V to 1.98 V
@@ -60,7 +60,7 @@ Pins
    * - vss
      - ground
      - 0 V
-     - Switch source, controller and substrate
+     - Switch source, controller and substrate (the switch's p+ ring has its own tie to the pin)
    * - lx
      - inout
      - up to 10.5 V
@@ -141,7 +141,7 @@ Minimum and maximum are over the three corners and, where a row has them, its fi
 samples at each corner; typical is tt with no mismatch. Unless a line says otherwise the
 conditions are 9 V range, 100 uA, nominal codes. "Transistors" means the extracted power switch
 and sense amplifier (Magic, capacitance only) with every other block as a schematic. CI is the
-``signoff run`` of the CI run of cef5623; sim is ``signoff sim`` on the same sources.
+``signoff run`` of the CI run of 0ac78f6; sim is ``signoff sim`` on the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -155,57 +155,57 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - Source and run
    * - Output error before trim
      - 6 V and 9 V, 10 uA and 100 uA, 5 samples
-     - -0.32%
+     - -0.18%
      -
-     - +1.10%
+     - +0.97%
      - transistors, CI trim (limit ±6%)
    * - Output error after trim
      - same runs, code from the typical measurement
      - -0.32%
      -
-     - +0.80%
+     - +0.97%
      - transistors, CI trim (limit ±2%)
    * - Output error, nominal codes
      - no mismatch
-     - -0.21%
+     - -0.22%
      - +0.06%
      - +0.32%
      - transistors, CI converter
    * - Peak current after trim, against 50 mA
      - 5 samples
-     - -6.1%
+     - -4.0%
      -
-     - +4.4%
+     - +3.7%
      - transistors, CI peak (limit ±20%)
    * - Static trip current, code 8
      - sense_delay bench
-     - 49.4 mA
+     - 49.3 mA
+     - 49.7 mA
      - 49.8 mA
-     - 49.9 mA
      - transistors, model bench's block runs, CI
    * - Current-sense delay
      - first pulse after 100 us of idle
-     - 30.3 ns
-     - 33.4 ns
-     - 38.3 ns
+     - 21.9 ns
+     - 22.5 ns
+     - 24.3 ns
      - transistors, model bench's block runs, CI (limit 40 ns at ss_cold)
    * - Efficiency
      - VIN 3.6 V (typ), every corner
-     - 78.7%
-     - 86.8%
-     - 86.8%
+     - 78.6%
+     - 86.9%
+     - 86.9%
      - transistors, CI converter (limits 65% typ, 55%)
    * - Efficiency at 10 uA
      -
-     - 32.8%
+     - 32.9%
      - 59.1%
      - 62.9%
      - model, CI model (stretch 35%)
    * - Model against transistors
      - efficiency at 100 uA, model minus transistors
-     - -1.30 points
-     - -0.67 points
-     - -0.53 points
+     - -1.24 points
+     - -0.69 points
+     - -0.26 points
      - CI model (limit ±3 points)
    * - Quiescent current (vin pin and IBIAS)
      - enabled, idle
@@ -216,43 +216,49 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
    * - Shutdown current from the cell
      - en low, no load, VOUT settled near VIN
      - 3.4 nA
-     - 6.7 nA
-     - 81 nA
+     - 7.1 nA
+     - 82 nA
      - transistors, CI shutdown (limit 0.1 uA)
    * - Start-up to 90% of 9 V
      - from enable
-     - 0.18 ms
-     - 0.27 ms
+     - 0.19 ms
+     - 0.28 ms
      - 0.48 ms
      - transistors, CI converter (limit 1.5 ms)
    * - Start-up overshoot
      -
-     - 0.10%
-     - 0.18%
+     - 0.12%
+     - 0.12%
      - 0.23%
      - transistors, CI converter (limit 5%)
    * - Output ripple
      -
-     - 19.2 mV
-     - 23.7 mV
-     - 27.5 mV
+     - 18.8 mV
+     - 23.0 mV
+     - 26.3 mV
      - transistors, CI converter (stretch 50 mV at tt)
    * - Pulse rate
      -
-     - 9.5 kHz
-     - 9.5 kHz
-     - 11.5 kHz
+     - 9.8 kHz
+     - 9.8 kHz
+     - 11.8 kHz
      - transistors, CI converter
    * - LX peak
      - start-up and regulation
      - 9.36 V
-     - 9.47 V
-     - 9.57 V
+     - 9.46 V
+     - 9.58 V
      - transistors, CI converter (limit 10.5 V)
+   * - LX lowest
+     - ring after demagnetisation, start-up and regulation
+     - -0.66 V
+     - -0.46 V
+     - -0.00 V
+     - transistors, CI converter (ss_cold lowest, ff_hot highest)
    * - Off-time
      -
      - 1.98 us
-     - 2.19 us
+     - 2.18 us
      - 2.35 us
      - transistors, CI off_time (limit 1.6 us)
    * - On-time limit
@@ -277,7 +283,7 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - VIN 4.2 V, VCCD 1.62 V, ss_cold
      -
      -
-     - 5.2 us
+     - 5.5 us
      - transistors, CI start (limit 10 us)
    * - bias_ok threshold
      - ibias falling
@@ -294,8 +300,8 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
 
 The trip current of a first pulse after idle is about 51 mA at every corner (the static trip plus
 the sense delay at VIN/L), and the peak search's mean error holds it within the limits above after
-trim. The sense delay's largest figure at a crossing of the ranges was 39.2 ns (ff, 4.2 V, 85 C,
-high passives, sim on 51e6ac6 with the switch at L 0.5), and the off-time monoflop there draws
+trim. The sense delay's largest figure at a crossing of the ranges was 24.3 ns (ff, 4.2 V, 85 C,
+high passives, sim on the hand-drawn sense amplifier, sense branch 6f1a236), and the off-time monoflop there draws
 3.1 nA once done (sim on 3ff80d8),
 against the 20 nA that its row sets at tt.
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, and a second review of the plan added one case
 (R2-1). A review of the first cut, read as netlists and run in short transients, added R3-1 to
-R3-6, and a review of the signed-off design's cost and model added R4-1 to R4-4. The fix of R3-1 changes the architecture: the control is no longer a set-reset latch, and
+R3-6, a review of the signed-off design's cost and model added R4-1 to R4-4, and a review of the drawn core and of the on-time limit added R4-5 to R4-9. The fix of R3-1 changes the architecture: the control is no longer a set-reset latch, and
 the monoflop no longer has a done latch. Each row gives the failing case, how serious it is, the fix that went into the design or
 the reason there is none, the test or run that covers it, and what that run showed. "Not run
 yet" means the run exists only as a plan.
@@ -353,3 +353,99 @@ yet" means the run exists only as a plan.
        beside its maximum of 3.
      - ``signoff run signoff/budvib.toml`` in CI, row model_agreement at tt, ss_cold and ff_hot.
      - See the README's results for the CI run of this version.
+   * - R4-5
+     - The sense finger was a separate W 2 device on a diffusion island of its own, with field
+       oxide on both sides, beside W 20 fingers in a continuous row. The kit fits W 2 and W 20 in
+       different model bins, so the 1:1000 ratio rested on two separate fits, and the island's
+       diffusion lengths were those of no switch finger.
+     - Medium
+     - The sense finger is drawn in the row at the switch's pitch, between three dummy gates on
+       each side on a W 2 diffusion of its own, so it has the 3.11 um of diffusion on each side
+       that an inner switch finger has. The ratio stays 1:1000 by finger count and width
+       (100 fingers of W 20 against one of W 2). The bin difference is a row of the switch's own
+       configuration, sense_bin: the current a um of a W 20 finger over that of the W 2 finger
+       on schematic devices at the sense ratio's bias, held to 0.99 to 1.05 at every corner.
+     - ``signoff run signoff/power_switch.toml`` (DRC, LVS, rows switch_ron, sense_ratio and
+       sense_bin, the planted layout fault).
+     - sense_bin 1.024, 1.031 and 1.013 at tt, ss_cold and ff_hot, and the extracted sense
+       ratio 1024, 1031 and 1013 (switch branch d76f881, capacitance only), so the whole
+       departure of the ratio from 1000 is the bin difference. Magic writes no SA or SB, so the
+       diffusion lengths are drawn but not simulated.
+   * - R4-6
+     - The switch had only the generator's p+ ring, tied to its own source, and no n-well ring.
+       After demagnetisation LX rings below ground (-0.51 V at tt and -0.68 V at ss_cold in the
+       CI converter runs of 85c4305), which forward-biases the lx junction every pulse while the
+       timers and the comparator are live. The sense amplifier had no ring, and its isolation
+       pair, whose drain is lx, sat two rows from the common-gate pair.
+     - Medium
+     - A continuous p+ ring to vss and, outside it, a continuous n-well ring to vin around the
+       switch (a new vin port). The p+ ring reaches the vss pin by its own via stack, not through
+       the source stripes. The sense amplifier has a p+ ring around the cell, and the isolation
+       pair sits under a ring of its own below the common-gate pair. The converter bench prints
+       the lowest LX of the run.
+     - ``signoff run`` of both cells (DRC, LVS); converter bench at every corner in CI (lx_min_v);
+       the switch's body current with LX below ground, schematic devices.
+     - With LX at -0.51 V and -0.68 V the switch's body current is 6.2 uA and 12 uA on
+       schematic devices, and most of the LX current (0.21 mA and 2.5 mA) flows in the off
+       channel, so the ring's own tie (about 8 ohm) lifts the substrate by under 0.1 mV.
+       lx_min_v is -0.449 V at tt (``signoff sim signoff/budvib.toml converter``, limit branch
+       f88396f); the figures of every corner are in the datasheet.
+   * - R4-7
+     - The sense amplifier's layout joined its devices by metal 2 tracks and metal 3 spines
+       assigned net by net, a router rather than a drawing of the core. It left 3,519 fF of
+       wiring, which raised the sense delay on the extracted core to 33.4 ns, 30.3 ns and 38.3 ns
+       at tt, ss_cold and ff_hot (CI of 3ea6245) and to 39.2 ns at the fast hot crossing, against
+       the 40 ns that the specification sets at ss_cold.
+     - High
+     - The cell is drawn wire by wire in the order of the trip path. The common-gate pair (X A B
+       B A X), the leg array (common centroid) and the detector and isolation pair (symmetric)
+       keep their matching, na and nb are equal bars (0.5 um wide, 30 um long, the same straps
+       and six vias each), and the detector's logic sits right above it. Target: the sense delay
+       on the extracted core at most 30 ns at every corner and crossing.
+     - ``signoff run signoff/sense_amp.toml``; ``signoff sim signoff/budvib.toml sense_delay`` at
+       tt, ss_cold and ff_hot; ``signoff sim runs/crossings.toml sense_delay`` at the four
+       crossings.
+     - Wiring 2,552 fF (g1 6.2 fF against 14.9 fF). Sense delay 22.6 ns, 22.5 ns and 24.4 ns on
+       the merged core, and 21.7 ns, 24.0 ns, 22.5 ns and 24.3 ns at the crossings (sense branch
+       6f1a236), so the target holds everywhere. The static trip at code 8 moved by under
+       0.1 mA. The cell is 250 um by 98.8 um against 199 um by 305 um.
+   * - R4-8
+     - The sign-off extracts capacitance only. The README's hand count of the switch's metal
+       (35 mohm, a 3.3% fall of the sense ratio) and a scratch extraction with resistance
+       (Ron 0.28 ohm higher, the ratio 6.7% lower) were not reconciled, and na and nb were
+       0.2 um metal 2 tracks carrying about 50 uA each against a 52 mV sense voltage.
+     - Medium
+     - ``make rc`` extracts both cells with resistance in scratch configurations
+       (tools/rc_configs.py) and prints their Ron, sense ratio, static trip at code 8 and sense
+       delay beside the sign-off's figures. The sense ratio must stay within 900 to 1100 at every
+       corner in both extractions.
+     - ``make rc``.
+     - Switch with resistance (``make rc`` on e301b35): Ron 1.533 ohm, 1.589 ohm and 1.604 ohm,
+       sense ratio 965, 973 and 958 at tt, ss_cold and ff_hot, against 891, 900 and 887 before
+       the sense finger's contacts were drawn at the switch columns' density per finger. The
+       hand count left out the diffusion contacts and the diffusion, about 0.19 ohm of the
+       0.24 ohm (doc/verification.rst). Ron with resistance is above the 1.5 ohm of switch_ron
+       and is listed (switch_ron_rc).
+   * - R4-9
+     - No bench ended a pulse by the on-time limit while ibias was present. With the trip held
+       off, the older limit of up to 5.5 us gave about 270 mA at ss_cold, and 3 ms from 8.95 V
+       at nominal codes put LX at 10.21 V, so a part trimmed high would pass 10.5 V.
+     - High
+     - The on-time limit has its own timer (R4-1), 2.08 us to 3.16 us at the three corners. A
+       review run cuts the trip: a copy of the top netlist with the control's trip input tied
+       to vss (build/netlist/budvib_trip_dead.spice, written by the Makefile, which fails unless
+       exactly one line changed), 8 ms at 9 V and 100 uA from VOUT 8.95 V.
+     - ``make review``, trip_dead at tt, ss_cold and ff_hot with trim_vout 8 and 14 (the highest
+       code that the datasheet allows), extracted core.
+     - Every pulse ended by the limit. At code 8 the inductor current at the limit was 183.7 mA,
+       165.2 mA and 169.6 mA at tt, ss_cold and ff_hot, LX at most 9.874 V, 9.897 V and
+       9.699 V, and each off-time was set by the load (at least 304 us). At code 14 LX reached
+       10.255 V, 10.295 V and 10.101 V, and the shortest off-times, between the opening pulses
+       back to back, were 2.167 us, 2.340 us and 1.981 us (limit branch 05dbae6). The timer was
+       not changed. The deck caps the time step at 100 ns, because with a 5 us cap one step
+       spanned a gate rise at tt and that pulse ended at 197.6 mA. With that cap the limit also
+       read only 0.41 V and 1.17 V at the interpolated gate fall at ff_hot, so the measurements'
+       reset check, which looks 30 ns before each fall, would have failed pulses that the limit
+       ended; the CI benches end their pulses by trip. Not run: a part at the
+       untrimmed +6% limit on code 14 with the trip dead, a double fault, which would put LX
+       near 10.85 V (estimate from the 0.9 V that LX stands above the code 14 setpoint).

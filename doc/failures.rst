@@ -430,3 +430,59 @@ at L 0.6 (Ron 1.20 ohm to 1.26 ohm), 0.082 uA at L 0.65 (1.29 ohm to 1.36 ohm) a
 L 0.8, where Ron reached 1.56 ohm to 1.67 ohm against the 1.5 ohm row. With the drawn switch at
 L 0.65 the shutdown bench gives 0.083 uA at ff_hot (sim, dcf373b), and the regulation run at tt
 lost 0.12 points of efficiency (86.88% against 87.00%).
+
+Sense finger on a diffusion of the switch row
+---------------------------------------------
+
+The first redraw of the switch tried to give the sense finger the row's own diffusion, stepped
+from W 20 down to W 2 inside one source or drain region of 0.29 um. That breaks the thick-oxide
+rules for diffusion past the gate and for poly-to-diffusion spacing. The sense finger now has a
+W 2 diffusion of its own with three dummy gates on each side at the row's pitch, and one pitch is
+left out between that group and each half of the switch, so the sense finger sees the same
+diffusion length on each side (3.11 um) as an inner switch finger.
+
+Dummy with the whole vss diffusion as its source
+------------------------------------------------
+
+With vss on both sides of every dummy gate, Magic gave one dummy the whole vss diffusion of the
+switch as its source area (ps written as 2.06106k), and tools/merge_parallel.py, which reads
+plain numbers, stopped ``make merged``. The dummy next to the sense drain keeps vss on its other
+side, and the outer dummy columns alternate lx and vss as the power columns do. The schematic
+carries them as XMdumd (sns to vss) and XMdum (lx to vss, five fingers of W 2).
+
+Guard rings 1.0 um apart
+------------------------
+
+The p+ ring to vss and the n-well ring to vin, 1.0 um apart between their centres, failed
+Magic's spacing of thick-oxide n-tap to p-tap (0.76 um at least between the diffusions). They
+are 1.1 um apart.
+
+Sense amplifier wiring that slowed the trip
+-------------------------------------------
+
+The first layout of the sense amplifier joined its devices by metal 2 tracks and metal 3 spines
+assigned net by net. It left 3,519 fF of wiring, and the sense delay on the extracted core rose
+from about 21.5 ns on the schematic to 33.4 ns, 30.3 ns and 38.3 ns at tt, ss_cold and ff_hot
+(CI of 3ea6245). At ff_hot the wiring added 15.4 ns, 7.0 ns of it from g1, g1p and x1, and 10 fF
+more on g1 costs 0.21 ns a fF on the schematic. The cell is now drawn wire by wire, with the
+detector's logic right above it, and its wiring is 2,552 fF, of which 1,194 fF is the n-well to
+vss and 670 fF the decoupling capacitor's bottom plate over the leg array. g1 has 6.2 fF against
+14.9 fF, and the sense delay is 22.6 ns, 22.5 ns and 24.4 ns (``signoff sim signoff/budvib.toml
+sense_delay`` on the merged core, sense branch 6f1a236).
+
+Diode units counted by mult
+---------------------------
+
+The first hand-drawn leg array had 16 reference diode units, read from ``m=4 mult=4``. mult only
+scales the mismatch, so the diode is four units, and LVS failed on the count. The array was
+redrawn with five unit pairs to each half, which also removed its spare slots. The end and filler
+dummies of the array (vin on both sides, gate on vbp) are not shorted dummies, so the schematic
+carries them as XMleg_dummy (m=17 mult=17).
+
+Blanking stretched by a shared metal 4 run
+------------------------------------------
+
+In the first hand-drawn sense amplifier the blanking (armed) ended 84.3 ns after the gate rose
+at tt, against 61.6 ns on the schematic. vbn ran 100 um on metal 4 beside gate_b, so each fall of
+gate_b kicked vbn down and starved Mk3, the blanking sink. Mk3, Mk1 and Mk2, the armed inverter
+and Cblk now sit next to the vbn diode, and the blanking ends after 66.4 ns at tt.
