@@ -152,7 +152,7 @@ yet" means the run exists only as a plan.
        of the locked rows, beside the wall time of CI.
      - CI of this version: 43 minutes on 8 cores and 333 core-minutes (converter 52, trim
        228, peak 47, the rest 6), against the 150 core-minute budget, which is missed and listed
-       in signoff/pending. See "CI time" in the README.
+       in signoff/pending. See "CI time" in doc/verification.rst.
    * - R2-1
      - The corners move VIN and VCCD together, so no run sees VIN 4.2 V with VCCD 1.62 V, where
        a VCCD sense whose threshold scales with VIN holds the converter off.
@@ -205,7 +205,7 @@ yet" means the run exists only as a plan.
        (doc/failures.rst). Pausing each transient once complete was dropped, because ngspice's
        pause ended some runs with a convergence message.
      - CPU a pulse from ``make reference``, ``make`` at tt timed, and the CI total in
-       core-minutes against 150 (README, CI time).
+       core-minutes against 150 (doc/verification.rst, CI time).
      - 5.6 s to 7.4 s of one core a pulse in ``make reference`` with three corners run at once,
        against the 2.5 s target, which was missed. That target was replaced by the ratio to
        85c4305 of R4-1, and ``make`` became a six-pulse run in regulation (1 min 41 s on a fresh
@@ -352,7 +352,7 @@ yet" means the run exists only as a plan.
      - The limits file is copied again from the lock, where model_agreement has a minimum of -3
        beside its maximum of 3.
      - ``signoff run signoff/budvib.toml`` in CI, row model_agreement at tt, ss_cold and ff_hot.
-     - See the README's results for the CI run of this version.
+     - row model_agreement at tt, ss_cold and ff_hot in the README's results (CI of 0ac78f6): -0.69, -1.24 and -0.26 points, within -3 to 3.
    * - R4-5
      - The sense finger was a separate W 2 device on a diffusion island of its own, with field
        oxide on both sides, beside W 20 fingers in a continuous row. The kit fits W 2 and W 20 in

@@ -267,7 +267,7 @@ A new target then asked for the CPU of a pulse at 0.6 of 85c4305's, both version
   kept without bypass. It saved 15% at tt but gave 20 pulses against the rerun's 19, so it was
   dropped, as on the first cut.
 
-The version with all of the kept changes is in the README's cost section, with its ratios.
+The version with all of the kept changes is in doc/verification.rst (soundness and cost), with its ratios.
 
 make test above its cost target (open)
 --------------------------------------
