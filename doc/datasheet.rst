@@ -93,6 +93,10 @@ Pins
      - input
      - VCCD logic
      - Output voltage, nominal at code 8, about 0.67% a code, span -5% to +5%
+   * - zcd
+     - input
+     - VCCD logic
+     - Low selects the fixed off-time, high ends each off-time at the end of demagnetisation (zero-current detection); static in operation
 
 Operating conditions
 --------------------
@@ -300,8 +304,8 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
 
 The trip current of a first pulse after idle is about 51 mA at every corner (the static trip plus
 the sense delay at VIN/L), and the peak search's mean error holds it within the limits above after
-trim. The sense delay's largest figure at a crossing of the ranges was 24.3 ns (ff, 4.2 V, 85 C,
-high passives, sim on the hand-drawn sense amplifier, sense branch 6f1a236), and the off-time monoflop there draws
+trim. The sense delay's largest figure at a crossing of the ranges was 24.8 ns (ff, 4.2 V, 85 C,
+high passives, sim on 482b777), and the off-time monoflop there draws
 3.1 nA once done (sim on 3ff80d8),
 against the 20 nA that its row sets at tt.
 

@@ -11,6 +11,19 @@ therefore lives on capacitors that charge at a known rate, and no simulator time
 held without demand. The design failures (doc/failures.rst) tell how the first cut's set-reset
 latch, and later a fast held, were flipped by time steps.
 
+Zero-current mode
+-----------------
+
+The zcd pin selects a second mode beside the fixed off-time. With zcd high the detector ends the
+off-time when LX leaves VOUT+VD and falls toward VIN, which marks the end of demagnetisation, and
+the next pulse may start at once rather than at the first LX valley. The ring is only about
+60 ns a half period, and the inductor current turns positive just after the valley, so a valley
+search would need a second comparator with a few ns of margin to save about C·VIN²/2 (0.1 nJ
+against 60 nJ a pulse). The monoflop stays as the longest off-time, so a missed detection cannot
+stop the converter. With zcd low the detector's gate is grounded and its mark held empty, so the
+fixed mode sees 0.56 fF more on LX and no current. This is a first cut: the parts still to build
+are listed in signoff/pending under zcd_.
+
 Blocks
 ------
 
@@ -48,8 +61,11 @@ ground even as a subcircuit port.
      - vout vin vccd vss en range trim3..0 vfb
      - 9 Mohm res_xhigh_po string, one binary res_high_po trim ladder for each range with its switches on the VCCD pins, the 9 V ladder at the ground end of both ranges, an en switch that opens the string in shutdown, off-transistor clamps on the res_xhigh_po nodes
    * - control
-     - vin vss en demand trip ready limit on run_off
-     - Static CMOS without a latch: run_off is no trip, limit or low en; on is ready, run_off and (demand or held), held set by on and demand, kept by on through a slow keeper, emptied while ready is low
+     - vin vss en demand trip ready limit zero on run_off
+     - Static CMOS without a latch: run_off is no trip, limit or low en; on is (ready or zero), run_off and (demand or held), held set by on and demand, kept by on through a slow keeper, emptied while ready and zero are low
+   * - zcd
+     - vin vss lx mode en run done zero
+     - Zero-current detector: a small drain-extended NMOS on lx, gated at VIN while armed, pulls its source below a high-threshold inverter once LX falls about 1.3 V below VIN; blanking by a res_xhigh_po and MIM RC after each reset; zero held on a capacitor without a latch, emptied at a reset, at done or with mode low
    * - bias
      - vin vss ibias en ib_cmp ib_sns ib_off bias_ok
      - NMOS diode, strong-inversion mirrors, bias_ok current comparison

@@ -405,10 +405,11 @@ yet" means the run exists only as a plan.
      - ``signoff run signoff/sense_amp.toml``; ``signoff sim signoff/budvib.toml sense_delay`` at
        tt, ss_cold and ff_hot; ``signoff sim runs/crossings.toml sense_delay`` at the four
        crossings.
-     - Wiring 2,552 fF (g1 6.2 fF against 14.9 fF). Sense delay 22.6 ns, 22.5 ns and 24.4 ns on
-       the merged core, and 21.7 ns, 24.0 ns, 22.5 ns and 24.3 ns at the crossings (sense branch
-       6f1a236), so the target holds everywhere. The static trip at code 8 moved by under
-       0.1 mA. The cell is 250 um by 98.8 um against 199 um by 305 um.
+     - Wiring 2,552 fF (g1 6.2 fF against 14.9 fF). Sense delay 22.5 ns, 21.9 ns and 24.3 ns on
+       the merged core with the redrawn switch (CI of 0ac78f6, model bench's block runs), and
+       22.5 ns, 24.1 ns, 22.7 ns and 24.8 ns at the crossings (sim on 482b777), so the target
+       holds everywhere. The static trip at code 8 moved by under 0.1 mA (sense branch 6f1a236).
+       The cell is 250.8 um by 98.5 um against 199 um by 305 um.
    * - R4-8
      - The sign-off extracts capacitance only. The README's hand count of the switch's metal
        (35 mohm, a 3.3% fall of the sense ratio) and a scratch extraction with resistance
@@ -425,7 +426,8 @@ yet" means the run exists only as a plan.
        the sense finger's contacts were drawn at the switch columns' density per finger. The
        hand count left out the diffusion contacts and the diffusion, about 0.19 ohm of the
        0.24 ohm (doc/verification.rst). Ron with resistance is above the 1.5 ohm of switch_ron
-       and is listed (switch_ron_rc).
+       and is listed (switch_ron_rc). The sense amplifier's resistive runs did not finish within
+       60 minutes a corner, so the trip at code 8 with resistance is not measured (rc_trip).
    * - R4-9
      - No bench ended a pulse by the on-time limit while ibias was present. With the trip held
        off, the older limit of up to 5.5 us gave about 270 mA at ss_cold, and 3 ms from 8.95 V

@@ -486,3 +486,28 @@ In the first hand-drawn sense amplifier the blanking (armed) ended 84.3 ns after
 at tt, against 61.6 ns on the schematic. vbn ran 100 um on metal 4 beside gate_b, so each fall of
 gate_b kicked vbn down and starved Mk3, the blanking sink. Mk3, Mk1 and Mk2, the armed inverter
 and Cblk now sit next to the vbn diode, and the blanking ends after 66.4 ns at tt.
+
+Detector mark flipped by a time step
+------------------------------------
+
+The first zero-current detector held its result on a node with a keeper and a leak, and its
+armed signal waited for zero. In a burst run at tt with a 0.5 us step ceiling, ngspice settled
+that node in its other state within one 45 ns step, which ended pulses at 33 mA to 44 mA and once
+turned the switch on during demagnetisation with 4.9 mA in the inductor. The node is now a
+capacitor filled only while LX is low inside the armed window and emptied at a reset, at done or
+with the zcd pin low, from one signal that drives both paths, so no loop remains. The detector
+stays armed through a pulse that zero started.
+
+Time step too small at the detector bench's edges
+-------------------------------------------------
+
+A 0 V current meter in series with the detector's drain, and a source with no resistance in the
+block bench, stopped the ss_cold and ff_hot runs at the mode pin's edge with a time step too
+small. They are 1 ohm and 1 kohm.
+
+Efficiency window around double pulses
+--------------------------------------
+
+At ff_hot every period of the zero-current mode holds two pulses 0.5 us apart, because demand is
+still high when zero rises. A window from the first to the last turn-on then read 92%. The bench
+now starts a period only after an off-time longer than 15 us.

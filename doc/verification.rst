@@ -152,8 +152,11 @@ figures added at every corner are printed.
 
 On the cells as drawn before this change (5ca52de), the sense amplifier's resistive run at
 ss_cold gave a static trip of 46.98 mA at code 8 and a sense delay of 28.5 ns, against 49.85 mA
-and 30.3 ns with capacitance only. The resistive run of the redrawn cells takes about an hour a
-corner, and its figures are added below when it ends.
+and 30.3 ns with capacitance only. The resistive runs of the redrawn cells (42,636 resistors in the sense
+amplifier) did not finish within the 60 minutes a corner that ``make rc`` on e301b35 allowed,
+with a CI run sharing the machine, so their trip current and sense delay with resistance are not
+measured yet. The time-out is now 240 minutes, and a run at tt alone had not ended when this was
+written. Listed as rc_trip.
 
 The earlier hand count of the switch's metal (35 mohm, from the drawn squares and the sheet
 resistances of the kit's Magic technology file) left out the diffusion contacts and the
@@ -298,10 +301,10 @@ at each corner's own supplies. Figures are in the order of the corners in the he
      - 5.07 us
    * - sense_delay
      - sense_delay, extracted core (at most 40 ns, target 30 ns)
-     - 21.7 ns
-     - 24.0 ns
      - 22.5 ns
-     - 24.3 ns
+     - 24.1 ns
+     - 22.7 ns
+     - 24.8 ns
 
 Every row that ran is met. The limit_timer and monoflop rows ran on 3ff80d8, where the on-time
 limit has a timer of its own (limit_timer) and the monoflop is the off-time timer alone. The
@@ -310,10 +313,10 @@ on-time limit too, because that instance's ramp reached its full threshold just 
 bench's window opened; the off-time instance alone draws 3.10 nA there. The divider row ran on
 the divider before its switches moved to the VCCD pins (not rerun at the crossings), and the
 level shifter, bias and comparator rows on blocks that have not changed since. The start rows
-ran on 51e6ac6, with the switch at L 0.5. The sense_delay row ran on the hand-drawn sense
-amplifier with the switch as drawn before its sense finger moved into the row (sense branch
-6f1a236), where the old cell with its track and
-spine wiring had given 32.0 ns, 35.0 ns, 32.2 ns and 39.2 ns. The closest margin among the rows
+ran on 51e6ac6, with the switch at L 0.5. The sense_delay row ran on the redrawn switch and
+sense amplifier (``signoff sim runs/crossings.toml sense_delay`` on 482b777), where the old cells
+with the sense amplifier's track and spine wiring had given 32.0 ns, 35.0 ns, 32.2 ns and
+39.2 ns. The static trip at code 8 there is 48.6 mA to 49.8 mA. The closest margin among the rows
 met is bias_ok_threshold (0.232 uA against 0.2 uA) with the fast process, 4.2 V and high
 passives.
 
@@ -417,6 +420,18 @@ estimate of 107 minutes) and 1,319 switching pulses (trim 535, converter 494, pe
 monoflop fault 68, model 43, off_time 28, start 6, ibias_loss 4). Two design helpers and a
 resistive extraction shared the 8 cores for most of that run, so its wall time and its run
 folders' times are not comparable with the runs above.
+
+``bash .ci/run`` on a fresh clone of 482b777, which adds the zero-current mode (its pin, its
+detector, its block rows and the rows zcd_regulation, zcd_dcm and zcd_lx_max), exited 0 with
+SIGNOFF PASS for all three configurations, in 50 min 17 s with 257 min 55 s of user CPU (a
+two-core estimate of 129 minutes) and 1,294 switching pulses (trim 490, converter 494, peak 141,
+the monoflop fault 68, model 43, off_time 28, zcd_regulation 20, start 6, ibias_loss 4). A
+resistive extraction run and the crossings shared the machine. Against the run of 0ac78f6 the
+rows without mismatch moved by at most 0.13 point of efficiency (ff_hot) and 0.19 point of
+model_agreement. The mismatch rows moved further (vout_untrimmed by up to 0.67 point and
+ipk_trimmed by up to 2.5 points, 54 of 60 and 14 of 15 values by more than 0.1), which we take
+to be other draws of the same seeds, because the top now holds more devices; that was not
+checked. Every row stayed met.
 
 The switching pulses by bench, from the run folders (``make pulses``, tools/pulse_count.py):
 

@@ -10,8 +10,8 @@ SWITCH_SCHEMATIC = '"blocks/power_switch.spice"'
 SWITCH_RC_NETLIST = '"build/signoff/power_switch_rc/netlists/power_switch.spice"'
 HEADER = re.compile(r"^\[\[?([A-Za-z_.]+)\]\]?\s*$")
 
-# The sense delay bench on a netlist of some 40,000 resistors takes about half an hour a corner.
-RC_BENCH_MINUTES = 60
+# The sense delay bench on a netlist of some 40,000 resistors took over an hour a corner.
+RC_BENCH_MINUTES = 240
 
 # The trip current and the sense delay at every corner, printed beside the sense amplifier's own
 # row, which still gates. The switch's Ron is printed too: its row gates the capacitance-only

@@ -16,9 +16,10 @@ VIN.
                    ▼         │                           ▼
                 sense_amp  gate_driver ◀── on ──── control ◀── ready ── monoflop (off-time)
                                                        ◀── limit ── limit_timer (on-time)
+                                                       ◀── zero ─── zcd (on lx, zcd pin high)
                    │ trip                          ▲
                    └───────────────────────────────┘
- pins:  en, trim_peak[4] ── level_shifter x5 ──▶ (VIN domain)
+ pins:  en, trim_peak[4], zcd ── level_shifter x6 ──▶ (VIN domain)
         range, trim_vout[4] ──▶ divider switches (VCCD levels)
         ibias ──▶ bias ──▶ mirrors, bias_ok
 ```
@@ -44,8 +45,9 @@ Whole-IP figures are transistor simulations with the extracted power switch and 
 (Magic, capacitance only, parallel devices merged) and every other block as a schematic; model
 figures are marked. signoff labels every whole-IP row "schematic", because the other blocks are
 not drawn (listed as layout_row_label). "CI" is the `signoff run` of `bash .ci/run` on a fresh
-clone of 0ac78f6 (SIGNOFF PASS for budvib, power_switch and sense_amp). Later commits change
-only the scratch resistance extraction (`make rc`) with its test, the docs and the PNGs. Converter figures are at
+clone of 0ac78f6 (SIGNOFF PASS for budvib, power_switch and sense_amp). The CI run of 482b777,
+which adds the zero-current mode, passed the same way, with the nominal rows within 0.13 point
+of these and the mismatch rows drawn on other samples (doc/verification.rst). Converter figures are at
 9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give the range over their five
 samples. The rows of the project's own and the run records are in doc/verification.rst.
 
@@ -110,9 +112,8 @@ costs the whole-IP runs about what the schematic did.
 | sense delay, merged core | 22.5 ns | 21.9 ns | 24.3 ns | CI, model bench's block runs |
 | static trip at code 8, merged core | 49.74 mA | 49.75 mA | 49.27 mA | CI, model bench's block runs |
 
-The sense delay is 21.7 ns to 24.3 ns at the four crossings of `make crossings` (sense branch
-6f1a236, before the switch's sense finger moved into the row), under the 30 ns that we target
-with the specification's 40 ns at ss_cold. The planted layout fault (the sense finger's source
+The sense delay is 22.5 ns to 24.8 ns at the four crossings of `make crossings` (sim on
+482b777), under the 30 ns that we target with the specification's 40 ns at ss_cold. The planted layout fault (the sense finger's source
 strap left out) is caught by LVS in the switch's configuration.
 
 The sense ratio departs from 1000 by the kit's fit of W 20 against W 2, which fall in different
@@ -157,6 +158,13 @@ missing and calls `make test`.
 signoff/pending lists every row and part that is not met or not built, with its reason, and `make
 test` prints it. `make test` ends with SIGNOFF PASS for budvib, power_switch and sense_amp. The
 items still open are the project's own: the CPU a pulse at ss_cold and ff_hot, the two-core
-estimate of `make test` (107 minutes in the CI run of 0ac78f6, on a machine shared with other
-simulations, against 100), the row labels of the extracted core, Ron with resistance, the open
-vout connection (a listed miss) and the stretch row eff_10u_model at ff_hot.
+estimate of `make test` (107 and 129 minutes in the CI runs of 0ac78f6 and 482b777, on a
+machine shared with other simulations, against 100), the row labels of the extracted core, Ron with resistance, the open
+vout connection (a listed miss) and the stretch row eff_10u_model at ff_hot. The whole-IP
+efficiency's dependence on the benches' time step is listed as eff_timestep.
+
+The zero-current mode (zcd pin) is a first cut: its detector, its block rows and the rows
+zcd_regulation, zcd_dcm and zcd_lx_max at the three corners are built and met in the CI run of
+482b777 (output error +0.056%, +0.320% and -0.082%, positive turn-on current at most 0.12% of the
+peak, LX at most 9.57 V), and the model has the mode. Its other rows, its planted fault, the redrawn top schematic, its review and its datasheet
+pages are listed in signoff/pending under zcd_.
