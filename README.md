@@ -5,7 +5,7 @@ bias of an off-chip varactor bank from a Li-ion cell (VIN 2.7 V to 4.2 V, -40 C 
 of 10 uA to 100 uA. It runs in discontinuous conduction under peak-current pulse-frequency
 control. A pulse starts when VFB falls below VREF, the switch current is compared against a
 trimmed peak (50 mA nominal) through a 1:1000 sense FET, and each pulse is followed by a fixed
-off-time. Every device is a g5v0d10v5 transistor or a kit passive, and the controller runs from
+off-time, or with the zcd pin high by an off-time that ends at zero inductor current. Every device is a g5v0d10v5 transistor or a kit passive, and the controller runs from
 VIN.
 
 ```
@@ -46,8 +46,8 @@ Whole-IP figures are transistor simulations with the extracted power switch and 
 figures are marked. signoff labels every whole-IP row "schematic", because the other blocks are
 not drawn (listed as layout_row_label). "CI" is the `signoff run` of `bash .ci/run` on a fresh
 clone of 0ac78f6 (SIGNOFF PASS for budvib, power_switch and sense_amp). The CI run of 482b777,
-which adds the zero-current mode, passed the same way, with the nominal rows within 0.13 point
-of these and the mismatch rows drawn on other samples (doc/verification.rst). Converter figures are at
+which adds the zero-current mode, passed the same way, with the rows without mismatch within 0.13
+point of these and the mismatch rows further apart, likely from other draws (doc/verification.rst). Converter figures are at
 9 V and 100 uA with nominal codes and no mismatch. Mismatch rows give the range over their five
 samples. The rows of the project's own and the run records are in doc/verification.rst.
 
