@@ -13,9 +13,11 @@ A pulse starts when VFB, the divided output, falls below VREF. The nfet_g5v0d10v
 (100 fingers of 20 um) then conducts until its current, read through a sense finger at 1:1000,
 reaches the peak set by trim_peak (50 mA at code 8, 1.6 mA a code). A fixed off-time of about
 2 us follows every pulse, longer than the longest demagnetisation of the inductor (1.34 us at
-6 V, VIN 4.2 V and a peak 20% high), so the converter stays in discontinuous conduction. Each
-pulse then delivers L·Ipk²/(2(VOUT+VD−VIN)) to the output, about 10 nC at 9 V and VIN 3.6 V, and
-the pulse rate follows the load (about 10 kHz at 100 uA).
+6 V, VIN 4.2 V and a peak 20% high), so in regulation the converter stays in discontinuous
+conduction. In a start-up, while VOUT is still low, demagnetisation outlasts the off-time, and the
+first pulses begin with current left in the inductor. In regulation each pulse then delivers
+L·Ipk²/(2(VOUT+VD−VIN)) to the output, about 10 nC at 9 V and VIN 3.6 V, and the pulse rate
+follows the load (about 10 kHz at 100 uA).
 
 We built the loop without a latch. The gate is on while the off-time timer is ready, no reset is
 asserted (trip, the on-time limit or a low enable) and either the comparator asks for a pulse or
@@ -290,7 +292,7 @@ and sense amplifier (Magic, capacitance only) with every other block as a schema
      - 5.5 us
      - transistors, CI start (limit 10 us)
    * - bias_ok threshold
-     - ibias falling
+     - ibias falling from 1 uA to zero in 40 us; a slower fall trips at a higher current
      - 0.36 uA
      - 0.38 uA
      - 0.44 uA
@@ -404,4 +406,4 @@ within 0.3% of the model's.
 
 .. image:: sense_amp_layout.png
 
-The drawn power switch (105.5 um by 42.3 um) and sense amplifier (199.5 um by 304.8 um).
+The drawn power switch (109.3 um by 42.3 um) and sense amplifier (250.8 um by 98.5 um).

@@ -33,7 +33,7 @@ Met in the CI run of 0ac78f6, where the results table of the README names it:
      - at most 1000 ns
      - 290 ns
      - ss_cold
-   * - bias_ok_threshold (ibias where bias_ok falls)
+   * - bias_ok_threshold (ibias where bias_ok falls, 40 us ramp)
      - 0.2 uA to 0.7 uA
      - 0.36 uA to 0.44 uA
      - every corner
