@@ -433,6 +433,13 @@ ipk_trimmed by up to 2.5 points, 54 of 60 and 14 of 15 values by more than 0.1),
 to be other draws of the same seeds, because the top now holds more devices; that was not
 checked. Every row stayed met.
 
+``bash .ci/run`` on a fresh clone of 6b60939 (issue 21's datasheet wording; no circuit, bench or
+limit changed since 482b777), on an 8-core machine with nothing else running and an empty HOME,
+exited 0 with SIGNOFF PASS for budvib, power_switch and sense_amp, in 17 min 17 s with
+105 min 27 s of user CPU (a two-core estimate of 53 minutes) and 1,294 switching pulses, the same
+count in every bench as the run of 482b777. The pulse count is the figure to compare; the CPU
+time is not compared with the runs above, which ran on other machines or shared this one.
+
 The switching pulses by bench, from the run folders (``make pulses``, tools/pulse_count.py):
 
 .. list-table::
