@@ -438,7 +438,8 @@ limit changed since 482b777), on an 8-core machine with nothing else running and
 exited 0 with SIGNOFF PASS for budvib, power_switch and sense_amp, in 17 min 17 s with
 105 min 27 s of user CPU (a two-core estimate of 53 minutes) and 1,294 switching pulses, the same
 count in every bench as the run of 482b777. The pulse count is the figure to compare; the CPU
-time is not compared with the runs above, which ran on other machines or shared this one.
+time is not compared with the runs above, which ran in other sessions or on a machine shared
+with other simulations, and machines here differ about 2.5 times in speed per core.
 
 The switching pulses by bench, from the run folders (``make pulses``, tools/pulse_count.py):
 

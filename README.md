@@ -163,6 +163,19 @@ machine shared with other simulations, against 100), the row labels of the extra
 vout connection (a listed miss) and the stretch row eff_10u_model at ff_hot. The whole-IP
 efficiency's dependence on the benches' time step is listed as eff_timestep.
 
+The last CI run, `time bash .ci/run` on a fresh clone of 6b60939 with an empty HOME (its installs
+found every tool present, so nearly all of it is `make test`), on an 8-core machine with nothing
+else running: SIGNOFF PASS for all three configurations. The CPU time depends on the machine's
+speed per core, which differs about 2.5 times between machines here; the pulse count does not.
+
+| Figure | 6b60939 |
+|---|---|
+| Cores | 8 |
+| Wall time | 17 min 17 s |
+| User CPU | 105 min 27 s |
+| Two-core estimate (user CPU over two) | 53 min (limit 100) |
+| Switching pulses by bench | trim 490, converter 494, peak 141, monoflop fault 68, model 43, off_time 28, zcd_regulation 20, start 6, ibias_loss 4; 1,294 in all |
+
 The zero-current mode (zcd pin) is a first cut: its detector, its block rows and the rows
 zcd_regulation, zcd_dcm and zcd_lx_max at the three corners are built and met in the CI run of
 482b777 (output error +0.056%, +0.320% and -0.082%, positive turn-on current at most 0.12% of the
